@@ -1,0 +1,57 @@
+# Trafold
+
+PYTHON ?= python3
+STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+TYPICAL_LIB = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CONFIG = signoff/trafold.toml
+
+.PHONY: all test ramp signoff check clean
+
+all: build/cosim/trafold_encoder.vvp build/encoder/trafold_encoder_gates.spice
+
+# Encoder for the ngspice co-simulation
+build/cosim/trafold_encoder.vvp: rtl/trafold_encoder.sv benches/trafold_encoder_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ benches/trafold_encoder_cosim.sv rtl/trafold_encoder.sv
+
+# Encoder as sg13g2_stdcell gates, then as SPICE for the power bench
+build/encoder/trafold_encoder_gates.v: rtl/trafold_encoder.sv
+	mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/encoder/yosys.log -p "read_slang rtl/trafold_encoder.sv; \
+		synth -top trafold_encoder -flatten; dfflibmap -liberty $(TYPICAL_LIB); abc -liberty $(TYPICAL_LIB); \
+		opt_clean -purge; hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+		splitnets -ports; opt_clean -purge; write_verilog -noattr -noexpr $@"
+
+build/encoder/trafold_encoder_gates.spice: build/encoder/trafold_encoder_gates.v flow/gates_to_spice.py
+	$(PYTHON) flow/gates_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice > $@.tmp
+	mv $@.tmp $@
+
+build/test/encoder_tb.vvp: rtl/trafold_encoder.sv tests/encoder_tb.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ rtl/trafold_encoder.sv tests/encoder_tb.sv
+
+# Unit tests of the measurements and the encoder's decode
+test: build/test/encoder_tb.vvp
+	vvp -n build/test/encoder_tb.vvp | tee build/test/encoder_tb.log
+	grep -q "ENCODER PASS" build/test/encoder_tb.log
+	$(PYTHON) -m pytest -v tests
+
+# Main job: the whole converter's ramp at the typical corner
+ramp: all
+	signoff sim $(CONFIG) ramp --corner tt
+
+# Every check over every corner
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec
+
+# Tests, then every configuration in signoff/, then the list of what is open
+check: all test
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || exit 1; \
+	done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending

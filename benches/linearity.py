@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Static linearity from the .dc zero crossings of the core"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.wiring import DONE, RING, front_end, frozen_words, header_lines, run  # noqa: E402
+from measure import LSB  # noqa: E402
+from measure.linearity import figures, rms_error, transitions  # noqa: E402
+from measure.table import BadInput, read_table  # noqa: E402
+
+START, STOP, STEP = 0.76, 1.34, 0.0005
+
+
+def sweep_deck(words):
+    lines = ["* Trafold linearity sweep", *header_lines(), *front_end(words)]
+    lines += ["vinput VIN 0 1.0", f".dc vinput {START} {STOP} {STEP}", ".control", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=10", "run", "wrdata ring.txt " + " ".join(f"v({node})" for node in RING), f'echo "{DONE}"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_sweep(folder, name, words):
+    run(sweep_deck(words), name, folder)
+    data = read_table(folder / "ring.txt", [f"v({node.lower()})" for node in RING], end=STOP)
+    inputs = data[next(iter(data))]
+    ring = [data[f"v(r{n})"] for n in range(32)]
+    signals = [[a - b for a, b in zip(ring[n], ring[n + 16])] for n in range(16)]
+    found, problems = transitions(inputs, signals)
+    for problem in problems:
+        print(f"{name}: {problem}")
+    levels = {k: level for k, (level, _) in found.items()}
+    result = figures(levels)
+    result["transition_error_rms_lsb"] = rms_error(levels)
+    result["folding_gain_min"] = min((abs(slope) for _, slope in found.values()), default=math.nan)
+    result["folding_gain_mean"] = sum(abs(slope) for _, slope in found.values()) / len(found) if found else math.nan
+    inside = [i for i, v in enumerate(inputs) if 0.80 <= v <= 1.30]
+    common = [(ring[n][i] + ring[n + 16][i]) / 2 for n in range(16) for i in inside]
+    result["ring_cm_min_v"], result["ring_cm_max_v"] = min(common), max(common)
+    if levels:
+        worst = max(levels, key=lambda k: abs(levels[k] - (0.80 + k * LSB)))
+        print(f"{name}: worst transition {worst} at {(levels[worst] - 0.80) / LSB:.3f} LSB")
+    return result
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        untrimmed = measure_sweep(folder, "untrimmed", (8, 8))
+        words = frozen_words()
+        trimmed = measure_sweep(folder, "trimmed", words)
+    except BadInput as error:
+        print(f"linearity: {error}", file=sys.stderr)
+        return 1
+    print(f"linearity: frozen words offset {words[0]}, gain {words[1]}")
+    for name in ("missing_codes", "dnl_max_lsb", "inl_max_lsb", "offset_error_lsb", "gain_error_lsb"):
+        print(f"{name} = {trimmed[name]:.6g}")
+    print(f"offset_error_untrimmed_lsb = {untrimmed['offset_error_lsb']:.6g}")
+    print(f"gain_error_untrimmed_lsb = {untrimmed['gain_error_lsb']:.6g}")
+    print(f"dnl_untrimmed_lsb = {untrimmed['dnl_max_lsb']:.6g}")
+    print(f"inl_untrimmed_lsb = {untrimmed['inl_max_lsb']:.6g}")
+    for name in ("transition_error_rms_lsb", "folding_gain_min", "folding_gain_mean", "ring_cm_min_v", "ring_cm_max_v"):
+        print(f"{name} = {untrimmed[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

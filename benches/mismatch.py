@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+"""Untrimmed transition error of one mismatch sample"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.wiring import DONE, RING, front_end, header_lines, run  # noqa: E402
+from measure import LSB  # noqa: E402
+from measure.linearity import FOLDS, ideal, rms_error, transitions  # noqa: E402
+from measure.table import BadInput, read_table  # noqa: E402
+
+START, STOP, STEP = 0.76, 1.34, 0.0005
+SEARCH_RANGE = 8e-3
+CYCLES = 8
+PERIOD = 10e-9
+FIRST_EDGE = 5e-9
+
+
+def sweep_deck():
+    lines = ["* Trafold mismatch sample, core sweep", *header_lines(), *front_end((8, 8))]
+    lines += ["vinput VIN 0 1.0", f".dc vinput {START} {STOP} {STEP}", ".control", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=10", "run", "wrdata ring.txt " + " ".join(f"v({node})" for node in RING), f'echo "{DONE}"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def offset_deck(common_mode):
+    """Sixteen comparators, each driven by a successive-approximation search of its own offset.
+
+    After each decision a bench integrator moves that comparator's differential input against
+    the decision by a halving step, so the input converges on the offset."""
+    stop = FIRST_EDGE + CYCLES * PERIOD
+    lines = ["* Trafold mismatch sample, comparator offsets", *header_lines(), ".param trim_offset_word=8", ".param trim_gain_word=8"]
+    lines += ["xbias IBIAS VBP VBPC VDDA 0 trafold_bias", "xclock CLK CLKL VDDD 0 trafold_clock_driver",
+              "cwire_clock CLKL 0 400f",
+              f"vwindow WINDOW 0 pulse(0 1 {FIRST_EDGE + 3e-9} 10p 10p 1.99n {PERIOD})"]
+    step = f"{SEARCH_RANGE / 2e-9}"
+    for n in range(FOLDS):
+        lines += [
+            f"bsearch{n} 0 SEARCH{n} i={step}*pow(2, -1-floor((time-{FIRST_EDGE})/{PERIOD}))*(v(Q{n}) > 0.5*v(VDDD) ? -1 : 1)*v(WINDOW)",
+            f"csearch{n} SEARCH{n} 0 1",
+            f"rsearch{n} SEARCH{n} 0 1T",
+            f"bplus{n} DRIVEP{n} 0 v={common_mode}+v(SEARCH{n})/2",
+            f"bminus{n} DRIVEN{n} 0 v={common_mode}-v(SEARCH{n})/2",
+            f"rplus{n} DRIVEP{n} INP{n} 1.5k",
+            f"rminus{n} DRIVEN{n} INN{n} 1.5k",
+            f"xcomparator{n} INP{n} INN{n} CLKL Q{n} VBP VBPC VDDA VDDD 0 trafold_comparator",
+            f"cload{n} Q{n} 0 3f",
+        ]
+    lines += [".option method=gear reltol=1e-4", ".control", f"save {' '.join(f'SEARCH{n}' for n in range(FOLDS))}",
+              f"tran 100p {stop}"]
+    readout = stop - 1e-9
+    lines += [f"meas tran offset_{n} find v(SEARCH{n}) at={readout}" for n in range(FOLDS)]
+    lines += [f'echo "{DONE}"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def offsets_from(log):
+    found = {}
+    for line in log.splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) >= 3 and words[0].startswith("offset_") and words[1] == "=":
+            try:
+                found[int(words[0][7:])] = float(words[2])
+            except ValueError:
+                raise BadInput(f"garbled offset line: {line.strip()}") from None
+    if sorted(found) != list(range(FOLDS)):
+        raise BadInput(f"the offset run gave {len(found)} offsets, not {FOLDS}")
+    for n, value in found.items():
+        if not math.isfinite(value) or abs(value) >= SEARCH_RANGE * 0.99:
+            raise BadInput(f"comparator {n}: offset {value} lies at the edge of the search range")
+    return found
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        run(sweep_deck(), "sweep", folder)
+        data = read_table(folder / "ring.txt", [f"v({node.lower()})" for node in RING], end=STOP)
+        inputs = data[next(iter(data))]
+        ring = [data[f"v(r{n})"] for n in range(32)]
+        signals = [[a - b for a, b in zip(ring[n], ring[n + 16])] for n in range(FOLDS)]
+        found, problems = transitions(inputs, signals)
+        for problem in problems:
+            print(f"mismatch: {problem}")
+        middle = min(range(len(inputs)), key=lambda i: abs(inputs[i] - 1.05))
+        common_mode = sum(ring[n][middle] for n in range(32)) / 32
+        offsets = offsets_from(run(offset_deck(f"{common_mode:.4f}"), "offsets", folder))
+    except BadInput as error:
+        print(f"mismatch: {error}", file=sys.stderr)
+        return 1
+    folder_only = {k: level for k, (level, _) in found.items()}
+    levels = {k: level + offsets[k % FOLDS] / slope for k, (level, slope) in found.items()}
+    spread = math.sqrt(sum(value * value for value in offsets.values()) / FOLDS)
+    print(f"mismatch: comparator offsets {' '.join(f'{offsets[n] * 1e3:.3f}' for n in range(FOLDS))} mV")
+    print(f"mismatch: ring common mode {common_mode:.4f} V")
+    worst = max(levels, key=lambda k: abs(levels[k] - ideal(k))) if levels else None
+    if worst is not None:
+        print(f"mismatch: worst transition {worst}, {(levels[worst] - ideal(worst)) / LSB:+.3f} LSB")
+    print(f"transition_error_rms_lsb = {rms_error(levels):.6g}")
+    print(f"folder_error_rms_lsb = {rms_error(folder_only):.6g}")
+    print(f"comparator_offset_rms_mv = {spread * 1e3:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,68 @@
+"""Block wiring and ngspice runs for the command benches"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.table import BadInput, check_log  # noqa: E402
+
+TAPS = [f"TM{-k}" if k < 0 else f"T{k}" for k in range(-24, 85, 4)]
+RING = [f"R{n}" for n in range(32)]
+DONE = "trafold bench done"
+
+
+def trim_bits():
+    return " ".join([f"OFFSET{b}" for b in range(4)] + [f"OFFSETB{b}" for b in range(4)]
+                    + [f"GAIN{b}" for b in range(4)] + [f"GAINB{b}" for b in range(4)])
+
+
+def header_lines():
+    """The corner's models and the listed cells, as signoff hands them to a command bench."""
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise BadInput(f"{missing} is not set; run this bench through signoff") from None
+    return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT}/benches/trafold_sources.spice"']
+
+
+def front_end(words):
+    """Ladder, level shifters, bias and core, with the trim words as given."""
+    offset, gain = words
+    lines = [f".param trim_offset_word={offset}", f".param trim_gain_word={gain}"]
+    lines.append(f"xladder VREFP VREFN {' '.join(TAPS)} {trim_bits()} 0 trafold_ladder")
+    for b in range(4):
+        lines.append(f"xshift_offset{b} TRIM_OFFSET{b} OFFSET{b} OFFSETB{b} VDDA VDDD 0 trafold_level_shifter")
+        lines.append(f"xshift_gain{b} TRIM_GAIN{b} GAIN{b} GAINB{b} VDDA VDDD 0 trafold_level_shifter")
+    lines.append("xbias IBIAS VBP VBPC VDDA 0 trafold_bias")
+    lines.append(f"xcore VIN {' '.join(TAPS)} VBP VBPC {' '.join(RING)} VDDA 0 trafold_core")
+    return lines
+
+
+def frozen_words():
+    """The trim words written to trim/words.spice."""
+    words = {}
+    for line in (ROOT / "trim" / "words.spice").read_text().splitlines():
+        parts = line.replace("=", " ").split()
+        if parts[:1] == [".param"] and len(parts) == 3:
+            words[parts[1]] = int(parts[2])
+    try:
+        return words["trim_offset_word"], words["trim_gain_word"]
+    except KeyError as missing:
+        raise BadInput(f"trim/words.spice has no {missing}") from None
+
+
+def run(deck_text, name, folder):
+    """Run one deck in folder; fail on a non-zero exit, an error in the log or a missing last line."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    print(f"{name}: running ngspice", flush=True)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise BadInput(f"{log}: ngspice exited with {done.returncode}")
+    return check_log(log, DONE)

@@ -1,0 +1,95 @@
+* trafold_analog
+.subckt trafold_analog VIN VREFP VREFN IBIAS CLK TRIM_OFFSET0 TRIM_OFFSET1 TRIM_OFFSET2 TRIM_OFFSET3 TRIM_GAIN0 TRIM_GAIN1 TRIM_GAIN2 TRIM_GAIN3 FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15 COARSE0 COARSE1 COARSE2 VDDA VDDD VSS
+
+* reference ladder and trim
+xladder VREFP VREFN TM24 TM20 TM16 TM12 TM8 TM4 T0 T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 T64 T68 T72 T76 T80 T84 OFFSET0 OFFSET1 OFFSET2 OFFSET3 OFFSETB0 OFFSETB1 OFFSETB2 OFFSETB3 GAIN0 GAIN1 GAIN2 GAIN3 GAINB0 GAINB1 GAINB2 GAINB3 VSS trafold_ladder
+xshift_offset0 TRIM_OFFSET0 OFFSET0 OFFSETB0 VDDA VDDD VSS trafold_level_shifter
+xshift_offset1 TRIM_OFFSET1 OFFSET1 OFFSETB1 VDDA VDDD VSS trafold_level_shifter
+xshift_offset2 TRIM_OFFSET2 OFFSET2 OFFSETB2 VDDA VDDD VSS trafold_level_shifter
+xshift_offset3 TRIM_OFFSET3 OFFSET3 OFFSETB3 VDDA VDDD VSS trafold_level_shifter
+xshift_gain0 TRIM_GAIN0 GAIN0 GAINB0 VDDA VDDD VSS trafold_level_shifter
+xshift_gain1 TRIM_GAIN1 GAIN1 GAINB1 VDDA VDDD VSS trafold_level_shifter
+xshift_gain2 TRIM_GAIN2 GAIN2 GAINB2 VDDA VDDD VSS trafold_level_shifter
+xshift_gain3 TRIM_GAIN3 GAIN3 GAINB3 VDDA VDDD VSS trafold_level_shifter
+
+* bias
+xbias IBIAS VBP VBPC VDDA VSS trafold_bias
+
+* folders, loads and ring
+xcore VIN TM24 TM20 TM16 TM12 TM8 TM4 T0 T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 T64 T68 T72 T76 T80 T84 VBP VBPC R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 R17 R18 R19 R20 R21 R22 R23 R24 R25 R26 R27 R28 R29 R30 R31 VDDA VSS trafold_core
+
+* clock
+xclock CLK CLKL VDDD VSS trafold_clock_driver
+
+* fine comparators on the ring
+xfine0 R0 R16 CLKL FINE0 VBP VBPC VDDA VDDD VSS trafold_comparator
+xfine1 R1 R17 CLKL FINE1 VBP VBPC VDDA VDDD VSS trafold_comparator
+xfine2 R2 R18 CLKL FINE2 VBP VBPC VDDA VDDD VSS trafold_comparator
+xfine3 R3 R19 CLKL FINE3 VBP VBPC VDDA VDDD VSS trafold_comparator
+xfine4 R4 R20 CLKL FINE4 VBP VBPC VDDA VDDD VSS trafold_comparator
+xfine5 R5 R21 CLKL FINE5 VBP VBPC VDDA VDDD VSS trafold_comparator
+xfine6 R6 R22 CLKL FINE6 VBP VBPC VDDA VDDD VSS trafold_comparator
+xfine7 R7 R23 CLKL FINE7 VBP VBPC VDDA VDDD VSS trafold_comparator
+xfine8 R8 R24 CLKL FINE8 VBP VBPC VDDA VDDD VSS trafold_comparator
+xfine9 R9 R25 CLKL FINE9 VBP VBPC VDDA VDDD VSS trafold_comparator
+xfine10 R10 R26 CLKL FINE10 VBP VBPC VDDA VDDD VSS trafold_comparator
+xfine11 R11 R27 CLKL FINE11 VBP VBPC VDDA VDDD VSS trafold_comparator
+xfine12 R12 R28 CLKL FINE12 VBP VBPC VDDA VDDD VSS trafold_comparator
+xfine13 R13 R29 CLKL FINE13 VBP VBPC VDDA VDDD VSS trafold_comparator
+xfine14 R14 R30 CLKL FINE14 VBP VBPC VDDA VDDD VSS trafold_comparator
+xfine15 R15 R31 CLKL FINE15 VBP VBPC VDDA VDDD VSS trafold_comparator
+
+* coarse comparators on the input
+* Each coarse input sees one ring segment and about 0.9 pF, a copy of the ring node time constant (2.5 ns at tt), so that its delay matches the fine path.
+xcoarse_r0 VIN VINC0 VSS rppd w=1u l=10.2u
+xcoarse_r1 VIN VINC1 VSS rppd w=1u l=10.2u
+xcoarse_r2 VIN VINC2 VSS rppd w=1u l=10.2u
+xcoarse_c0 VINC0 VSS cap_cmim w=25u l=25u
+xcoarse_c1 VINC1 VSS cap_cmim w=25u l=25u
+xcoarse_c2 VINC2 VSS cap_cmim w=25u l=25u
+xcoarse0 VINC0 T12 CLKL COARSE0 VBP VBPC VDDA VDDD VSS trafold_comparator
+xcoarse1 VINC1 T32 CLKL COARSE1 VBP VBPC VDDA VDDD VSS trafold_comparator
+xcoarse2 VINC2 T52 CLKL COARSE2 VBP VBPC VDDA VDDD VSS trafold_comparator
+
+* estimated wire loads
+* VIN runs about 1 mm of Metal2 past 28 pair gates and 3 coarse inputs
+cwire_vin VIN VSS 120f
+* bias lines about 1 mm each to 47 tails
+cwire_vbp VBP VSS 120f
+cwire_vbpc VBPC VSS 120f
+* clock line about 19 x 150 um of Metal2
+cwire_clock CLKL VSS 400f
+* ring node to its preamplifier, about 100 um
+cwire_ring0 R0 VSS 12f
+cwire_ring1 R1 VSS 12f
+cwire_ring2 R2 VSS 12f
+cwire_ring3 R3 VSS 12f
+cwire_ring4 R4 VSS 12f
+cwire_ring5 R5 VSS 12f
+cwire_ring6 R6 VSS 12f
+cwire_ring7 R7 VSS 12f
+cwire_ring8 R8 VSS 12f
+cwire_ring9 R9 VSS 12f
+cwire_ring10 R10 VSS 12f
+cwire_ring11 R11 VSS 12f
+cwire_ring12 R12 VSS 12f
+cwire_ring13 R13 VSS 12f
+cwire_ring14 R14 VSS 12f
+cwire_ring15 R15 VSS 12f
+cwire_ring16 R16 VSS 12f
+cwire_ring17 R17 VSS 12f
+cwire_ring18 R18 VSS 12f
+cwire_ring19 R19 VSS 12f
+cwire_ring20 R20 VSS 12f
+cwire_ring21 R21 VSS 12f
+cwire_ring22 R22 VSS 12f
+cwire_ring23 R23 VSS 12f
+cwire_ring24 R24 VSS 12f
+cwire_ring25 R25 VSS 12f
+cwire_ring26 R26 VSS 12f
+cwire_ring27 R27 VSS 12f
+cwire_ring28 R28 VSS 12f
+cwire_ring29 R29 VSS 12f
+cwire_ring30 R30 VSS 12f
+cwire_ring31 R31 VSS 12f
+.ends trafold_analog

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, and the
+faults below were worked out by hand from the plan and the kit's model files. A second
+set of cases (S1 to S4) came from a later reading of the plan. Each row names the test or
+run that covers it. Where that part is not built yet, the row says so and the case stands
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - Loads that carry the whole tail current hold the folding gain near 2, so the
+       latch offset over that gain takes the untrimmed transition error past 0.2 LSB,
+       and a larger latch slows the ring past 6 ns.
+     - serious
+     - A thin hv PMOS preamplifier with a gain of 4 to 6 sits in front of every
+       StrongARM latch. Ring common mode 0.8 to 1.1 V, ring node budget 0.45 pF.
+     - ``linearity`` prints folding_gain_min and the ring common mode at every corner;
+       ``mismatch`` (transition_sigma); ``settling``
+   * - 2
+     - Load mismatch was missing from the error budget. A 44 um2 load gives about
+       0.1 to 0.16 LSB at the input.
+     - serious
+     - Loads of at least 400 um2, and a 0.05 LSB term in the budget.
+     - ``mismatch`` with rppd mismatch models on
+   * - 3
+     - With two pairs beyond the range the end crossings lack a neighbour 16 LSB away,
+       and their residue moves them by up to 1.3 LSB at 110 C.
+     - serious
+     - Seven pairs per folder, from -24 to 84 LSB, with an odd count so each folder
+       stays saturated beyond its last pair.
+     - ``linearity`` at every corner prints the worst nominal transition; ``inl``
+   * - 4
+     - Folder taps at 2 + 4j + 16i read every code 2 low.
+     - moderate
+     - Taps at 4j + 16i, so the fine position is x mod 32.
+     - ``ramp`` (ramp_codes_typical); ``tests/encoder_tb.sv``
+   * - 5
+     - A 2-bit fold wraps out-of-range inputs, so 0.78 V reads 61 to 63.
+     - serious
+     - The encoder takes a 32 LSB window from the coarse region and saturates to
+       0 or 63; valid from 0.69 to 1.41 V for coarse errors under 6 LSB.
+     - ``ramp`` runs from 0.78 to 1.32 V; ``tests/encoder_tb.sv`` sweeps -14 to 78 LSB
+       with coarse errors up to 5 LSB
+   * - 6
+     - Bisecting offset on t6 and gain on t58 in turn does not converge.
+     - serious
+     - Gain is bisected first on t58 - t6, then offset on t6.
+     - not built yet: the trim search and its test stand in ``signoff/pending``
+   * - 7
+     - The extended string leaves no room for trim between references of 0.74 and
+       1.36 V.
+     - moderate
+     - References of about 0.56 and 1.52 V, fixed by the ladder design.
+     - ``linearity`` prints the untrimmed offset and gain
+   * - 8
+     - Switch on-resistance drift between corners moves the gain of frozen words by
+       up to 1 LSB.
+     - moderate
+     - A drift budget of 0.2 LSB a transition; segments and legs from one unit.
+     - ``linearity`` (offset_error, gain_error) at slow_cold and fast;
+       ``benches/blocks/ladder_dc.sp``
+   * - 9
+     - CPU time of the sign-off run can pass 100 minutes on 2 cores.
+     - moderate
+     - Budget of 150 CPU-minutes; faults aim at one-corner rows.
+     - CI wall time, recorded in the README
+   * - 10
+     - With the encoder in co-simulation the power deck leaves out the logic.
+     - moderate
+     - ``power`` runs the encoder as its sg13g2_stdcell netlist on the kit's
+       transistor-level cells.
+     - ``power``
+   * - S1
+     - A coarse preamplifier fully switched by VIN at 1.30 V drives one thin-oxide
+       latch gate to twice its common mode, up to 1.6 V.
+     - serious
+     - STATUS_S1
+     - RUN_S1
+   * - S2
+     - References at their ideal values make sign-off trim a converter that needs no
+       trim, so swapped trim bits go unseen.
+     - moderate
+     - The trim runs must use references shifted by a few LSB both ways, and every
+       one of the 15 steps of each word is checked.
+     - STATUS_S2
+   * - S3
+     - The linearity and settling rows name the extracted core, but a configuration
+       of kind models simulates the schematic.
+     - serious
+     - STATUS_S3
+     - ``signoff/pending`` row ``extracted_core``
+   * - S4
+     - The mismatch row was budgeted at typical only, while it was read as running at
+       four corners.
+     - moderate
+     - STATUS_S4
+     - ``mismatch``

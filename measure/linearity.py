@@ -1,0 +1,92 @@
+"""Transition levels, DNL, INL, offset and gain"""
+
+import math
+
+from . import CODES, FIRST_LEVEL, LSB
+from .table import BadInput
+
+FOLDS = 16
+
+
+def ideal(k):
+    return FIRST_LEVEL + k * LSB
+
+
+def crossings(inputs, signal):
+    """(input, slope) at each zero crossing of signal, by linear interpolation."""
+    found = []
+    for i in range(len(signal) - 1):
+        a, b = signal[i], signal[i + 1]
+        if a == 0.0 and i > 0:
+            continue
+        if (a < 0.0) != (b < 0.0) or a == 0.0:
+            step = inputs[i + 1] - inputs[i]
+            if step <= 0:
+                raise BadInput("the input sweep does not rise")
+            if b == a:
+                continue
+            at = inputs[i] + step * (-a) / (b - a)
+            found.append((at, (b - a) / step))
+    return found
+
+
+def transitions(inputs, signals):
+    """T(k) for k = 1..63 from the 16 folding signals.
+
+    Signal n crosses zero at the transitions n + 16 i, rising at n + 32 i and falling at
+    n + 16 + 32 i. A crossing is given to the nearest such transition; one that crosses the
+    wrong way is no transition. Returns ({k: (level, slope)}, problems)."""
+    if len(signals) != FOLDS:
+        raise BadInput(f"{len(signals)} folding signals, not {FOLDS}")
+    levels, problems = {}, []
+    for n, signal in enumerate(signals):
+        if len(signal) != len(inputs):
+            raise BadInput(f"signal {n} has {len(signal)} points, the sweep {len(inputs)}")
+        for at, slope in crossings(inputs, signal):
+            x = (at - FIRST_LEVEL) / LSB
+            k = n + FOLDS * round((x - n) / FOLDS)
+            rising = (k - n) % (2 * FOLDS) == 0
+            if (slope > 0) != rising:
+                problems.append(f"signal {n} crosses the wrong way at {at:.5f} V")
+                continue
+            if k in levels:
+                problems.append(f"transition {k} is crossed twice (signal {n})")
+                continue
+            levels[k] = (at, slope)
+    return {k: value for k, value in levels.items() if 1 <= k <= CODES - 1}, problems
+
+
+def figures(levels):
+    """Linearity figures from {k: level in volts}, k = 1..63."""
+    absent = [k for k in range(1, CODES) if k not in levels]
+    widths = {k: (levels[k + 1] - levels[k]) / LSB for k in range(1, CODES - 1) if k in levels and k + 1 in levels}
+    missing = sum(1 for k in range(1, CODES - 1) if k not in widths or widths[k] <= 0)
+    if absent:
+        return {"missing_codes": missing, "dnl_max_lsb": math.nan, "inl_max_lsb": math.nan,
+                "offset_error_lsb": math.nan, "gain_error_lsb": math.nan}
+    dnl = {k: width - 1 for k, width in widths.items()}
+    inl = {k: (levels[k] - ideal(k)) / LSB for k in levels}
+    return {
+        "missing_codes": missing,
+        "dnl_max_lsb": worst(dnl.values()),
+        "inl_max_lsb": worst(inl.values()),
+        "offset_error_lsb": (levels[1] - ideal(1)) / LSB,
+        "gain_error_lsb": (levels[CODES - 1] - levels[1]) / LSB - (CODES - 2),
+    }
+
+
+def worst(values):
+    """The value of largest magnitude, returned as that magnitude."""
+    values = list(values)
+    if not values:
+        raise BadInput("no values to pick the worst of")
+    if any(not math.isfinite(value) for value in values):
+        return math.nan
+    return max(abs(value) for value in values)
+
+
+def rms_error(levels):
+    """RMS over k = 1..63 of the transition error in LSB."""
+    if any(k not in levels for k in range(1, CODES)):
+        return math.nan
+    return math.sqrt(sum(((levels[k] - ideal(k)) / LSB) ** 2 for k in range(1, CODES)) / (CODES - 1))
