@@ -83,24 +83,31 @@ in ``signoff/pending``.
      - A coarse preamplifier fully switched by VIN at 1.30 V drives one thin-oxide
        latch gate to twice its common mode, up to 1.6 V.
      - serious
-     - STATUS_S1
-     - RUN_S1
+     - The preamplifier loads share one rppd to VSS that carries part of the common
+       mode, so a fully switched output settles at 1.168 V or less at every corner. A
+       spike to 1.38 V for about 200 ps at each latch reset is still open.
+     - ``benches/blocks/comparator_tran.sp`` prints the peak latch gate voltage; the
+       spike stands in ``signoff/pending`` as ``gate_stress``
    * - S2
      - References at their ideal values make sign-off trim a converter that needs no
        trim, so swapped trim bits go unseen.
      - moderate
      - The trim runs must use references shifted by a few LSB both ways, and every
        one of the 15 steps of each word is checked.
-     - STATUS_S2
+     - not built yet: the trim target and these runs stand in ``signoff/pending``
+       (``trim``, ``trim_references``); ``benches/blocks/ladder_dc.sp`` checks all 15
+       steps of each word at tt
    * - S3
      - The linearity and settling rows name the extracted core, but a configuration
        of kind models simulates the schematic.
      - serious
-     - STATUS_S3
+     - The four rows stay listed in ``signoff/pending`` as ``extracted_core`` until the
+       linearity and settling benches run on the extracted core.
      - ``signoff/pending`` row ``extracted_core``
    * - S4
      - The mismatch row was budgeted at typical only, while it was read as running at
        four corners.
      - moderate
-     - STATUS_S4
+     - None needed. signoff runs a row with samples at its typical corner only, so the
+       30 samples run once, and the drift of the ladder between corners does not enter.
      - ``mismatch``

@@ -28,7 +28,38 @@ hand-written SPICE subcircuit on the kit's devices, and the encoder is synthesis
 SystemVerilog. The core is not drawn yet, so every figure below comes from the schematic.
 What is not met or not built is listed in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+Every figure in this table comes from the schematic, in the run `signoff run
+signoff/trafold.toml` that CI makes (the ramp at typical also from `make ramp`). The corners
+are tt (3.3 V, 1.2 V, 27 C), slow (ss, 2.97 V, 1.08 V, 110 C, resistors and capacitors
+wcs), slow_cold (as slow at 0 C) and fast (ff, 3.63 V, 1.32 V, 0 C, bcs). The trim words
+are at mid-code (8 and 8) because the trim search is not built yet.
+
+| Row | Limit | tt | slow | slow_cold | fast | Status |
+|---|---|---|---|---|---|---|
+| Ramp, codes in order (whole converter, encoder in co-simulation) | 64 | 64 | 64 | 64 | 64 | met |
+| Missing codes (schematic core) | 0 | 0 | 0 | 0 | 0 | met on the schematic |
+| Largest DNL (schematic core) | 0.5 LSB | 0.056 | 0.206 | 0.047 | 0.047 | met on the schematic |
+| Largest INL against the ideal levels (schematic core) | 0.75 LSB | 0.110 | 0.697 | 0.083 | 0.092 | met on the schematic |
+| Offset error | 1 LSB | -0.107 | -0.669 | -0.083 | -0.092 | met |
+| Gain error | 1 LSB | 0.216 | 1.366 | 0.120 | 0.167 | missed at slow |
+| Untrimmed transition error, RMS, worst of 30 samples | 0.2 LSB | 0.437 | | | | missed (0.194 to 0.437) |
+| Settling of the 16 folding signals | 6 ns | | 29.9 | 29.9 | | missed (not settled in the 30 ns window) |
+| Total power at 100 MS/s, encoder as gates | 20 mW | 14.3 | | | | met |
+| SNDR at 5 MHz, model | 35 dB | | | | | not built |
+| Model against transistor INL | 0.25 LSB | | | | | not built |
+| Encoder bench, reset test, flow | | | | | | not built |
+
+The linearity bench also prints figures that the plan's budgets name. The folding gain at
+the crossings is 1.82 on average at tt (1.74 at its lowest), 0.94 at slow, 2.38 at
+slow_cold and 2.05 at fast. The ring common mode is 0.948 V at tt, 1.059 V at slow,
+1.038 V at slow_cold and 0.850 V at fast. In the mismatch run, the comparator offsets have
+an RMS of 1.1 to 2.2 mV a sample at the preamplifier input, and the folder part of the
+transition error alone is 0.18 to 0.43 LSB.
+
+CPU time, from the same run: one ramp takes about 19 CPU-minutes, against the plan's 10,
+and one mismatch sample about 80 CPU-seconds. The whole `signoff run` took 38 minutes of wall time on 8 cores (143 CPU-minutes),
+which is over the 30 minutes that CI aims at. The planted ring fault's rerun of the typical
+ramp takes 16 of those minutes on its own.
 
 ## Tools
 
