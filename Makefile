@@ -15,6 +15,7 @@ build/cosim/trafold_encoder.vvp: rtl/trafold_encoder.sv benches/trafold_encoder_
 	iverilog -g2012 -o $@ benches/trafold_encoder_cosim.sv rtl/trafold_encoder.sv
 
 # Encoder as sg13g2_stdcell gates, then as SPICE for the power bench
+# TMPDIR is kept short because Yosys's abc can hang under a long one.
 build/encoder/trafold_encoder_gates.v: rtl/trafold_encoder.sv
 	mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l build/encoder/yosys.log -p "read_slang rtl/trafold_encoder.sv; \

@@ -106,10 +106,12 @@ Latch gate overstress on the coarse comparators
 A fully switched coarse preamplifier (VIN at 1.30 V against the tap at 0.894 V) put its
 whole 60 uA into one load. The loads now share one rppd to VSS that carries part of the
 common mode, so the settled latch gate stays at 1.168 V or below at every corner
-(``pre_*.sp`` runs of the comparator). A spike of about 0.3 V for 200 ps remains at each
+(operating point of the comparator with its input fully switched, schematic, all four
+corners). A spike of about 0.3 V for 200 ps remains at each
 latch reset edge, up to 1.38 V at slow_cold, above the 1.32 V rating of the thin-oxide
-device. Removing the stack-node reset devices cut it to 1.22 V but brought back a wrong
-decision after a large input, so that fix was not kept. This case stays open.
+device (1.35 V at tt in ``comparator``, row latch_gate_peak). Removing the stack-node
+reset devices cut it to 1.22 V but brought back a wrong decision after a large input, so
+that fix was not kept. This case stays open.
 
 Trim switch drift at the extreme words
 --------------------------------------

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn, and the
-faults below were worked out by hand from the plan and the kit's model files. A second
-set of cases (S1 to S4) came from a later reading of the plan. Each row names the test or
+The faults below were found in the plan before any circuit was drawn, by calculation
+from the plan and the kit's model files with no simulation. Cases S1 to S4 came from a
+later reading of the plan and the specification. Each row names the test or
 run that covers it. Where that part is not built yet, the row says so and the case stands
 in ``signoff/pending``.
 
@@ -86,8 +86,8 @@ in ``signoff/pending``.
      - The preamplifier loads share one rppd to VSS that carries part of the common
        mode, so a fully switched output settles at 1.168 V or less at every corner. A
        spike to 1.38 V for about 200 ps at each latch reset is still open.
-     - ``benches/blocks/comparator_tran.sp`` prints the peak latch gate voltage; the
-       spike stands in ``signoff/pending`` as ``gate_stress``
+     - row ``latch_gate_peak`` of the ``comparator`` bench, at every corner; listed in
+       ``signoff/pending`` while the spike remains
    * - S2
      - References at their ideal values make sign-off trim a converter that needs no
        trim, so swapped trim bits go unseen.

@@ -8,7 +8,7 @@
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
 
-* bias stand-in until trafold_bias is placed
+* bias stand-in, so that the comparator runs on its own
 ibias VBP 0 20u
 xdiode VBP VBP VDDA VDDA sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 ibiascasc VBPC 0 20u

@@ -9,7 +9,7 @@
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
 
-* bias stand-in until trafold_bias is placed
+* bias stand-in, so that the comparator runs on its own
 ibias VBP 0 20u
 xdiode VBP VBP VDDA VDDA sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 ibiascasc VBPC 0 20u
@@ -94,6 +94,8 @@ meas tran preamp_common find middle at=11.9n
 meas tran switched_gate find v(xdut.OUTN) at=36.9n
 meas tran peak_gate_p max v(xdut.OUTP)
 meas tran peak_gate_n max v(xdut.OUTN)
+let gate_high = (v(xdut.OUTP) + v(xdut.OUTN) + abs(v(xdut.OUTP) - v(xdut.OUTN)))/2
+meas tran latch_gate_peak max gate_high
 let kick = (v(INP) - v(SOURCEP)) - (v(INN) - v(SOURCEN))
 meas tran kickback_differential pp kick from=12n to=17n
 let kick_common = ((v(INP) - v(SOURCEP)) + (v(INN) - v(SOURCEN)))/2
