@@ -45,7 +45,8 @@ are at mid-code (8 and 8) because the trim search is not built yet.
 | Untrimmed transition error, RMS, worst of 30 samples | 0.2 LSB | 0.437 | | | | missed (0.194 to 0.437) |
 | Settling of the 16 folding signals | 6 ns | | 29.9 | 29.9 | | missed (not settled in the 30 ns window) |
 | Total power at 100 MS/s, encoder as gates | 20 mW | 14.3 | | | | met |
-| Peak latch input gate, coarse comparator fully switched (project row) | 1.32 V | 1.353 | | | | missed at tt; the CI run judges every corner |
+| Peak latch input gate, coarse comparator fully switched (project row) | 1.32 V | 1.353 | 1.340 | 1.379 | 1.343 | missed |
+| Wrong comparator decisions in six cycles (project row) | 0 | 0 | 0 | 0 | 0 | met |
 | SNDR at 5 MHz, model | 35 dB | | | | | not built |
 | Model against transistor INL | 0.25 LSB | | | | | not built |
 | Encoder bench, reset test, flow | | | | | | not built |
@@ -58,9 +59,9 @@ an RMS of 1.1 to 2.2 mV a sample at the preamplifier input, and the folder part 
 transition error alone is 0.18 to 0.43 LSB.
 
 CPU time, from the same run: one ramp takes about 19 CPU-minutes, against the plan's 10,
-and one mismatch sample about 80 CPU-seconds. The whole `signoff run` took 38 minutes of wall time on 8 cores (143 CPU-minutes),
-which is over the 30 minutes that CI aims at. The planted ring fault's rerun of the typical
-ramp takes 16 of those minutes on its own.
+and one mismatch sample about 80 CPU-seconds. The whole of `.ci/run` took 37 minutes of wall time on 8 cores (148 CPU-minutes), which
+is over the 30 minutes that CI aims at. The planted ring fault's rerun of the typical ramp
+takes 17 of those minutes on its own.
 
 ## Tools
 
