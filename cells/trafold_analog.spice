@@ -40,13 +40,14 @@ xfine14 R14 R30 CLKL FINE14 VBP VBPC VDDA VDDD VSS trafold_comparator
 xfine15 R15 R31 CLKL FINE15 VBP VBPC VDDA VDDD VSS trafold_comparator
 
 * coarse comparators on the input
-* Each coarse input sees one ring segment and about 0.9 pF, a copy of the ring node time constant (2.5 ns at tt), so that its delay matches the fine path.
-xcoarse_r0 VIN VINC0 VSS rppd w=1u l=10.2u
-xcoarse_r1 VIN VINC1 VSS rppd w=1u l=10.2u
-xcoarse_r2 VIN VINC2 VSS rppd w=1u l=10.2u
-xcoarse_c0 VINC0 VSS cap_cmim w=25u l=25u
-xcoarse_c1 VINC1 VSS cap_cmim w=25u l=25u
-xcoarse_c2 VINC2 VSS cap_cmim w=25u l=25u
+* Each coarse input sees one ring segment and about 3 pF, a single-pole copy of the ring's slowest
+* mode (about 18 ns), so that its delay stays near the fine path's.
+xcoarse_r0 VIN VINC0 VSS rppd w=1u l=20.4u  $ one ring segment, about 5.4 kohm
+xcoarse_r1 VIN VINC1 VSS rppd w=1u l=20.4u  $ one ring segment, about 5.4 kohm
+xcoarse_r2 VIN VINC2 VSS rppd w=1u l=20.4u  $ one ring segment, about 5.4 kohm
+xcoarse_c0 VINC0 VSS cap_cmim w=45u l=45u  $ about 3 pF, with the segment a 16 ns time constant
+xcoarse_c1 VINC1 VSS cap_cmim w=45u l=45u  $ about 3 pF, with the segment a 16 ns time constant
+xcoarse_c2 VINC2 VSS cap_cmim w=45u l=45u  $ about 3 pF, with the segment a 16 ns time constant
 xcoarse0 VINC0 T12 CLKL COARSE0 VBP VBPC VDDA VDDD VSS trafold_comparator
 xcoarse1 VINC1 T32 CLKL COARSE1 VBP VBPC VDDA VDDD VSS trafold_comparator
 xcoarse2 VINC2 T52 CLKL COARSE2 VBP VBPC VDDA VDDD VSS trafold_comparator
@@ -57,8 +58,8 @@ cwire_vin VIN VSS 120f
 * bias lines about 1 mm each to 47 tails
 cwire_vbp VBP VSS 120f
 cwire_vbpc VBPC VSS 120f
-* clock line about 19 x 150 um of Metal2
-cwire_clock CLKL VSS 400f
+* clock line about 19 x 150 um of Metal2 at 0.2 fF/um
+cwire_clock CLKL VSS 570f
 * ring node to its preamplifier, about 100 um
 cwire_ring0 R0 VSS 12f
 cwire_ring1 R1 VSS 12f

@@ -108,8 +108,8 @@ whole 60 uA into one load. The loads now share one rppd to VSS that carries part
 common mode, so the settled latch gate stays at 1.168 V or below at every corner
 (operating point of the comparator with its input fully switched, schematic, all four
 corners). A spike of about 0.3 V for 200 ps remains at each
-latch reset edge, up to 1.38 V at slow_cold, above the 1.32 V rating of the thin-oxide
-device (1.35 V at tt in ``comparator``, row latch_gate_peak). Removing the stack-node
+latch reset edge, up to 1.40 V at slow_cold, above the 1.32 V rating of the thin-oxide
+device (1.37 V at tt and 1.40 V at slow_cold in ``comparator``, row latch_gate_peak). Removing the stack-node
 reset devices cut it to 1.22 V but brought back a wrong decision after a large input, so
 that fix was not kept. This case stays open.
 
@@ -119,8 +119,9 @@ Trim switch drift at the extreme words
 The top trim switches sit near 1.5 V with their body at VSS, and a 100 um switch there
 goes from 30 ohm at tt to 74 ohm at slow. Meeting the 0.2 LSB drift limit takes about
 42 mm of hv NMOS width in total. The drift stays under 0.2 LSB for words 4 to 12 and
-reaches 0.237 LSB at slow for offset 0 with gain 15 (``benches/blocks/ladder_dc.sp``
-swept over every word pair).
+reaches 0.237 LSB at slow for offset 0 with gain 15. These figures come from a sweep of
+every word pair at each corner on the circuit of ``benches/blocks/ladder_dc.sp``, schematic.
+The sweep script itself is not committed.
 
 Ramp run time
 -------------
@@ -131,5 +132,16 @@ model is evaluated for about 780 devices a few times per point. The first ramp d
 steps of up to 0.5 ns between clock edges, the tails of the core and the preamplifiers are
 single devices with m=5 and m=3 (the kit divides their mismatch sigma by sqrt(m), so the
 spread is that of separate units), and ngspice keeps its usual trtol of 7 with the logic
-bridges in the deck (``set xtrtol=7``). A 150 ns window of the ramp then took 74 CPU-s
-instead of 120 CPU-s.
+bridges in the deck (``set xtrtol=7``). The typical ramp deck cut to 150 ns took 74 CPU-s
+with that setting and 120 CPU-s without it. The whole ramp still takes about 19
+CPU-minutes, against the 10 that the plan budgets.
+
+Coarse input delay left at the first core's value
+-------------------------------------------------
+
+The coarse comparators see VIN through an RC copy of a ring node, so that the coarse and
+fine decisions see the input at nearly the same time. The copy was sized for the first
+core (2.5 ns) and was not changed when the core's pairs grew to 1600 um, whose slowest ring
+mode is about 18 ns. The copy now uses one segment of the kept ring and about 3 pF (16 ns).
+The coarse windows tolerate 6 LSB of coarse error, so the slow ramp passed with either
+value. The mismatch of delays at a 20 MHz input is not simulated yet.

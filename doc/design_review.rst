@@ -85,7 +85,7 @@ in ``signoff/pending``.
      - serious
      - The preamplifier loads share one rppd to VSS that carries part of the common
        mode, so a fully switched output settles at 1.168 V or less at every corner. A
-       spike to 1.38 V for about 200 ps at each latch reset is still open.
+       spike to 1.40 V for about 200 ps at each latch reset is still open.
      - row ``latch_gate_peak`` of the ``comparator`` bench, at every corner; listed in
        ``signoff/pending`` while the spike remains
    * - S2

@@ -1,6 +1,7 @@
 * comparator transient
 .include ../../cells/trafold_comparator.spice
 .include ../../cells/trafold_clock_driver.spice
+.include ../../cells/trafold_bias.spice
 
 .param vcm=0.95 small=1m tap=0.894
 .option method=gear reltol=1e-4
@@ -9,11 +10,9 @@
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
 
-* bias stand-in, so that the comparator runs on its own
-ibias VBP 0 20u
-xdiode VBP VBP VDDA VDDA sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-ibiascasc VBPC 0 20u
-xdiodecasc VBPC VBPC VDDA VDDA sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* bias block, 20 uA sunk by the bench
+ibias IBIAS 0 20u
+xbias IBIAS VBP VBPC VDDA 0 trafold_bias
 
 * clock through 50 ohm, rising edges at 2 ns + k 10 ns
 vclock CLKSOURCE 0 pulse(0 {vddd} 2n 50p 50p 4.95n 10n)

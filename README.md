@@ -45,7 +45,7 @@ are at mid-code (8 and 8) because the trim search is not built yet.
 | Untrimmed transition error, RMS, worst of 30 samples | 0.2 LSB | 0.437 | | | | missed (0.194 to 0.437) |
 | Settling of the 16 folding signals | 6 ns | | 29.9 | 29.9 | | missed (not settled in the 30 ns window) |
 | Total power at 100 MS/s, encoder as gates | 20 mW | 14.3 | | | | met |
-| Peak latch input gate, coarse comparator fully switched (project row) | 1.32 V | 1.353 | 1.340 | 1.379 | 1.343 | missed |
+| Peak latch input gate, coarse comparator fully switched (project row) | 1.32 V | 1.369 | 1.357 | 1.395 | 1.359 | missed |
 | Wrong comparator decisions in six cycles (project row) | 0 | 0 | 0 | 0 | 0 | met |
 | SNDR at 5 MHz, model | 35 dB | | | | | not built |
 | Model against transistor INL | 0.25 LSB | | | | | not built |
