@@ -34,7 +34,7 @@ def offset_deck(common_mode):
     the decision by a halving step, so the input converges on the offset."""
     stop = FIRST_EDGE + CYCLES * PERIOD
     lines = ["* Trafold mismatch sample, comparator offsets", *header_lines(), ".param trim_offset_word=8", ".param trim_gain_word=8"]
-    lines += ["xbias IBIAS VBP VBPC VDDA 0 trafold_bias", "xclock CLK CLKL VDDD 0 trafold_clock_driver",
+    lines += ["xbias IBIAS VBP VBPC VBCAS VBN VDDA 0 trafold_bias", "xclock CLK CLKL VDDD 0 trafold_clock_driver",
               "cwire_clock CLKL 0 570f",
               f"vwindow WINDOW 0 pulse(0 1 {FIRST_EDGE + 3e-9} 10p 10p 1.99n {PERIOD})"]
     step = f"{SEARCH_RANGE / 2e-9}"

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.table import BadInput, check_log  # noqa: E402
 
-TAPS = [f"TM{-k}" if k < 0 else f"T{k}" for k in range(-24, 85, 4)]
+TAPS = [f"TM{-k}" if k < 0 else f"T{k}" for k in range(-40, 101, 4)]
 RING = [f"R{n}" for n in range(32)]
 DONE = "trafold bench done"
 
@@ -37,8 +37,8 @@ def front_end(words):
     for b in range(4):
         lines.append(f"xshift_offset{b} TRIM_OFFSET{b} OFFSET{b} OFFSETB{b} VDDA VDDD 0 trafold_level_shifter")
         lines.append(f"xshift_gain{b} TRIM_GAIN{b} GAIN{b} GAINB{b} VDDA VDDD 0 trafold_level_shifter")
-    lines.append("xbias IBIAS VBP VBPC VDDA 0 trafold_bias")
-    lines.append(f"xcore VIN {' '.join(TAPS)} VBP VBPC {' '.join(RING)} VDDA 0 trafold_core")
+    lines.append("xbias IBIAS VBP VBPC VBCAS VBN VDDA 0 trafold_bias")
+    lines.append(f"xcore VIN {' '.join(TAPS)} VBP VBPC VBCAS VBN {' '.join(RING)} VDDA 0 trafold_core")
     return lines
 
 

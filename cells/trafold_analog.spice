@@ -2,7 +2,7 @@
 .subckt trafold_analog VIN VREFP VREFN IBIAS CLK TRIM_OFFSET0 TRIM_OFFSET1 TRIM_OFFSET2 TRIM_OFFSET3 TRIM_GAIN0 TRIM_GAIN1 TRIM_GAIN2 TRIM_GAIN3 FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15 COARSE0 COARSE1 COARSE2 VDDA VDDD VSS
 
 * reference ladder and trim
-xladder VREFP VREFN TM24 TM20 TM16 TM12 TM8 TM4 T0 T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 T64 T68 T72 T76 T80 T84 OFFSET0 OFFSET1 OFFSET2 OFFSET3 OFFSETB0 OFFSETB1 OFFSETB2 OFFSETB3 GAIN0 GAIN1 GAIN2 GAIN3 GAINB0 GAINB1 GAINB2 GAINB3 VSS trafold_ladder
+xladder VREFP VREFN TM40 TM36 TM32 TM28 TM24 TM20 TM16 TM12 TM8 TM4 T0 T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 T64 T68 T72 T76 T80 T84 T88 T92 T96 T100 OFFSET0 OFFSET1 OFFSET2 OFFSET3 OFFSETB0 OFFSETB1 OFFSETB2 OFFSETB3 GAIN0 GAIN1 GAIN2 GAIN3 GAINB0 GAINB1 GAINB2 GAINB3 VSS trafold_ladder
 xshift_offset0 TRIM_OFFSET0 OFFSET0 OFFSETB0 VDDA VDDD VSS trafold_level_shifter
 xshift_offset1 TRIM_OFFSET1 OFFSET1 OFFSETB1 VDDA VDDD VSS trafold_level_shifter
 xshift_offset2 TRIM_OFFSET2 OFFSET2 OFFSETB2 VDDA VDDD VSS trafold_level_shifter
@@ -13,10 +13,10 @@ xshift_gain2 TRIM_GAIN2 GAIN2 GAINB2 VDDA VDDD VSS trafold_level_shifter
 xshift_gain3 TRIM_GAIN3 GAIN3 GAINB3 VDDA VDDD VSS trafold_level_shifter
 
 * bias
-xbias IBIAS VBP VBPC VDDA VSS trafold_bias
+xbias IBIAS VBP VBPC VBCAS VBN VDDA VSS trafold_bias
 
 * folders, loads and ring
-xcore VIN TM24 TM20 TM16 TM12 TM8 TM4 T0 T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 T64 T68 T72 T76 T80 T84 VBP VBPC R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 R17 R18 R19 R20 R21 R22 R23 R24 R25 R26 R27 R28 R29 R30 R31 VDDA VSS trafold_core
+xcore VIN TM40 TM36 TM32 TM28 TM24 TM20 TM16 TM12 TM8 TM4 T0 T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 T64 T68 T72 T76 T80 T84 T88 T92 T96 T100 VBP VBPC VBCAS VBN R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 R17 R18 R19 R20 R21 R22 R23 R24 R25 R26 R27 R28 R29 R30 R31 VDDA VSS trafold_core
 
 * clock
 xclock CLK CLKL VDDD VSS trafold_clock_driver
