@@ -13,20 +13,25 @@ def ideal(k):
 
 
 def crossings(inputs, signal):
-    """(input, slope) at each zero crossing of signal, by linear interpolation."""
+    """(input, slope) at each zero crossing of signal, by linear interpolation.
+
+    A run of samples that are exactly zero counts as one crossing at its middle, in either
+    direction, when the samples on its two sides have opposite signs."""
+    if any(after <= before for before, after in zip(inputs, inputs[1:])):
+        raise BadInput("the input sweep does not rise")
     found = []
-    for i in range(len(signal) - 1):
-        a, b = signal[i], signal[i + 1]
-        if a == 0.0 and i > 0:
+    previous = None
+    for i, value in enumerate(signal):
+        if value == 0.0:
             continue
-        if (a < 0.0) != (b < 0.0) or a == 0.0:
-            step = inputs[i + 1] - inputs[i]
-            if step <= 0:
-                raise BadInput("the input sweep does not rise")
-            if b == a:
-                continue
-            at = inputs[i] + step * (-a) / (b - a)
-            found.append((at, (b - a) / step))
+        if previous is not None and (signal[previous] < 0.0) != (value < 0.0):
+            a, b = signal[previous], value
+            if i == previous + 1:
+                at = inputs[previous] + (inputs[i] - inputs[previous]) * (-a) / (b - a)
+            else:
+                at = (inputs[previous + 1] + inputs[i - 1]) / 2
+            found.append((at, (b - a) / (inputs[i] - inputs[previous])))
+        previous = i
     return found
 
 

@@ -6,7 +6,7 @@ import pytest
 
 from measure import LSB
 from measure.codes import codes_in_order, sample_codes
-from measure.linearity import figures, ideal, rms_error, transitions, worst
+from measure.linearity import crossings, figures, ideal, rms_error, transitions, worst
 from measure.settling import settle_time
 from measure.table import BadInput, check_log, read_table
 
@@ -167,3 +167,46 @@ def test_log_check_rejects_bad_logs(name):
 
 def test_log_check_accepts_a_finished_log():
     assert "Total" in check_log(CASES / "log_good.log", "trafold bench done")
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_crossing_on_a_sample(direction):
+    print(f"signal exactly zero at a sweep point, direction {direction:+d}")
+    inputs = [0.1 * i for i in range(11)]
+    signal = [direction * (v - 0.5) for v in inputs]
+    signal[5] = 0.0
+    found = crossings(inputs, signal)
+    assert len(found) == 1
+    at, slope = found[0]
+    assert at == pytest.approx(0.5)
+    assert slope == pytest.approx(direction * 1.0)
+
+
+def test_crossing_on_a_run_of_zeros():
+    print("falling signal held at zero for three sweep points")
+    inputs = [0.1 * i for i in range(11)]
+    signal = [0.4, 0.3, 0.2, 0.1, 0.0, 0.0, 0.0, -0.1, -0.2, -0.3, -0.4]
+    found = crossings(inputs, signal)
+    assert [round(at, 6) for at, _ in found] == [0.5]
+    assert found[0][1] < 0
+
+
+def test_touching_zero_is_no_crossing():
+    print("signal that touches zero and turns back")
+    inputs = [0.1 * i for i in range(5)]
+    assert crossings(inputs, [0.2, 0.1, 0.0, 0.1, 0.2]) == []
+    assert crossings(inputs, [0.0, 0.1, 0.2, 0.1, 0.0]) == []
+
+
+def test_falling_transition_on_a_sample_is_found():
+    print("folding transfer with a falling transition exactly on a sweep point")
+    step = 0.0002
+    inputs, signals = folding_signals({})
+    falling = 16 + 1
+    n = falling % 16
+    index = min(range(len(inputs)), key=lambda i: abs(inputs[i] - ideal(falling)))
+    signals[n][index] = 0.0
+    found, problems = transitions(inputs, signals)
+    assert problems == []
+    assert falling in found
+    assert found[falling][0] == pytest.approx(inputs[index], abs=step)
