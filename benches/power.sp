@@ -11,8 +11,10 @@
 .include trafold_sources.spice
 .include ../trim/words.spice
 
-* mid-scale input through 50 ohm
-vinput vin_src 0 1.05
+* full-scale 5 MHz sine through 50 ohm
+* The phase puts its rising zero crossing at 75 ns, so the measured 100 ns sweep the whole
+* range once and every comparator, set-reset latch and output bit toggles.
+vinput vin_src 0 sin(1.05 0.25 5meg 0 0 -135)
 rinput vin_src VIN 50
 
 * reset released before the first clock edge

@@ -11,7 +11,8 @@
 .include ../trim/words.spice
 
 * full-scale steps both ways through 50 ohm with 200 ps edges
-vinput vin_src 0 pwl(0 0.80 5n 0.80 5.2n 1.30 35n 1.30 35.2n 0.80 65n 0.80)
+* Each step gets 50 ns, so that a slow signal still settles inside its own window.
+vinput vin_src 0 pwl(0 0.80 5n 0.80 5.2n 1.30 55n 1.30 55.2n 0.80 105n 0.80)
 rinput vin_src VIN 50
 
 xconverter VIN VREFP VREFN IBIAS CLK TRIM_OFFSET0 TRIM_OFFSET1 TRIM_OFFSET2 TRIM_OFFSET3 TRIM_GAIN0 TRIM_GAIN1 TRIM_GAIN2 TRIM_GAIN3
@@ -49,7 +50,7 @@ dc vinput 0.78 1.32 0.5m
 wrdata slopes.txt v(xconverter.r0) v(xconverter.r1) v(xconverter.r2) v(xconverter.r3) v(xconverter.r4) v(xconverter.r5) v(xconverter.r6) v(xconverter.r7) v(xconverter.r8) v(xconverter.r9) v(xconverter.r10) v(xconverter.r11) v(xconverter.r12) v(xconverter.r13) v(xconverter.r14) v(xconverter.r15) v(xconverter.r16) v(xconverter.r17) v(xconverter.r18) v(xconverter.r19) v(xconverter.r20) v(xconverter.r21) v(xconverter.r22) v(xconverter.r23) v(xconverter.r24) v(xconverter.r25) v(xconverter.r26) v(xconverter.r27) v(xconverter.r28) v(xconverter.r29) v(xconverter.r30) v(xconverter.r31)
 
 * Step the input both ways
-tran 50p 65n
+tran 50p 105n
 wrdata steps.txt v(xconverter.r0) v(xconverter.r1) v(xconverter.r2) v(xconverter.r3) v(xconverter.r4) v(xconverter.r5) v(xconverter.r6) v(xconverter.r7) v(xconverter.r8) v(xconverter.r9) v(xconverter.r10) v(xconverter.r11) v(xconverter.r12) v(xconverter.r13) v(xconverter.r14) v(xconverter.r15) v(xconverter.r16) v(xconverter.r17) v(xconverter.r18) v(xconverter.r19) v(xconverter.r20) v(xconverter.r21) v(xconverter.r22) v(xconverter.r23) v(xconverter.r24) v(xconverter.r25) v(xconverter.r26) v(xconverter.r27) v(xconverter.r28) v(xconverter.r29) v(xconverter.r30) v(xconverter.r31)
 rusage totcputime
 echo "trafold bench done"

@@ -13,7 +13,7 @@ from measure.settling import settle_time  # noqa: E402
 from measure.table import BadInput, check_log, read_table  # noqa: E402
 
 RING = [f"v(xconverter.r{n})" for n in range(32)]
-STEPS = [(5.1e-9, 35e-9), (35.1e-9, 65e-9)]
+STEPS = [(5.1e-9, 55e-9), (55.1e-9, 105e-9)]
 PERIOD = 10e-9
 BOUND = 0.5
 
@@ -23,7 +23,7 @@ def main():
     try:
         check_log(folder / "run.log", "trafold bench done")
         sweep = read_table(folder / "slopes.txt", RING, end=1.32)
-        steps = read_table(folder / "steps.txt", RING, end=65e-9)
+        steps = read_table(folder / "steps.txt", RING, end=105e-9)
         inputs = sweep[next(iter(sweep))]
         times = steps[next(iter(steps))]
         worst = 0.0
@@ -40,7 +40,8 @@ def main():
                 final = sum(tail) / len(tail)
                 settled = settle_time([t for t, _ in window], [v for _, v in window], start, slope, BOUND, final)
                 if settled > stop - start - PERIOD:
-                    print(f"settling: signal {n} had not settled before the last period of its window")
+                    raise BadInput(f"signal {n} has not settled before the last period of its window "
+                                   f"after the step at {start * 1e9:.1f} ns, so it has no settling time")
                 worst = max(worst, settled)
                 print(f"settling: signal {n}, step at {start * 1e9:.1f} ns: {settled * 1e9:.3f} ns, slope {slope * 1e3:.3f} mV/LSB")
     except BadInput as error:
