@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -14,17 +15,91 @@ from measure.linearity import FOLDS, ideal, rms_error, transitions  # noqa: E402
 from measure.table import BadInput, read_table  # noqa: E402
 
 START, STOP, STEP = 0.76, 1.34, 0.0005
+CLASS_STEP = 0.002
+DEVICES = {"sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_lv_nmos", "rppd"}
+
+# mismatch classes by cell and instance name
+CLASSES = ["pairs", "tails", "cascodes", "sinks", "loads", "ring", "bias", "ladder"]
+CLASS_RULES = [
+    ("ladder", r"trafold_ladder.*|trafold_level_shifter", r".*"),
+    ("bias", r"trafold_bias", r".*"),
+    ("pairs", r"trafold_core.*", r"xin|xtap"),
+    ("tails", r"trafold_core.*", r"xsource|xcascode"),
+    ("cascodes", r"trafold_core", r"xcascode\d+"),
+    ("sinks", r"trafold_core", r"xsink\d+"),
+    ("loads", r"trafold_core", r"xload\d+"),
+    ("ring", r"trafold_core", r"xring\d+"),
+]
 SEARCH_RANGE = 8e-3
 CYCLES = 8
 PERIOD = 10e-9
 FIRST_EDGE = 5e-9
 
 
-def sweep_deck():
-    lines = ["* Trafold mismatch sample, core sweep", *header_lines(), *front_end((8, 8))]
-    lines += ["vinput VIN 0 1.0", f".dc vinput {START} {STOP} {STEP}", ".control", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=10", "run", "wrdata ring.txt " + " ".join(f"v({node})" for node in RING), f'echo "{DONE}"', ".endc", ".end", ""]
+def sweep_deck(header=None, step=STEP, table="ring.txt"):
+    lines = ["* Trafold mismatch sample, core sweep", *(header or header_lines()), *front_end((8, 8))]
+    lines += ["vinput VIN 0 1.0", f".dc vinput {START} {STOP} {step}", ".control", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=10", "run", f"wrdata {table} " + " ".join(f"v({node})" for node in RING), f'echo "{DONE}"', ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def levels_of(folder, table):
+    """Transition levels and slopes of the 16 folding signals in one sweep table."""
+    data = read_table(folder / table, [f"v({node.lower()})" for node in RING], end=STOP)
+    inputs = data[next(iter(data))]
+    ring = [data[f"v(r{n})"] for n in range(32)]
+    signals = [[a - b for a, b in zip(ring[n], ring[n + 16])] for n in range(FOLDS)]
+    found, problems = transitions(inputs, signals)
+    return found, problems, inputs, ring
+
+
+def device_class(cell, instance):
+    """The device class whose mismatch a device of the front end adds to a transition."""
+    for name, cell_pattern, instance_pattern in CLASS_RULES:
+        if re.fullmatch(cell_pattern, cell) and re.fullmatch(instance_pattern, instance, re.I):
+            return name
+    raise BadInput(f"device {instance} of {cell} belongs to no mismatch class")
+
+
+def netlist_with_one_class(text, keep):
+    """The cells with the mismatch of every device outside class keep switched off (mm_ok=0)."""
+    lines, cell = [], None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            cell = words[1]
+        elif words[:1] == [".ends"]:
+            cell = None
+        elif cell and words and words[0][:1].lower() == "x" and any(word in DEVICES for word in words):
+            if device_class(cell, words[0]) != keep:
+                line += " mm_ok=0"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def class_errors(folder):
+    """RMS transition error that each device class adds alone, against the sweep without mismatch.
+
+    Each class runs with the same seed as the sample, but with the other classes' mismatch off
+    the kit draws its devices' values anew, so a share is the class's spread, not its part of
+    this very sample."""
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    header = os.environ["SIGNOFF_HEADER"]
+    shares = {}
+    for name in [*CLASSES, "none"]:
+        path = folder / f"cells_{name}.spice"
+        path.write_text(netlist_with_one_class(netlist, name))
+        lines = [f'.include "{header}"', f'.include "{path}"', *header_lines()[2:]]
+        run(sweep_deck(lines, CLASS_STEP, f"ring_{name}.txt"), f"sweep_{name}", folder)
+        found, _, _, _ = levels_of(folder, f"ring_{name}.txt")
+        shares[name] = {k: level for k, (level, _) in found.items()}
+    reference = shares.pop("none")
+    result = {"systematic": rms_error(reference)}
+    for name, levels in shares.items():
+        if any(k not in levels or k not in reference for k in range(1, 64)):
+            raise BadInput(f"the sweep with only {name} mismatch lost a transition")
+        result[name] = math.sqrt(sum(((levels[k] - reference[k]) / LSB) ** 2 for k in range(1, 64)) / 63)
+    return result
 
 
 def offset_deck(common_mode):
@@ -79,16 +154,13 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         run(sweep_deck(), "sweep", folder)
-        data = read_table(folder / "ring.txt", [f"v({node.lower()})" for node in RING], end=STOP)
-        inputs = data[next(iter(data))]
-        ring = [data[f"v(r{n})"] for n in range(32)]
-        signals = [[a - b for a, b in zip(ring[n], ring[n + 16])] for n in range(FOLDS)]
-        found, problems = transitions(inputs, signals)
+        found, problems, inputs, ring = levels_of(folder, "ring.txt")
         for problem in problems:
             print(f"mismatch: {problem}")
         middle = min(range(len(inputs)), key=lambda i: abs(inputs[i] - 1.05))
         common_mode = sum(ring[n][middle] for n in range(32)) / 32
         offsets = offsets_from(run(offset_deck(f"{common_mode:.4f}"), "offsets", folder))
+        shares = class_errors(folder)
     except BadInput as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
@@ -103,6 +175,10 @@ def main():
     print(f"transition_error_rms_lsb = {rms_error(levels):.6g}")
     print(f"folder_error_rms_lsb = {rms_error(folder_only):.6g}")
     print(f"comparator_offset_rms_mv = {spread * 1e3:.6g}")
+    comparator = {k: ideal(k) + offsets[k % FOLDS] / slope for k, (_, slope) in found.items()}
+    shares["comparators"] = rms_error(comparator)
+    for name in [*CLASSES, "comparators", "systematic"]:
+        print(f"share_{name}_lsb = {shares[name]:.6g}")
     return 0
 
 
