@@ -29,6 +29,7 @@ CLASS_RULES = [
     ("sinks", r"trafold_core", r"xsink\d+"),
     ("loads", r"trafold_core", r"xload\d+"),
     ("ring", r"trafold_core", r"xring\d+"),
+    ("comparators", r"trafold_comparator|trafold_clock_driver", r".*"),
 ]
 SEARCH_RANGE = 8e-3
 CYCLES = 8
