@@ -14,8 +14,8 @@ from measure import LSB  # noqa: E402
 from measure.linearity import FOLDS, ideal, rms_error, transitions  # noqa: E402
 from measure.table import BadInput, read_table  # noqa: E402
 
-START, STOP, STEP = 0.76, 1.34, 0.0005
-CLASS_STEP = 0.002
+START, STOP, STEP = 0.76, 1.34, 0.001
+CLASS_STEP = 0.004
 DEVICES = {"sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_lv_nmos", "rppd"}
 
 # mismatch classes by cell and instance name
