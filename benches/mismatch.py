@@ -18,18 +18,18 @@ START, STOP, STEP = 0.76, 1.34, 0.001
 CLASS_STEP = 0.004
 DEVICES = {"sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_lv_nmos", "rppd"}
 
-# mismatch classes by cell and instance name
+# mismatch classes, by cell and by the nets a device touches, so that an extraction sorts alike
 CLASSES = ["pairs", "tails", "cascodes", "sinks", "loads", "ring", "bias", "ladder"]
-CLASS_RULES = [
-    ("ladder", r"trafold_ladder.*|trafold_level_shifter", r".*"),
-    ("bias", r"trafold_bias", r".*"),
-    ("pairs", r"trafold_core.*", r"xin|xtap"),
-    ("tails", r"trafold_core.*", r"xsource|xcascode"),
-    ("cascodes", r"trafold_core", r"xcascode\d+"),
-    ("sinks", r"trafold_core", r"xsink\d+"),
-    ("loads", r"trafold_core", r"xload\d+"),
-    ("ring", r"trafold_core", r"xring\d+"),
-    ("comparators", r"trafold_comparator|trafold_clock_driver", r".*"),
+CELL_CLASSES = [
+    ("ladder", r"trafold_ladder.*|trafold_level_shifter"),
+    ("bias", r"trafold_bias"),
+    ("comparators", r"trafold_comparator|trafold_clock_driver"),
+]
+GATE_CLASSES = [
+    ("pairs", r"VIN|TAP|T\d+|TM\d+"),
+    ("tails", r"VBP|VBPC"),
+    ("cascodes", r"VBCAS"),
+    ("sinks", r"VBN"),
 ]
 SEARCH_RANGE = 8e-3
 CYCLES = 8
@@ -54,12 +54,18 @@ def levels_of(folder, table):
     return found, problems, inputs, ring
 
 
-def device_class(cell, instance):
+def device_class(cell, model, nodes):
     """The device class whose mismatch a device of the front end adds to a transition."""
-    for name, cell_pattern, instance_pattern in CLASS_RULES:
-        if re.fullmatch(cell_pattern, cell) and re.fullmatch(instance_pattern, instance, re.I):
+    for name, pattern in CELL_CLASSES:
+        if re.fullmatch(pattern, cell):
             return name
-    raise BadInput(f"device {instance} of {cell} belongs to no mismatch class")
+    if model == "rppd":
+        grounded = sum(node.upper() == "VSS" for node in nodes[:2])
+        return "loads" if grounded == 1 else "ring"
+    for name, pattern in GATE_CLASSES:
+        if re.fullmatch(pattern, nodes[1], re.I):
+            return name
+    raise BadInput(f"a {model} on {' '.join(nodes)} in {cell} belongs to no mismatch class")
 
 
 def netlist_with_one_class(text, keep):
@@ -72,7 +78,9 @@ def netlist_with_one_class(text, keep):
         elif words[:1] == [".ends"]:
             cell = None
         elif cell and words and words[0][:1].lower() == "x" and any(word in DEVICES for word in words):
-            if device_class(cell, words[0]) != keep:
+            model = next(word for word in words if word in DEVICES)
+            nodes = words[1:words.index(model)]
+            if device_class(cell, model, nodes) != keep:
                 line += " mm_ok=0"
         lines.append(line)
     return "\n".join(lines) + "\n"

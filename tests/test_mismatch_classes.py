@@ -1,0 +1,64 @@
+"""Unit tests of the mismatch bench's device classes"""
+
+import pytest
+
+from benches.mismatch import device_class, netlist_with_one_class
+from measure.table import BadInput
+
+SCHEMATIC = """* cells
+.subckt trafold_core_pair VIN TAP DIN DTAP VBP VBPC VDDA
+xsource mid VBP VDDA VDDA sg13_hv_pmos w=40u l=2u m=5
+xin DIN VIN CS VDDA sg13_hv_pmos w=320u l=0.4u ng=16
+xtap DTAP TAP CS VDDA sg13_hv_pmos w=320u l=0.4u ng=16
+.ends trafold_core_pair
+.subckt trafold_core VIN T0 VBP VBPC VBCAS VBN R0 R1 VDDA VSS
+xcascode0 R0 VBCAS sum0 sum0 sg13_hv_pmos w=240u l=0.4u ng=12
+xload0 R0 VSS VSS rppd w=6u l=115u b=0
+xring0 R0 R1 VSS rppd w=2u l=36.7u b=0
+.ends trafold_core
+"""
+
+EXTRACTED = """* trafold_core, extracted
+.subckt trafold_core VIN T48 VBP VBPC VBCAS VBN R0 R1 VDDA VSS
+X0 xfold0_t48_cs T48 sum16 VDDA sg13_hv_pmos w=320u l=0.4u ng=16 pre_layout=0
+X1 VDDA VBP xfold3_t76_mid VDDA sg13_hv_pmos w=200u l=2u ng=10 pre_layout=0
+X2 R0 VBN VSS VSS sg13_hv_nmos w=260u l=10u ng=13 pre_layout=0
+X3 VSS VSS VSS rppd w=2u l=36.7u
+X4 R0 R1 VSS rppd w=2u l=36.7u
+Cw0 R0 VSS 1e-15
+.ends trafold_core
+"""
+
+
+@pytest.mark.parametrize("cell, model, nodes, expected", [
+    ("trafold_core_pair", "sg13_hv_pmos", ["DIN", "VIN", "CS", "VDDA"], "pairs"),
+    ("trafold_core_pair", "sg13_hv_pmos", ["DTAP", "TAP", "CS", "VDDA"], "pairs"),
+    ("trafold_core_pair", "sg13_hv_pmos", ["mid", "VBP", "VDDA", "VDDA"], "tails"),
+    ("trafold_core", "sg13_hv_pmos", ["xfold0_t48_cs", "T48", "sum16", "VDDA"], "pairs"),
+    ("trafold_core", "sg13_hv_pmos", ["R0", "VBCAS", "sum0", "sum0"], "cascodes"),
+    ("trafold_core", "sg13_hv_nmos", ["R0", "VBN", "VSS", "VSS"], "sinks"),
+    ("trafold_core", "rppd", ["R0", "VSS", "VSS"], "loads"),
+    ("trafold_core", "rppd", ["R0", "R1", "VSS"], "ring"),
+    ("trafold_ladder", "rppd", ["A", "B", "VSS"], "ladder"),
+    ("trafold_comparator", "sg13_lv_nmos", ["SP", "OUTN", "TAIL", "VSS"], "comparators"),
+])
+def test_device_class(cell, model, nodes, expected):
+    print(f"{model} on {' '.join(nodes)} in {cell}")
+    assert device_class(cell, model, nodes) == expected
+
+
+def test_unknown_device_fails():
+    print("a core device on no known net")
+    with pytest.raises(BadInput):
+        device_class("trafold_core", "sg13_hv_pmos", ["A", "B", "C", "VDDA"])
+
+
+@pytest.mark.parametrize("netlist", [SCHEMATIC, EXTRACTED])
+def test_only_one_class_keeps_mismatch(netlist):
+    print("every device but the pairs gets mm_ok=0")
+    lines = netlist_with_one_class(netlist, "pairs").splitlines()
+    devices = [line for line in lines if line[:1].lower() == "x"]
+    kept = [line for line in devices if not line.endswith("mm_ok=0")]
+    assert kept and all("VIN" in line or " T" in line or "TAP" in line for line in kept)
+    assert len(kept) < len(devices)
+    assert not any(line.startswith("Cw") and "mm_ok" in line for line in lines)
