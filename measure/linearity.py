@@ -90,6 +90,29 @@ def worst(values):
     return max(abs(value) for value in values)
 
 
+def interpolation_error(levels):
+    """Largest distance in LSB of an interpolated transition from the line between the folder
+    transitions on either side of it (every fourth transition is a folder crossing).
+
+    Returns (error, transition)."""
+    worst, where = None, None
+    for k in range(1, CODES):
+        if k % 4 == 0:
+            continue
+        low, high = k - k % 4, k - k % 4 + 4
+        if any(j not in levels for j in (low, high, k)):
+            if 0 < low and high < CODES:
+                raise BadInput(f"transition {k} or a folder transition beside it is missing")
+            continue
+        line = levels[low] + (levels[high] - levels[low]) * (k - low) / 4
+        error = abs(levels[k] - line) / LSB
+        if worst is None or error > worst:
+            worst, where = error, k
+    if worst is None:
+        raise BadInput("no interpolated transition between two folder transitions")
+    return worst, where
+
+
 def rms_error(levels):
     """RMS over k = 1..63 of the transition error in LSB."""
     if any(k not in levels for k in range(1, CODES)):

@@ -6,7 +6,7 @@ import pytest
 
 from measure import LSB
 from measure.codes import codes_in_order, sample_codes
-from measure.linearity import crossings, figures, ideal, rms_error, transitions, worst
+from measure.linearity import crossings, figures, ideal, interpolation_error, rms_error, transitions, worst
 from measure.settling import settle_time
 from measure.table import BadInput, check_log, read_table
 
@@ -210,3 +210,34 @@ def test_falling_transition_on_a_sample_is_found():
     assert problems == []
     assert falling in found
     assert found[falling][0] == pytest.approx(inputs[index], abs=step)
+
+
+def test_interpolation_error_of_an_ideal_ring():
+    print("evenly interpolated transitions")
+    levels = {k: ideal(k) for k in range(1, 64)}
+    error, _ = interpolation_error(levels)
+    assert error == pytest.approx(0.0, abs=1e-9)
+
+
+def test_interpolation_error_of_one_interpolated_transition():
+    print("transition 6 moved up by 0.3 LSB")
+    levels = {k: ideal(k) for k in range(1, 64)}
+    levels[6] += 0.3 * LSB
+    error, where = interpolation_error(levels)
+    assert (round(error, 6), where) == (0.3, 6)
+
+
+def test_interpolation_error_follows_a_moved_folder_transition():
+    print("folder transition 8 moved down by 0.4 LSB, its neighbours left in place")
+    levels = {k: ideal(k) for k in range(1, 64)}
+    levels[8] -= 0.4 * LSB
+    error, where = interpolation_error(levels)
+    assert error == pytest.approx(0.3)
+    assert where in (7, 9)
+
+
+def test_interpolation_error_needs_every_transition():
+    print("transition 30 missing")
+    levels = {k: ideal(k) for k in range(1, 64) if k != 30}
+    with pytest.raises(BadInput):
+        interpolation_error(levels)
