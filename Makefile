@@ -4,10 +4,29 @@ PYTHON ?= python3
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 TYPICAL_LIB = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIG = signoff/trafold.toml
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all test ramp signoff check clean
+.PHONY: all test ramp signoff check clean layout layout-plot
 
-all: build/cosim/trafold_encoder.vvp build/encoder/trafold_encoder_gates.spice
+all: build/cosim/trafold_encoder.vvp build/encoder/trafold_encoder_gates.spice layout
+
+# Drawn core, its extraction, and the extraction with parallel fingers merged
+layout: build/extracted/trafold_core_merged.spice
+
+build/gds/trafold_core.gds: layout/trafold_core.py cells/trafold_core.spice
+	mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/trafold_core.py
+
+build/extracted/trafold_core.spice: build/gds/trafold_core.gds cells/trafold_core.spice signoff/trafold_core.toml
+	signoff extract signoff/trafold_core.toml trafold_core
+
+build/extracted/trafold_core_merged.spice: build/extracted/trafold_core.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
+
+# Picture of the drawn core for the documents
+layout-plot: build/gds/trafold_core.gds
+	$(PYTHON_KLAYOUT) layout/plot_layout.py $< doc/trafold_core_layout.png
 
 # Encoder for the ngspice co-simulation
 build/cosim/trafold_encoder.vvp: rtl/trafold_encoder.sv benches/trafold_encoder_cosim.sv
