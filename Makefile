@@ -19,7 +19,7 @@ build/gds/trafold_core.gds: layout/trafold_core.py cells/trafold_core.spice
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/trafold_core.py
 
 build/extracted/trafold_core.spice: build/gds/trafold_core.gds cells/trafold_core.spice signoff/trafold_core.toml
-	signoff extract signoff/trafold_core.toml trafold_core
+	signoff extract signoff/trafold_core.toml -D extracted= trafold_core
 
 build/extracted/trafold_core_merged.spice: build/extracted/trafold_core.spice layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py $< $@
