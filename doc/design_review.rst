@@ -111,3 +111,67 @@ in ``signoff/pending``.
      - None needed. signoff runs a row with samples at its typical corner only, so the
        30 samples run once, and the drift of the ladder between corners does not enter.
      - ``mismatch``
+
+Second review: the core's second cut
+------------------------------------
+
+The first cut missed settling, the gain error at slow and the mismatch row, so the core was
+planned again and the new plan was reviewed by hand calculation and a small linear model of
+the ring, with no circuit simulation. Each finding below is fixed in the second cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 11
+     - One load discharges four ring nodes, so with 0.35 pF a node and a gain of 2 the
+       slowest differential ring mode is 7.5 to 9.6 ns. Gain and time constant rise
+       together (G/tau about k g0/sum C), and sinks raise both.
+     - serious
+     - The load is chosen from the settling row first and the gain is read off. The
+       comparator input is cut to 25 to 50 fF a node, and g0 is raised inside the power
+       limit.
+     - ``core_step`` prints folding_gain and ring_tau_ns at tt and slow (``make blocks``);
+       ``settling``; ``transition_sigma``
+   * - 12
+     - While a common source slews, its pair gives no current, so a step leaves about
+       58 LSB of input-referred error at slow, and 0.5 LSB takes ln(E0/0.5) time constants
+       after the slew.
+     - serious
+     - Settling is budgeted as slew plus ln(E0/0.5 LSB) time constants, in both step
+       directions, with pairs sized for a 2 ns slew at slow.
+     - ``settling`` (both steps, slow and slow_cold); ``core_step`` prints slew_ns
+   * - 13
+     - Sinks on the summing node starve both output cascodes for 4 to 5 ns after a rising
+       step.
+     - serious
+     - The sinks sit on the ring folder nodes, on the load side of the cascodes, and are
+       sized against the smallest transient current of their node.
+     - ``core_step`` prints the smallest cascode and sink currents in both step directions
+   * - 14
+     - Nine 500 um drains on a summing node under a cascode that carries 1.5 tails give a
+       1.2 ns pole.
+     - serious
+     - The cascode carries the whole output current.
+     - ``core_step``; ``settling``
+   * - 15
+     - The mismatch budget left out switched-tail and comparator terms and took the worst
+       of 30 samples as 1.2 times the mean.
+     - serious
+     - Mean budget 0.134 LSB (worst of 30 about 0.195): tail units of four times the area,
+       large sinks, comparator share 0.08 LSB.
+     - ``transition_sigma``; the ``mismatch`` bench prints each device class's share
+       (share_pairs_lsb, share_tails_lsb, and so on)
+   * - 16
+     - The window that saturates to codes 0 and 63 was given in volts, and at slow the
+       outer crossings move 1 to 2 LSB inward.
+     - moderate
+     - The window is stated in LSB (-14 to 78), and headroom is checked at 1.4094 V.
+     - ``tests/encoder_tb.sv`` across -14 to 78 LSB with coarse errors up to 5 LSB; the
+       window measured at each corner comes with the datasheet and stands in
+       ``signoff/pending`` until then
