@@ -10,8 +10,8 @@
 .include trafold_sources.spice
 .include ../trim/words.spice
 
-* input ramp from 0.78 V to 1.32 V over 256 samples, through 50 ohm
-vinput vin_src 0 pwl(0 0.78 10n 0.78 2570n 1.32 2700n 1.32)
+* input ramp from 0.78 V to 1.32 V over 221 samples, 3.2 a code, through 50 ohm
+vinput vin_src 0 pwl(0 0.78 10n 0.78 2220n 1.32 2350n 1.32)
 rinput vin_src VIN 50
 
 * reset released before the first clock edge
@@ -52,7 +52,7 @@ cload_coarse0 COARSE0 0 3f
 cload_coarse1 COARSE1 0 3f
 cload_coarse2 COARSE2 0 3f
 
-.tran 0.5n 2600n
+.tran 0.5n 2250n
 .save v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) v(VIN)
 
 .control

@@ -12,7 +12,7 @@ from measure.table import BadInput, check_log, read_table  # noqa: E402
 
 PERIOD = 10e-9
 FIRST_FALLING_EDGE = 10e-9
-STOP = 2600e-9
+STOP = 2250e-9
 BITS = [f"v(dout{bit})" for bit in range(5, -1, -1)]
 
 
