@@ -7,12 +7,14 @@ CONFIG = signoff/trafold.toml
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all test ramp signoff check clean layout layout-plot
+.PHONY: all test ramp signoff check clean gds layout layout-plot
 
 all: build/cosim/trafold_encoder.vvp build/encoder/trafold_encoder_gates.spice layout
 
 # Drawn core, its extraction, and the extraction with parallel fingers merged
 layout: build/extracted/trafold_core_merged.spice
+
+gds: build/gds/trafold_core.gds
 
 build/gds/trafold_core.gds: layout/trafold_core.py cells/trafold_core.spice
 	mkdir -p $(@D)
