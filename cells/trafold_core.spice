@@ -6,96 +6,124 @@
 * tail
 * Five units as one m=5 device: the model divides the mismatch sigma by sqrt(m), so the tail
 * current spreads as five separate units would, at a fifth of the simulation cost.
-xsource mid VBP VDDA VDDA sg13_hv_pmos w=20u l=1u m=5 as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ five bias units, 100 uA
-xcascode CS VBPC mid VDDA sg13_hv_pmos w=20u l=0.5u m=5 as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ five cascode units
+xsource mid VBP VDDA VDDA sg13_hv_pmos w=40u l=2u m=5 as=13.6p ad=13.6p ps=40.68u pd=40.68u  $ five bias units of 20 uA, 0.06 % a tail
+xcascode CS VBPC mid VDDA sg13_hv_pmos w=40u l=1u m=5 as=13.6p ad=13.6p ps=40.68u pd=40.68u  $ five cascode units
 
-* input pair, wells on CS
-xin DIN VIN CS CS sg13_hv_pmos w=1600u l=0.4u ng=80 as=310p ad=304p ps=1671u pd=1630.4u  $ W/L 4000 keeps 50 uA in weak inversion, steep enough at 110 C that pairs 125 mV apart cancel little
-xtap DTAP TAP CS CS sg13_hv_pmos w=1600u l=0.4u ng=80 as=310p ad=304p ps=1671u pd=1630.4u  $ matched to xin
+* input pair, wells on VDDA
+xin DIN VIN CS VDDA sg13_hv_pmos w=320u l=0.4u ng=16 as=61.2p ad=54.4p ps=186.1u pd=165.4u  $ 0.156 uA/um at balance slews the common source in 2 ns at slow
+xtap DTAP TAP CS VDDA sg13_hv_pmos w=320u l=0.4u ng=16 as=61.2p ad=54.4p ps=186.1u pd=165.4u  $ matches xin
 .ends trafold_core_pair
 
-.subckt trafold_core VIN TM24 TM20 TM16 TM12 TM8 TM4 T0 T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44
-+ T48 T52 T56 T60 T64 T68 T72 T76 T80 T84 VBP VBPC R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14
-+ R15 R16 R17 R18 R19 R20 R21 R22 R23 R24 R25 R26 R27 R28 R29 R30 R31 VDDA VSS
+.subckt trafold_core VIN TM40 TM36 TM32 TM28 TM24 TM20 TM16 TM12 TM8 TM4 T0 T4 T8 T12 T16 T20 T24 T28
++ T32 T36 T40 T44 T48 T52 T56 T60 T64 T68 T72 T76 T80 T84 T88 T92 T96 T100 VBP VBPC VBCAS VBN
++ R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 R17 R18 R19 R20 R21 R22 R23 R24 R25 R26 R27 R28 R29 R30 R31 VDDA VSS
 
 * folder 0
-xfold0_tm16 VIN TM16 R0 R16 VBP VBPC VDDA trafold_core_pair
-xfold0_t0 VIN T0 R16 R0 VBP VBPC VDDA trafold_core_pair
-xfold0_t16 VIN T16 R0 R16 VBP VBPC VDDA trafold_core_pair
-xfold0_t32 VIN T32 R16 R0 VBP VBPC VDDA trafold_core_pair
-xfold0_t48 VIN T48 R0 R16 VBP VBPC VDDA trafold_core_pair
-xfold0_t64 VIN T64 R16 R0 VBP VBPC VDDA trafold_core_pair
-xfold0_t80 VIN T80 R0 R16 VBP VBPC VDDA trafold_core_pair
+xfold0_tm32 VIN TM32 sum16 sum0 VBP VBPC VDDA trafold_core_pair
+xfold0_tm16 VIN TM16 sum0 sum16 VBP VBPC VDDA trafold_core_pair
+xfold0_t0 VIN T0 sum16 sum0 VBP VBPC VDDA trafold_core_pair
+xfold0_t16 VIN T16 sum0 sum16 VBP VBPC VDDA trafold_core_pair
+xfold0_t32 VIN T32 sum16 sum0 VBP VBPC VDDA trafold_core_pair
+xfold0_t48 VIN T48 sum0 sum16 VBP VBPC VDDA trafold_core_pair
+xfold0_t64 VIN T64 sum16 sum0 VBP VBPC VDDA trafold_core_pair
+xfold0_t80 VIN T80 sum0 sum16 VBP VBPC VDDA trafold_core_pair
+xfold0_t96 VIN T96 sum16 sum0 VBP VBPC VDDA trafold_core_pair
 
 * folder 1
-xfold1_tm12 VIN TM12 R4 R20 VBP VBPC VDDA trafold_core_pair
-xfold1_t4 VIN T4 R20 R4 VBP VBPC VDDA trafold_core_pair
-xfold1_t20 VIN T20 R4 R20 VBP VBPC VDDA trafold_core_pair
-xfold1_t36 VIN T36 R20 R4 VBP VBPC VDDA trafold_core_pair
-xfold1_t52 VIN T52 R4 R20 VBP VBPC VDDA trafold_core_pair
-xfold1_t68 VIN T68 R20 R4 VBP VBPC VDDA trafold_core_pair
-xfold1_t84 VIN T84 R4 R20 VBP VBPC VDDA trafold_core_pair
+xfold1_tm28 VIN TM28 sum20 sum4 VBP VBPC VDDA trafold_core_pair
+xfold1_tm12 VIN TM12 sum4 sum20 VBP VBPC VDDA trafold_core_pair
+xfold1_t4 VIN T4 sum20 sum4 VBP VBPC VDDA trafold_core_pair
+xfold1_t20 VIN T20 sum4 sum20 VBP VBPC VDDA trafold_core_pair
+xfold1_t36 VIN T36 sum20 sum4 VBP VBPC VDDA trafold_core_pair
+xfold1_t52 VIN T52 sum4 sum20 VBP VBPC VDDA trafold_core_pair
+xfold1_t68 VIN T68 sum20 sum4 VBP VBPC VDDA trafold_core_pair
+xfold1_t84 VIN T84 sum4 sum20 VBP VBPC VDDA trafold_core_pair
+xfold1_t100 VIN T100 sum20 sum4 VBP VBPC VDDA trafold_core_pair
 
 * folder 2
-xfold2_tm24 VIN TM24 R24 R8 VBP VBPC VDDA trafold_core_pair
-xfold2_tm8 VIN TM8 R8 R24 VBP VBPC VDDA trafold_core_pair
-xfold2_t8 VIN T8 R24 R8 VBP VBPC VDDA trafold_core_pair
-xfold2_t24 VIN T24 R8 R24 VBP VBPC VDDA trafold_core_pair
-xfold2_t40 VIN T40 R24 R8 VBP VBPC VDDA trafold_core_pair
-xfold2_t56 VIN T56 R8 R24 VBP VBPC VDDA trafold_core_pair
-xfold2_t72 VIN T72 R24 R8 VBP VBPC VDDA trafold_core_pair
+xfold2_tm40 VIN TM40 sum8 sum24 VBP VBPC VDDA trafold_core_pair
+xfold2_tm24 VIN TM24 sum24 sum8 VBP VBPC VDDA trafold_core_pair
+xfold2_tm8 VIN TM8 sum8 sum24 VBP VBPC VDDA trafold_core_pair
+xfold2_t8 VIN T8 sum24 sum8 VBP VBPC VDDA trafold_core_pair
+xfold2_t24 VIN T24 sum8 sum24 VBP VBPC VDDA trafold_core_pair
+xfold2_t40 VIN T40 sum24 sum8 VBP VBPC VDDA trafold_core_pair
+xfold2_t56 VIN T56 sum8 sum24 VBP VBPC VDDA trafold_core_pair
+xfold2_t72 VIN T72 sum24 sum8 VBP VBPC VDDA trafold_core_pair
+xfold2_t88 VIN T88 sum8 sum24 VBP VBPC VDDA trafold_core_pair
 
 * folder 3
-xfold3_tm20 VIN TM20 R28 R12 VBP VBPC VDDA trafold_core_pair
-xfold3_tm4 VIN TM4 R12 R28 VBP VBPC VDDA trafold_core_pair
-xfold3_t12 VIN T12 R28 R12 VBP VBPC VDDA trafold_core_pair
-xfold3_t28 VIN T28 R12 R28 VBP VBPC VDDA trafold_core_pair
-xfold3_t44 VIN T44 R28 R12 VBP VBPC VDDA trafold_core_pair
-xfold3_t60 VIN T60 R12 R28 VBP VBPC VDDA trafold_core_pair
-xfold3_t76 VIN T76 R28 R12 VBP VBPC VDDA trafold_core_pair
+xfold3_tm36 VIN TM36 sum12 sum28 VBP VBPC VDDA trafold_core_pair
+xfold3_tm20 VIN TM20 sum28 sum12 VBP VBPC VDDA trafold_core_pair
+xfold3_tm4 VIN TM4 sum12 sum28 VBP VBPC VDDA trafold_core_pair
+xfold3_t12 VIN T12 sum28 sum12 VBP VBPC VDDA trafold_core_pair
+xfold3_t28 VIN T28 sum12 sum28 VBP VBPC VDDA trafold_core_pair
+xfold3_t44 VIN T44 sum28 sum12 VBP VBPC VDDA trafold_core_pair
+xfold3_t60 VIN T60 sum12 sum28 VBP VBPC VDDA trafold_core_pair
+xfold3_t76 VIN T76 sum28 sum12 VBP VBPC VDDA trafold_core_pair
+xfold3_t92 VIN T92 sum12 sum28 VBP VBPC VDDA trafold_core_pair
+
+* output cascodes into the ring folder nodes
+xcascode0 R0 VBCAS sum0 sum0 sg13_hv_pmos w=240u l=0.4u ng=12 as=47.6p ad=40.8p ps=144.8u pd=124.1u  $ holds the summing node near 1.4 V, about 0.25 ns with its 9 drains
+xcascode4 R4 VBCAS sum4 sum4 sg13_hv_pmos w=240u l=0.4u ng=12 as=47.6p ad=40.8p ps=144.8u pd=124.1u  $ matches xcascode0
+xcascode8 R8 VBCAS sum8 sum8 sg13_hv_pmos w=240u l=0.4u ng=12 as=47.6p ad=40.8p ps=144.8u pd=124.1u  $ matches xcascode0
+xcascode12 R12 VBCAS sum12 sum12 sg13_hv_pmos w=240u l=0.4u ng=12 as=47.6p ad=40.8p ps=144.8u pd=124.1u  $ matches xcascode0
+xcascode16 R16 VBCAS sum16 sum16 sg13_hv_pmos w=240u l=0.4u ng=12 as=47.6p ad=40.8p ps=144.8u pd=124.1u  $ matches xcascode0
+xcascode20 R20 VBCAS sum20 sum20 sg13_hv_pmos w=240u l=0.4u ng=12 as=47.6p ad=40.8p ps=144.8u pd=124.1u  $ matches xcascode0
+xcascode24 R24 VBCAS sum24 sum24 sg13_hv_pmos w=240u l=0.4u ng=12 as=47.6p ad=40.8p ps=144.8u pd=124.1u  $ matches xcascode0
+xcascode28 R28 VBCAS sum28 sum28 sg13_hv_pmos w=240u l=0.4u ng=12 as=47.6p ad=40.8p ps=144.8u pd=124.1u  $ matches xcascode0
+
+* common-mode sinks
+xsink0 R0 VBN VSS VSS sg13_hv_nmos w=260u l=10u ng=13 as=47.6p ad=47.6p ps=144.8u pd=144.8u  $ takes part of the common current, so the loads can be larger
+xsink4 R4 VBN VSS VSS sg13_hv_nmos w=260u l=10u ng=13 as=47.6p ad=47.6p ps=144.8u pd=144.8u  $ matches xsink0
+xsink8 R8 VBN VSS VSS sg13_hv_nmos w=260u l=10u ng=13 as=47.6p ad=47.6p ps=144.8u pd=144.8u  $ matches xsink0
+xsink12 R12 VBN VSS VSS sg13_hv_nmos w=260u l=10u ng=13 as=47.6p ad=47.6p ps=144.8u pd=144.8u  $ matches xsink0
+xsink16 R16 VBN VSS VSS sg13_hv_nmos w=260u l=10u ng=13 as=47.6p ad=47.6p ps=144.8u pd=144.8u  $ matches xsink0
+xsink20 R20 VBN VSS VSS sg13_hv_nmos w=260u l=10u ng=13 as=47.6p ad=47.6p ps=144.8u pd=144.8u  $ matches xsink0
+xsink24 R24 VBN VSS VSS sg13_hv_nmos w=260u l=10u ng=13 as=47.6p ad=47.6p ps=144.8u pd=144.8u  $ matches xsink0
+xsink28 R28 VBN VSS VSS sg13_hv_nmos w=260u l=10u ng=13 as=47.6p ad=47.6p ps=144.8u pd=144.8u  $ matches xsink0
 
 * output loads
-xload0 R0 VSS VSS rppd w=6.4u l=66.5u b=0  $ 350 uA average sets the ring common mode, 425 um2 for matching
-xload4 R4 VSS VSS rppd w=6.4u l=66.5u b=0  $ 350 uA average sets the ring common mode, 425 um2 for matching
-xload8 R8 VSS VSS rppd w=6.4u l=66.5u b=0  $ 350 uA average sets the ring common mode, 425 um2 for matching
-xload12 R12 VSS VSS rppd w=6.4u l=66.5u b=0  $ 350 uA average sets the ring common mode, 425 um2 for matching
-xload16 R16 VSS VSS rppd w=6.4u l=66.5u b=0  $ 350 uA average sets the ring common mode, 425 um2 for matching
-xload20 R20 VSS VSS rppd w=6.4u l=66.5u b=0  $ 350 uA average sets the ring common mode, 425 um2 for matching
-xload24 R24 VSS VSS rppd w=6.4u l=66.5u b=0  $ 350 uA average sets the ring common mode, 425 um2 for matching
-xload28 R28 VSS VSS rppd w=6.4u l=66.5u b=0  $ 350 uA average sets the ring common mode, 425 um2 for matching
+xload0 R0 VSS VSS rppd w=6u l=115u b=0  $ sets the ring common mode near 0.95 V
+xload4 R4 VSS VSS rppd w=6u l=115u b=0  $ matches xload0
+xload8 R8 VSS VSS rppd w=6u l=115u b=0  $ matches xload0
+xload12 R12 VSS VSS rppd w=6u l=115u b=0  $ matches xload0
+xload16 R16 VSS VSS rppd w=6u l=115u b=0  $ matches xload0
+xload20 R20 VSS VSS rppd w=6u l=115u b=0  $ matches xload0
+xload24 R24 VSS VSS rppd w=6u l=115u b=0  $ matches xload0
+xload28 R28 VSS VSS rppd w=6u l=115u b=0  $ matches xload0
 
-* interpolation ring
-xring0 R0 R1 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring1 R1 R2 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring2 R2 R3 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring3 R3 R4 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring4 R4 R5 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring5 R5 R6 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring6 R6 R7 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring7 R7 R8 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring8 R8 R9 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring9 R9 R10 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring10 R10 R11 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring11 R11 R12 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring12 R12 R13 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring13 R13 R14 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring14 R14 R15 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring15 R15 R16 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring16 R16 R17 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring17 R17 R18 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring18 R18 R19 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring19 R19 R20 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring20 R20 R21 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring21 R21 R22 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring22 R22 R23 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring23 R23 R24 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring24 R24 R25 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring25 R25 R26 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring26 R26 R27 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring27 R27 R28 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring28 R28 R29 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring29 R29 R30 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring30 R30 R31 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
-xring31 R31 R0 VSS rppd w=1u l=20.4u b=0  $ twice the load, so the ring divides the folding signal less
+* interpolation ring, closed from R31 onto R0 like every other segment
+xring0 R0 R1 VSS rppd w=2u l=36.7u b=0  $ three interpolated nodes between folder outputs
+xring1 R1 R2 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring2 R2 R3 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring3 R3 R4 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring4 R4 R5 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring5 R5 R6 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring6 R6 R7 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring7 R7 R8 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring8 R8 R9 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring9 R9 R10 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring10 R10 R11 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring11 R11 R12 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring12 R12 R13 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring13 R13 R14 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring14 R14 R15 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring15 R15 R16 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring16 R16 R17 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring17 R17 R18 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring18 R18 R19 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring19 R19 R20 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring20 R20 R21 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring21 R21 R22 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring22 R22 R23 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring23 R23 R24 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring24 R24 R25 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring25 R25 R26 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring26 R26 R27 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring27 R27 R28 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring28 R28 R29 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring29 R29 R30 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring30 R30 R31 VSS rppd w=2u l=36.7u b=0  $ matches xring0
+xring31 R31 R0 VSS rppd w=2u l=36.7u b=0  $ matches xring0
 
 .ends trafold_core
