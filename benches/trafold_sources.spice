@@ -1,8 +1,8 @@
 * Trafold bench sources
 
 * references and bias from the bench
-.param vrefp_level=1.5154
-.param vrefn_level=0.5241
+.param vrefp_level=1.6127
+.param vrefn_level=0.3842
 .param ibias_current=20u
 
 * supplies
