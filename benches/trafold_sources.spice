@@ -2,7 +2,7 @@
 
 * references and bias from the bench
 .param vrefp_level=1.6127
-.param vrefn_level=0.3842
+.param vrefn_level=0.3857
 .param ibias_current=20u
 
 * supplies

@@ -106,20 +106,20 @@ xr79 TM38 TM40 VSS trafold_ladder_unit  $ matches xr1
 * 4 LSB
 xr80 TM40 bottom3_1 VSS trafold_ladder_unit  $ matches xr1
 xr81 bottom3_1 bottom2 VSS trafold_ladder_unit  $ matches xr1
-xmbottom3 TM40 OFFSETB3 bottom2 VSS sg13_hv_nmos w=500u l=0.45u ng=50 as=95p ad=95p ps=529u pd=529u  $ one eighth of xmbottom0, residue in proportion to the leg
+xmbottom3 TM40 OFFSETB3 bottom2 VSS sg13_hv_nmos w=900u l=0.45u ng=90 as=171p ad=171p ps=952.2u pd=952.2u  $ one eighth of xmbottom0, residue in proportion to the leg
 * 2 LSB
 xr82 bottom2 bottom1 VSS trafold_ladder_unit  $ matches xr1
-xmbottom2 bottom2 OFFSETB2 bottom1 VSS sg13_hv_nmos w=1000u l=0.45u ng=100 as=190p ad=190p ps=1058u pd=1058u  $ a quarter of xmbottom0, residue in proportion to the leg
+xmbottom2 bottom2 OFFSETB2 bottom1 VSS sg13_hv_nmos w=1800u l=0.45u ng=180 as=342p ad=342p ps=1904.4u pd=1904.4u  $ a quarter of xmbottom0, residue in proportion to the leg
 * 1 LSB
 xr83 bottom1 bottom0 VSS trafold_ladder_unit  $ matches xr1
 xr84 bottom1 bottom0 VSS trafold_ladder_unit  $ matches xr1
-xmbottom1 bottom1 OFFSETB1 bottom0 VSS sg13_hv_nmos w=2000u l=0.45u ng=200 as=380p ad=380p ps=2116u pd=2116u  $ half of xmbottom0, residue in proportion to the leg
+xmbottom1 bottom1 OFFSETB1 bottom0 VSS sg13_hv_nmos w=3600u l=0.45u ng=360 as=684p ad=684p ps=3808.8u pd=3808.8u  $ half of xmbottom0, residue in proportion to the leg
 * 0.5 LSB
 xr85 bottom0 leg3 VSS trafold_ladder_unit  $ matches xr1
 xr86 bottom0 leg3 VSS trafold_ladder_unit  $ matches xr1
 xr87 bottom0 leg3 VSS trafold_ladder_unit  $ matches xr1
 xr88 bottom0 leg3 VSS trafold_ladder_unit  $ matches xr1
-xmbottom0 bottom0 OFFSETB0 leg3 VSS sg13_hv_nmos w=4000u l=0.45u ng=400 as=760p ad=760p ps=4232u pd=4232u  $ residue 0.04 LSB, and its drift offsets that of the top switches
+xmbottom0 bottom0 OFFSETB0 leg3 VSS sg13_hv_nmos w=7200u l=0.45u ng=720 as=1368p ad=1368p ps=7617.6u pd=7617.6u  $ residue 0.04 LSB, and its drift offsets that of the top switches
 
 * gain legs, bypassed when the bit is 1
 * a gain step is 1.25 LSB of string, so that the span of taps 0 to 64 moves 0.5 LSB
@@ -129,20 +129,20 @@ xr90 leg3_1 leg3_2 VSS trafold_ladder_unit  $ matches xr1
 xr91 leg3_2 leg3_3 VSS trafold_ladder_unit  $ matches xr1
 xr92 leg3_3 leg3_4 VSS trafold_ladder_unit  $ matches xr1
 xr93 leg3_4 leg2 VSS trafold_ladder_unit  $ matches xr1
-xmgain3 leg3 GAIN3 leg2 VSS sg13_hv_nmos w=750u l=0.45u ng=75 as=142.5p ad=142.5p ps=793.5u pd=793.5u  $ one eighth of xmgain0, residue in proportion to the leg
+xmgain3 leg3 GAIN3 leg2 VSS sg13_hv_nmos w=1250u l=0.45u ng=125 as=237.5p ad=237.5p ps=1322.5u pd=1322.5u  $ one eighth of xmgain0, residue in proportion to the leg
 * 5 LSB
 xr94 leg2 leg2_1 VSS trafold_ladder_unit  $ matches xr1
 xr95 leg2_1 leg2_h VSS trafold_ladder_unit  $ matches xr1
 xr96 leg2_h leg1 VSS trafold_ladder_unit  $ matches xr1
 xr97 leg2_h leg1 VSS trafold_ladder_unit  $ matches xr1
-xmgain2 leg2 GAIN2 leg1 VSS sg13_hv_nmos w=1500u l=0.45u ng=150 as=285p ad=285p ps=1587u pd=1587u  $ a quarter of xmgain0, residue in proportion to the leg
+xmgain2 leg2 GAIN2 leg1 VSS sg13_hv_nmos w=2500u l=0.45u ng=250 as=475p ad=475p ps=2645u pd=2645u  $ a quarter of xmgain0, residue in proportion to the leg
 * 2.5 LSB
 xr98 leg1 leg1_h VSS trafold_ladder_unit  $ matches xr1
 xr99 leg1_h leg0 VSS trafold_ladder_unit  $ matches xr1
 xr100 leg1_h leg0 VSS trafold_ladder_unit  $ matches xr1
 xr101 leg1_h leg0 VSS trafold_ladder_unit  $ matches xr1
 xr102 leg1_h leg0 VSS trafold_ladder_unit  $ matches xr1
-xmgain1 leg1 GAIN1 leg0 VSS sg13_hv_nmos w=3000u l=0.45u ng=300 as=570p ad=570p ps=3174u pd=3174u  $ half of xmgain0, residue in proportion to the leg
+xmgain1 leg1 GAIN1 leg0 VSS sg13_hv_nmos w=5000u l=0.45u ng=500 as=950p ad=950p ps=5290u pd=5290u  $ half of xmgain0, residue in proportion to the leg
 * 1.25 LSB
 xr103 leg0 leg0_h VSS trafold_ladder_unit  $ matches xr1
 xr104 leg0 leg0_h VSS trafold_ladder_unit  $ matches xr1
@@ -154,7 +154,7 @@ xr109 leg0_h VREFN VSS trafold_ladder_unit  $ matches xr1
 xr110 leg0_h VREFN VSS trafold_ladder_unit  $ matches xr1
 xr111 leg0_h VREFN VSS trafold_ladder_unit  $ matches xr1
 xr112 leg0_h VREFN VSS trafold_ladder_unit  $ matches xr1
-xmgain0 leg0 GAIN0 VREFN VSS sg13_hv_nmos w=6000u l=0.45u ng=600 as=1140p ad=1140p ps=6348u pd=6348u  $ residue 0.03 LSB on a 1.25 LSB leg
+xmgain0 leg0 GAIN0 VREFN VSS sg13_hv_nmos w=10000u l=0.45u ng=1000 as=1900p ad=1900p ps=10580u pd=10580u  $ residue 0.03 LSB on a 1.25 LSB leg
 
 * tap decoupling
 * graded with the Thevenin resistance of each tap, which peaks mid-string
