@@ -1,0 +1,1 @@
+"""Trim search of the Trafold ladder words"""
