@@ -7,7 +7,7 @@ xr A B VSS rppd w=20u l=1.25u  $ 2 LSB at 0.8 mA, wide so the 35 ohm um head is 
 
 .subckt trafold_ladder VREFP VREFN TM40 TM36 TM32 TM28 TM24 TM20 TM16 TM12 TM8 TM4 T0 T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 T64 T68 T72 T76 T80 T84 T88 T92 T96 T100 OFFSET0 OFFSET1 OFFSET2 OFFSET3 OFFSETB0 OFFSETB1 OFFSETB2 OFFSETB3 GAIN0 GAIN1 GAIN2 GAIN3 GAINB0 GAINB1 GAINB2 GAINB3 VSS
 
-* GAINB0 to GAINB3 are not used
+* OFFSET0 to OFFSET3 and GAINB0 to GAINB3 are not used
 
 * top offset legs, bypassed when the bit is 1
 * p-channel switches with each well on its upper node keep Vsg at about 1.6 V at every
@@ -119,7 +119,7 @@ xr85 bottom0 leg3 VSS trafold_ladder_unit  $ matches xr1
 xr86 bottom0 leg3 VSS trafold_ladder_unit  $ matches xr1
 xr87 bottom0 leg3 VSS trafold_ladder_unit  $ matches xr1
 xr88 bottom0 leg3 VSS trafold_ladder_unit  $ matches xr1
-xmbottom0 bottom0 OFFSETB0 leg3 VSS sg13_hv_nmos w=7200u l=0.45u ng=720 as=1368p ad=1368p ps=7617.6u pd=7617.6u  $ residue 0.04 LSB, and its drift offsets that of the top switches
+xmbottom0 bottom0 OFFSETB0 leg3 VSS sg13_hv_nmos w=7200u l=0.45u ng=720 as=1368p ad=1368p ps=7617.6u pd=7617.6u  $ residue 0.02 LSB, and its drift partly cancels that of the top switches
 
 * gain legs, bypassed when the bit is 1
 * a gain step is 1.25 LSB of string, so that the span of taps 0 to 64 moves 0.5 LSB
@@ -154,45 +154,47 @@ xr109 leg0_h VREFN VSS trafold_ladder_unit  $ matches xr1
 xr110 leg0_h VREFN VSS trafold_ladder_unit  $ matches xr1
 xr111 leg0_h VREFN VSS trafold_ladder_unit  $ matches xr1
 xr112 leg0_h VREFN VSS trafold_ladder_unit  $ matches xr1
-xmgain0 leg0 GAIN0 VREFN VSS sg13_hv_nmos w=10000u l=0.45u ng=1000 as=1900p ad=1900p ps=10580u pd=10580u  $ residue 0.03 LSB on a 1.25 LSB leg
+xmgain0 leg0 GAIN0 VREFN VSS sg13_hv_nmos w=10000u l=0.45u ng=1000 as=1900p ad=1900p ps=10580u pd=10580u  $ residue 0.02 LSB on a 1.25 LSB leg
 
 * tap decoupling
-* graded with the Thevenin resistance of each tap, which peaks mid-string
-xctm40 TM40 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xctm36 TM36 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xctm32 TM32 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xctm28 TM28 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xctm24 TM24 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xctm20 TM20 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xctm16 TM16 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xctm12 TM12 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xctm8 TM8 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xctm4 TM4 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct0 T0 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct4 T4 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct8 T8 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct12 T12 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct16 T16 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct20 T20 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct24 T24 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct28 T28 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct32 T32 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct36 T36 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct40 T40 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct44 T44 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct48 T48 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct52 T52 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct56 T56 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct60 T60 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct64 T64 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct68 T68 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct72 T72 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct76 T76 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct80 T80 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct84 T84 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct88 T88 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct92 T92 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct96 T96 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
-xct100 T100 VSS cap_cmim w=40u l=40u  $ holds the pair kickback of a full-scale step under 0.25 LSB
+* Every folder pair injects charge into its tap when the input steps, and the string
+* spreads it into one slow bow-shaped mode, so the caps are even over the middle and
+* smaller only near the references, which pin the ends.
+xctm40 TM40 VSS cap_cmim w=60u l=60u  $ smaller, VREFN nearby holds this tap
+xctm36 TM36 VSS cap_cmim w=65u l=65u  $ smaller, VREFN nearby holds this tap
+xctm32 TM32 VSS cap_cmim w=70u l=70u  $ smaller, VREFN nearby holds this tap
+xctm28 TM28 VSS cap_cmim w=75u l=75u  $ smaller, VREFN nearby holds this tap
+xctm24 TM24 VSS cap_cmim w=80u l=80u  $ smaller, VREFN nearby holds this tap
+xctm20 TM20 VSS cap_cmim w=85u l=85u  $ smaller, VREFN nearby holds this tap
+xctm16 TM16 VSS cap_cmim w=90u l=90u  $ smaller, VREFN nearby holds this tap
+xctm12 TM12 VSS cap_cmim w=95u l=95u  $ smaller, VREFN nearby holds this tap
+xctm8 TM8 VSS cap_cmim w=100u l=100u  $ smaller, VREFN nearby holds this tap
+xctm4 TM4 VSS cap_cmim w=105u l=105u  $ about 16 pF, holds a full-scale step under 0.25 LSB
+xct0 T0 VSS cap_cmim w=105u l=105u  $ matches xctm4
+xct4 T4 VSS cap_cmim w=105u l=105u  $ matches xctm4
+xct8 T8 VSS cap_cmim w=105u l=105u  $ matches xctm4
+xct12 T12 VSS cap_cmim w=105u l=105u  $ matches xctm4
+xct16 T16 VSS cap_cmim w=105u l=105u  $ matches xctm4
+xct20 T20 VSS cap_cmim w=105u l=105u  $ matches xctm4
+xct24 T24 VSS cap_cmim w=105u l=105u  $ matches xctm4
+xct28 T28 VSS cap_cmim w=105u l=105u  $ matches xctm4
+xct32 T32 VSS cap_cmim w=105u l=105u  $ matches xctm4
+xct36 T36 VSS cap_cmim w=105u l=105u  $ matches xctm4
+xct40 T40 VSS cap_cmim w=105u l=105u  $ matches xctm4
+xct44 T44 VSS cap_cmim w=105u l=105u  $ matches xctm4
+xct48 T48 VSS cap_cmim w=105u l=105u  $ matches xctm4
+xct52 T52 VSS cap_cmim w=105u l=105u  $ matches xctm4
+xct56 T56 VSS cap_cmim w=105u l=105u  $ matches xctm4
+xct60 T60 VSS cap_cmim w=105u l=105u  $ matches xctm4
+xct64 T64 VSS cap_cmim w=105u l=105u  $ matches xctm4
+xct68 T68 VSS cap_cmim w=105u l=105u  $ matches xctm4
+xct72 T72 VSS cap_cmim w=105u l=105u  $ matches xctm4
+xct76 T76 VSS cap_cmim w=105u l=105u  $ matches xctm4
+xct80 T80 VSS cap_cmim w=105u l=105u  $ matches xctm4
+xct84 T84 VSS cap_cmim w=105u l=105u  $ matches xctm4
+xct88 T88 VSS cap_cmim w=105u l=105u  $ matches xctm4
+xct92 T92 VSS cap_cmim w=100u l=100u  $ smaller, VREFP nearby holds this tap
+xct96 T96 VSS cap_cmim w=90u l=90u  $ smaller, VREFP nearby holds this tap
+xct100 T100 VSS cap_cmim w=75u l=75u  $ smaller, VREFP nearby holds this tap
 
 .ends trafold_ladder
