@@ -14,9 +14,13 @@ rbit bit_src bit 200
 
 xshift bit out outb vdda vddd 0 trafold_level_shifter
 
-* next stage: the largest ladder switch gates, top offset bit 0 on OUT and bottom offset bit 0 on OUTB
-xload1 0 out 0 0 sg13_hv_nmos w=8000u l=0.45u ng=400 as=1526p ad=1520p ps=8193u pd=8152u
-xload2 0 outb 0 0 sg13_hv_nmos w=3000u l=0.45u ng=150 as=576p ad=570p ps=3098u pd=3057u
+* next stage: the largest ladder switch gates
+* OUT as gain bit 0, OUTB as offset bit 0 (top p-channel switch near 1.6 V and bottom n-channel switch)
+vtop top 0 1.6
+vbottom bottom 0 0.39
+xload1 bottom out bottom 0 sg13_hv_nmos w=10000u l=0.45u ng=1000 as=1900p ad=1900p ps=10580u pd=10580u
+xload2 top outb top top sg13_hv_pmos w=12000u l=0.4u ng=1200 as=2280p ad=2280p ps=12696u pd=12696u
+xload3 bottom outb bottom 0 sg13_hv_nmos w=7200u l=0.45u ng=720 as=1368p ad=1368p ps=7617.6u pd=7617.6u
 
 .control
 tran 50p 2.02u
