@@ -56,3 +56,12 @@ check: all test
 	done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Trim words at 27 C typical: the whole trim bench, then the nominal search again on that
+# run's header and netlist, which writes trim/words.spice
+TRIM_RUN = build/signoff/trafold.sim.trim/spec/trim/tt
+.PHONY: trim
+trim:
+	signoff sim $(CONFIG) trim --corner tt
+	cd $(TRIM_RUN) && SIGNOFF_HEADER=$$PWD/header.spice SIGNOFF_NETLIST=$$PWD/cells.spice SIGNOFF_DIR=$$PWD \
+		$(PYTHON) $(CURDIR)/benches/trim.py --write --words-only

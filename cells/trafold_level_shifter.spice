@@ -19,7 +19,7 @@ xmp2 inb_hv in_hv VDDA VDDA sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u 
 xmp3 in_hv inb_hv VDDA VDDA sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ narrow and long, so it loses to the pull-down
 
 * output buffers
-* sized to charge up to 15 pF of ladder switch gate in tens of ns
+* sized for the 19 mm of ladder switch gate on an offset OUTB, about 30 ns at slow_cold
 xmn4 OUT inb_hv VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ charges 19 mm of switch gate in 30 ns
 xmp4 OUT inb_hv VDDA VDDA sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ charges 19 mm of switch gate in 30 ns
 xmn5 OUTB in_hv VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ charges 19 mm of switch gate in 30 ns

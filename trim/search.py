@@ -30,6 +30,8 @@ class Result:
     gain_word: int
     offset_residue_lsb: float
     gain_residue_lsb: float
+    offset_step_lsb: float
+    gain_step_lsb: float
     measurements: int
     history: list = field(default_factory=list)
 
@@ -50,7 +52,8 @@ def bisect(error, sign, step, name):
     """The word whose error is nearest zero, for an error that moves by sign * step a word.
 
     Sets the bits from the top down (4 trials), then compares the last word kept with its
-    upper neighbour, so that the residue is below half the measured local step."""
+    upper neighbour, so that the residue is below half the measured local step. Returns the
+    word, its residue and that step."""
     word = 0
     for bit in reversed(range(4)):
         trial = word | (1 << bit)
@@ -75,7 +78,7 @@ def bisect(error, sign, step, name):
     if abs(residue) > 0.5 * step_found:
         raise TrimError(f"{name}: residue {residue:+.3f} LSB at word {best} is more than half of its "
                         f"step of {step_found:.3f} LSB, so the error is beyond the trim range")
-    return best, residue
+    return best, residue, step_found
 
 
 def search(measure):
@@ -98,7 +101,8 @@ def search(measure):
                   f"t{HIGH} - t{LOW} {gain_error(found):+.3f} LSB", flush=True)
         return cache[key]
 
-    gain, _ = bisect(lambda w: gain_error(levels(MIDDLE, w)), GAIN_SIGN, GAIN_STEP_LSB, "gain")
-    offset, offset_residue = bisect(lambda w: offset_error(levels(w, gain)), OFFSET_SIGN, OFFSET_STEP_LSB, "offset")
+    gain, _, gain_step = bisect(lambda w: gain_error(levels(MIDDLE, w)), GAIN_SIGN, GAIN_STEP_LSB, "gain")
+    offset, offset_residue, offset_step = bisect(lambda w: offset_error(levels(w, gain)), OFFSET_SIGN,
+                                                 OFFSET_STEP_LSB, "offset")
     final = levels(offset, gain)
-    return Result(offset, gain, offset_residue, gain_error(final), len(cache), history)
+    return Result(offset, gain, offset_residue, gain_error(final), offset_step, gain_step, len(cache), history)
