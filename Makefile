@@ -58,10 +58,11 @@ check: all test
 	@cat signoff/pending
 
 # Trim words at 27 C typical: the whole trim bench, then the nominal search again on that
-# run's header and netlist, which writes trim/words.spice
-TRIM_RUN = build/signoff/trafold.sim.trim/spec/trim/tt
+# run's header, netlist and ngspice start-up file, which writes trim/words.spice
+TRIM_RUN = build/signoff/trafold.sim.trim
 .PHONY: trim
 trim:
 	signoff sim $(CONFIG) trim --corner tt
-	cd $(TRIM_RUN) && SIGNOFF_HEADER=$$PWD/header.spice SIGNOFF_NETLIST=$$PWD/cells.spice SIGNOFF_DIR=$$PWD \
+	cd $(TRIM_RUN)/spec/trim/tt && SPICE_USERINIT_DIR=$(CURDIR)/$(TRIM_RUN)/spice PDK=ihp-sg13g2 \
+		SIGNOFF_HEADER=$$PWD/header.spice SIGNOFF_NETLIST=$$PWD/cells.spice SIGNOFF_DIR=$$PWD \
 		$(PYTHON) $(CURDIR)/benches/trim.py --write --words-only

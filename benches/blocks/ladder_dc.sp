@@ -44,9 +44,15 @@ set vbit = "$&vbit"
 let tap0_v = v(t0)
 let tap64_v = v(t64)
 let ladder_current_ma = -i(vrefp) * 1e3
+let tap0_error_lsb = (v(t0) - 0.80) / $lsb
+let tap32_error_lsb = (v(t32) - 1.05) / $lsb
+let tap64_error_lsb = (v(t64) - 1.30) / $lsb
 print tap0_v
 print tap64_v
 print ladder_current_ma
+print tap0_error_lsb
+print tap32_error_lsb
+print tap64_error_lsb
 
 * step the offset word with the gain word at 8
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
