@@ -160,41 +160,41 @@ xmgain0 leg0 GAIN0 VREFN VSS sg13_hv_nmos w=10000u l=0.45u ng=1000 as=1900p ad=1
 * Every folder pair injects charge into its tap when the input steps, and the string
 * spreads it into one slow bow-shaped mode, so the caps are even over the middle and
 * smaller only near the references, which pin the ends.
-xctm40 TM40 VSS cap_cmim w=60u l=60u  $ smaller, VREFN nearby holds this tap
-xctm36 TM36 VSS cap_cmim w=65u l=65u  $ smaller, VREFN nearby holds this tap
-xctm32 TM32 VSS cap_cmim w=70u l=70u  $ smaller, VREFN nearby holds this tap
-xctm28 TM28 VSS cap_cmim w=75u l=75u  $ smaller, VREFN nearby holds this tap
-xctm24 TM24 VSS cap_cmim w=80u l=80u  $ smaller, VREFN nearby holds this tap
-xctm20 TM20 VSS cap_cmim w=85u l=85u  $ smaller, VREFN nearby holds this tap
-xctm16 TM16 VSS cap_cmim w=90u l=90u  $ smaller, VREFN nearby holds this tap
-xctm12 TM12 VSS cap_cmim w=95u l=95u  $ smaller, VREFN nearby holds this tap
-xctm8 TM8 VSS cap_cmim w=100u l=100u  $ smaller, VREFN nearby holds this tap
-xctm4 TM4 VSS cap_cmim w=105u l=105u  $ about 16 pF, holds a full-scale step under 0.25 LSB
-xct0 T0 VSS cap_cmim w=105u l=105u  $ matches xctm4
-xct4 T4 VSS cap_cmim w=105u l=105u  $ matches xctm4
-xct8 T8 VSS cap_cmim w=105u l=105u  $ matches xctm4
-xct12 T12 VSS cap_cmim w=105u l=105u  $ matches xctm4
-xct16 T16 VSS cap_cmim w=105u l=105u  $ matches xctm4
-xct20 T20 VSS cap_cmim w=105u l=105u  $ matches xctm4
-xct24 T24 VSS cap_cmim w=105u l=105u  $ matches xctm4
-xct28 T28 VSS cap_cmim w=105u l=105u  $ matches xctm4
-xct32 T32 VSS cap_cmim w=105u l=105u  $ matches xctm4
-xct36 T36 VSS cap_cmim w=105u l=105u  $ matches xctm4
-xct40 T40 VSS cap_cmim w=105u l=105u  $ matches xctm4
-xct44 T44 VSS cap_cmim w=105u l=105u  $ matches xctm4
-xct48 T48 VSS cap_cmim w=105u l=105u  $ matches xctm4
-xct52 T52 VSS cap_cmim w=105u l=105u  $ matches xctm4
-xct56 T56 VSS cap_cmim w=105u l=105u  $ matches xctm4
-xct60 T60 VSS cap_cmim w=105u l=105u  $ matches xctm4
-xct64 T64 VSS cap_cmim w=105u l=105u  $ matches xctm4
-xct68 T68 VSS cap_cmim w=105u l=105u  $ matches xctm4
-xct72 T72 VSS cap_cmim w=105u l=105u  $ matches xctm4
-xct76 T76 VSS cap_cmim w=105u l=105u  $ matches xctm4
-xct80 T80 VSS cap_cmim w=105u l=105u  $ matches xctm4
-xct84 T84 VSS cap_cmim w=105u l=105u  $ matches xctm4
-xct88 T88 VSS cap_cmim w=105u l=105u  $ matches xctm4
-xct92 T92 VSS cap_cmim w=100u l=100u  $ smaller, VREFP nearby holds this tap
-xct96 T96 VSS cap_cmim w=90u l=90u  $ smaller, VREFP nearby holds this tap
-xct100 T100 VSS cap_cmim w=75u l=75u  $ smaller, VREFP nearby holds this tap
+xctm40 TM40 VSS cap_cmim w=63u l=63u  $ smaller, VREFN nearby holds this tap
+xctm36 TM36 VSS cap_cmim w=68u l=68u  $ smaller, VREFN nearby holds this tap
+xctm32 TM32 VSS cap_cmim w=73u l=73u  $ smaller, VREFN nearby holds this tap
+xctm28 TM28 VSS cap_cmim w=79u l=79u  $ smaller, VREFN nearby holds this tap
+xctm24 TM24 VSS cap_cmim w=84u l=84u  $ smaller, VREFN nearby holds this tap
+xctm20 TM20 VSS cap_cmim w=89u l=89u  $ smaller, VREFN nearby holds this tap
+xctm16 TM16 VSS cap_cmim w=94u l=94u  $ smaller, VREFN nearby holds this tap
+xctm12 TM12 VSS cap_cmim w=100u l=100u  $ smaller, VREFN nearby holds this tap
+xctm8 TM8 VSS cap_cmim w=105u l=105u  $ smaller, VREFN nearby holds this tap
+xctm4 TM4 VSS cap_cmim w=110u l=110u  $ about 18 pF, holds a full-scale step under 0.25 LSB at fast
+xct0 T0 VSS cap_cmim w=110u l=110u  $ matches xctm4
+xct4 T4 VSS cap_cmim w=110u l=110u  $ matches xctm4
+xct8 T8 VSS cap_cmim w=110u l=110u  $ matches xctm4
+xct12 T12 VSS cap_cmim w=110u l=110u  $ matches xctm4
+xct16 T16 VSS cap_cmim w=110u l=110u  $ matches xctm4
+xct20 T20 VSS cap_cmim w=110u l=110u  $ matches xctm4
+xct24 T24 VSS cap_cmim w=110u l=110u  $ matches xctm4
+xct28 T28 VSS cap_cmim w=110u l=110u  $ matches xctm4
+xct32 T32 VSS cap_cmim w=110u l=110u  $ matches xctm4
+xct36 T36 VSS cap_cmim w=110u l=110u  $ matches xctm4
+xct40 T40 VSS cap_cmim w=110u l=110u  $ matches xctm4
+xct44 T44 VSS cap_cmim w=110u l=110u  $ matches xctm4
+xct48 T48 VSS cap_cmim w=110u l=110u  $ matches xctm4
+xct52 T52 VSS cap_cmim w=110u l=110u  $ matches xctm4
+xct56 T56 VSS cap_cmim w=110u l=110u  $ matches xctm4
+xct60 T60 VSS cap_cmim w=110u l=110u  $ matches xctm4
+xct64 T64 VSS cap_cmim w=110u l=110u  $ matches xctm4
+xct68 T68 VSS cap_cmim w=110u l=110u  $ matches xctm4
+xct72 T72 VSS cap_cmim w=110u l=110u  $ matches xctm4
+xct76 T76 VSS cap_cmim w=110u l=110u  $ matches xctm4
+xct80 T80 VSS cap_cmim w=110u l=110u  $ matches xctm4
+xct84 T84 VSS cap_cmim w=110u l=110u  $ matches xctm4
+xct88 T88 VSS cap_cmim w=110u l=110u  $ matches xctm4
+xct92 T92 VSS cap_cmim w=105u l=105u  $ smaller, VREFP nearby holds this tap
+xct96 T96 VSS cap_cmim w=94u l=94u  $ smaller, VREFP nearby holds this tap
+xct100 T100 VSS cap_cmim w=79u l=79u  $ smaller, VREFP nearby holds this tap
 
 .ends trafold_ladder
