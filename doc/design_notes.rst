@@ -336,8 +336,8 @@ not at fast (0.259 LSB), so the middle caps are 110 um. The comparators on T12, 
 are not in this bench.
 
 Operating point dominates the trim sweeps
------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A first trim bench swept t6 and t58 in two .dc windows, each with its own operating point,
 and one measurement took about 9 s, of which about 3 s went to each operating point. One
-sweep across both windows takes about 6 s, so the bench uses one.
+sweep across both windows takes about 6 to 8 s on a shared machine, so the bench uses one.
