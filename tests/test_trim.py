@@ -6,7 +6,8 @@ import pytest
 
 from measure import LSB
 from measure.linearity import ideal
-from trim.search import TrimError, search
+from benches.trim import coupling, expected_words
+from trim.search import Result, TrimError, search
 
 PIVOT = 100
 
@@ -113,3 +114,26 @@ def test_nan_level_fails():
 def test_empty_measurement_fails():
     with pytest.raises(TrimError):
         search(lambda offset, gain: None)
+
+
+def nominal_result(history=()):
+    return Result(8, 8, 0.0, 0.0, 0.5, 0.5 * 52 / 64, 7, list(history))
+
+
+def test_words_for_shifted_references():
+    references = (1.6, 0.4)
+    shift = 2 * LSB
+    # Both references up by 2 LSB lift every tap by 2 LSB: four offset steps down
+    assert expected_words(nominal_result(), (shift, shift), references, -0.75) == (4, 8)
+    assert expected_words(nominal_result(), (-shift, -shift), references, -0.75) == (12, 8)
+    # Apart by 2 LSB each: t58 - t6 grows by 1.354 LSB (3 gain steps down), t6 falls by 0.510 LSB
+    # and rises 2.25 LSB with the three gain steps
+    assert expected_words(nominal_result(), (shift, -shift), references, -0.75) == (5, 5)
+    assert expected_words(nominal_result(), (-shift, shift), references, -0.75) == (11, 11)
+
+
+def test_coupling_from_gain_search():
+    history = [(8, g, 0.3 - 0.75 * (g - 8), 0.0) for g in (8, 4, 6, 7)] + [(5, 7, -1.0, 0.0)]
+    assert coupling(nominal_result(history)) == pytest.approx(-0.75)
+    with pytest.raises(TrimError):
+        coupling(nominal_result(history[:1]))
