@@ -77,3 +77,13 @@ check: all test
 	done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Trim words at 27 C typical: the whole trim bench, then the nominal search again on that
+# run's header, netlist and ngspice start-up file, which writes trim/words.spice
+TRIM_RUN = build/signoff/trafold.sim.trim
+.PHONY: trim
+trim:
+	signoff sim $(CONFIG) trim --corner tt
+	cd $(TRIM_RUN)/spec/trim/tt && SPICE_USERINIT_DIR=$(CURDIR)/$(TRIM_RUN)/spice PDK=ihp-sg13g2 \
+		SIGNOFF_HEADER=$$PWD/header.spice SIGNOFF_NETLIST=$$PWD/cells.spice SIGNOFF_DIR=$$PWD \
+		$(PYTHON) $(CURDIR)/benches/trim.py --write --words-only
