@@ -53,11 +53,12 @@ xcoarse1 VINC1 T32 CLKL COARSE1 VBP VBPC VDDA VDDD VSS trafold_comparator
 xcoarse2 VINC2 T52 CLKL COARSE2 VBP VBPC VDDA VDDD VSS trafold_comparator
 
 * estimated wire loads
-* VIN runs about 1 mm of Metal2 past 28 pair gates and 3 coarse inputs
-cwire_vin VIN VSS 120f
-* bias lines about 1 mm each to 47 tails
-cwire_vbp VBP VSS 120f
-cwire_vbpc VBPC VSS 120f
+* The core's own wiring comes from its extraction, so only the lines outside it are estimated.
+* VIN runs about 300 um of Metal2 from the core to the 3 coarse inputs
+cwire_vin VIN VSS 40f
+* bias lines about 500 um each from the core to 19 preamplifier tails
+cwire_vbp VBP VSS 60f
+cwire_vbpc VBPC VSS 60f
 * clock line about 19 x 150 um of Metal2 at 0.2 fF/um
 cwire_clock CLKL VSS 570f
 * ring node to its preamplifier, about 100 um
