@@ -23,8 +23,8 @@ build/gds/trafold_core.gds: layout/trafold_core.py cells/trafold_core.spice
 build/extracted/trafold_core.spice: build/gds/trafold_core.gds cells/trafold_core.spice signoff/trafold_core.toml
 	signoff extract signoff/trafold_core.toml -D extracted= trafold_core
 
-build/extracted/trafold_core_merged.spice: build/extracted/trafold_core.spice layout/merge_fingers.py
-	$(PYTHON) layout/merge_fingers.py $< $@
+build/extracted/trafold_core_merged.spice: build/extracted/trafold_core.spice cells/trafold_core.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< cells/trafold_core.spice $@
 
 # Picture of the drawn core for the documents
 layout-plot: build/gds/trafold_core.gds

@@ -21,8 +21,53 @@ def value(text):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
-def merge(lines):
-    """Lines of a flat netlist with every set of parallel fingers written as one device."""
+def schematic_counts(text, top):
+    """How many devices of the schematic stand in parallel, by (model, gate, body, {drain, source}, l).
+
+    The top cell is flattened one level of subcircuits deep, and an inner net n of instance x
+    is named x_n, as the extraction names it. Names are compared in lower case."""
+    cells, cell = {}, None
+    for line in text.splitlines():
+        line = line.split("$")[0].strip()
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            cell = cells.setdefault(words[1].lower(), {"ports": [w.lower() for w in words[2:]], "items": []})
+        elif words[0].lower() == ".ends":
+            cell = None
+        elif cell is not None and words[0][:1].lower() == "x":
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            cell["items"].append((words[0].lower(), nodes[:-1], nodes[-1], params))
+    if top not in cells:
+        raise BadNetlist(f"the schematic has no cell {top}")
+    counts = {}
+
+    def add(nodes, model, params):
+        drain, gate, source, body = nodes
+        key = (model, gate, body, frozenset((drain, source)), length_key(params["l"]))
+        counts[key] = counts.get(key, 0) + 1
+
+    for name, nodes, model, params in cells[top]["items"]:
+        if MOS.match(model):
+            add(nodes, model, params)
+        elif model in cells:
+            child = cells[model]
+            mapping = dict(zip(child["ports"], nodes))
+            for _, inner, inner_model, inner_params in child["items"]:
+                if MOS.match(inner_model):
+                    add([mapping.get(node, f"{name}_{node}") for node in inner], inner_model, inner_params)
+    return counts
+
+
+def length_key(text):
+    return f"{value(text) * 1e6:.6g}"
+
+
+def merge(lines, counts=None):
+    """Lines of a flat netlist with every set of parallel fingers written as one device, or as
+    as many equal devices as the schematic has in parallel there."""
     merged, order, out = {}, [], []
     inside = False
     for line in lines:
@@ -37,7 +82,7 @@ def merge(lines):
             params = dict(word.split("=", 1) for word in words[6:])
             if any(name not in params for name in (*SUMMED, "l")):
                 raise BadNetlist(f"a MOS line without its sizes: {line.strip()}")
-            key = (words[5], gate, body, frozenset((drain, source)), params["l"])
+            key = (words[5], gate, body, frozenset((drain, source)), length_key(params["l"]))
             if key not in merged:
                 merged[key] = {"name": words[0], "drain": drain, "source": source, "params": params,
                                "sums": dict.fromkeys(SUMMED, 0.0), "fingers": 0}
@@ -55,28 +100,39 @@ def merge(lines):
         out.append(line)
     if not order:
         raise BadNetlist("no MOS device found")
-    text = []
+    text, written = [], 0
     for item in out:
         if isinstance(item, tuple):
             device = merged[item]
             model, gate, body = item[0], item[1], item[2]
-            sums = device["sums"]
+            lower = (model, gate.lower(), body.lower(), frozenset(n.lower() for n in item[3]), item[4])
+            parts = (counts or {}).get(lower, 1)
+            if device["fingers"] % parts:
+                raise BadNetlist(f"{device['fingers']} fingers of {device['name']} do not split into "
+                                 f"the schematic's {parts} devices")
+            sums = {name: total / parts for name, total in device["sums"].items()}
             extra = " ".join(f"{name}={text}" for name, text in device["params"].items()
                              if name not in (*SUMMED, "l", "ng"))
-            text.append(f"{device['name']} {device['drain']} {gate} {device['source']} {body} {model} "
-                        f"w={sums['w'] * 1e6:.6g}u l={device['params']['l']} ng={device['fingers']} "
-                        f"as={sums['as'] * 1e12:.6g}p ad={sums['ad'] * 1e12:.6g}p "
-                        f"ps={sums['ps'] * 1e6:.6g}u pd={sums['pd'] * 1e6:.6g}u {extra}".rstrip())
+            for part in range(parts):
+                name = device["name"] if parts == 1 else f"{device['name']}_{part}"
+                text.append(f"{name} {device['drain']} {gate} {device['source']} {body} {model} "
+                            f"w={sums['w'] * 1e6:.6g}u l={device['params']['l']} ng={device['fingers'] // parts} "
+                            f"as={sums['as'] * 1e12:.6g}p ad={sums['ad'] * 1e12:.6g}p "
+                            f"ps={sums['ps'] * 1e6:.6g}u pd={sums['pd'] * 1e6:.6g}u {extra}".rstrip())
+                written += 1
         else:
             text.append(item)
-    return text, len(order)
+    return text, written
 
 
 def main():
-    if len(sys.argv) != 3:
-        print("usage: merge_fingers.py EXTRACTED MERGED", file=sys.stderr)
+    if len(sys.argv) != 4:
+        print("usage: merge_fingers.py EXTRACTED SCHEMATIC MERGED", file=sys.stderr)
         return 2
-    source, target = Path(sys.argv[1]), Path(sys.argv[2])
+    source, schematic, target = Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3])
+    if not schematic.is_file():
+        print(f"merge_fingers: {schematic}: no such schematic", file=sys.stderr)
+        return 1
     if not source.is_file():
         print(f"merge_fingers: {source}: no such netlist", file=sys.stderr)
         return 1
@@ -85,11 +141,13 @@ def main():
         print(f"merge_fingers: {source}: no .ends line, so the netlist is truncated", file=sys.stderr)
         return 1
     try:
-        merged, devices = merge(lines)
+        top = next(line.split()[1] for line in lines if line.split()[:1] == [".subckt"]).lower()
+        merged, devices = merge(lines, schematic_counts(schematic.read_text(), top))
     except BadNetlist as error:
         print(f"merge_fingers: {source}: {error}", file=sys.stderr)
         return 1
-    header = [f"* Generated by layout/merge_fingers.py from {source.name}: parallel fingers merged, capacitance kept"]
+    header = [f"* Generated by layout/merge_fingers.py from {source.name}: parallel fingers merged into as many",
+              f"* devices as {schematic.name} has in parallel, capacitance kept"]
     target.write_text("\n".join(header + merged) + "\n")
     print(f"merge_fingers: {devices} MOS devices written to {target}")
     return 0
