@@ -194,17 +194,33 @@ def main():
     top = layout.create_cell("trafold_core")
     d = Drawing(layout, top)
 
-    # device sizes
-    pair_w, pair_l, pair_ng, _ = size(pair_cell["xin"])
+    # device sizes, from the pair cell's devices by the port on their gates
+    ports = cells["trafold_core_pair"]["ports"]
+    by_gate = {}
+    for item in pair_cell.values():
+        by_gate.setdefault(item["nodes"][1], []).append(item)
+    if set(by_gate) != {ports[0], ports[1], "VBP", "VBPC"}:
+        raise SystemExit(f"layout: the pair cell has gates on {sorted(by_gate)}, not on VIN, TAP, VBP and VBPC")
+    pair_sizes = {size(item) for item in by_gate[ports[0]] + by_gate[ports[1]]}
+    if len(pair_sizes) != 1:
+        raise SystemExit("layout: the pair devices must all have one size")
+    pair_w, pair_l, pair_ng, pair_m = pair_sizes.pop()
+    if pair_ng % 2 or pair_m != 1:
+        raise SystemExit("layout: a pair device needs an even number of fingers and no multiplier")
     finger = pair_w / pair_ng
-    source_w, source_l, source_ng, source_m = size(pair_cell["xsource"])
-    cascode_w, cascode_l, cascode_ng, cascode_m = size(pair_cell["xcascode"])
+    pair_instances = len(by_gate[ports[0]]) * pair_ng // 2
+    if len(by_gate[ports[1]]) != len(by_gate[ports[0]]):
+        raise SystemExit("layout: the two sides of a pair need the same number of devices")
+    tail_sizes = {net: {size(item) for item in by_gate[net]} for net in ("VBP", "VBPC")}
+    if any(len(sizes) != 1 for sizes in tail_sizes.values()):
+        raise SystemExit("layout: the tail units must all have one size")
+    source_w, source_l, source_ng, _ = next(iter(tail_sizes["VBP"]))
+    cascode_w, cascode_l, cascode_ng, _ = next(iter(tail_sizes["VBPC"]))
+    source_units = sum(size(item)[3] for item in by_gate["VBP"])
+    if abs(cascode_w - source_w) > 1e-6 or cascode_ng != source_ng or sum(size(item)[3] for item in by_gate["VBPC"]) != source_units:
+        raise SystemExit("layout: the tail cascode units must have the width and count of the source units")
     unit_fingers = max(1, round(source_w / source_ng / finger)) * source_ng
     unit_finger = source_w / unit_fingers
-    if abs(cascode_w - source_w) > 1e-6 or cascode_ng != source_ng or cascode_m != source_m:
-        raise SystemExit("layout: the tail cascode units must have the width and count of the source units")
-    if pair_ng % 2:
-        raise SystemExit("layout: a pair device needs an even number of fingers")
 
     folders = {}
     for name, item in core["items"].items():
@@ -250,7 +266,7 @@ def main():
             slot_edges.append(x)
             start = x + TIE_WIDTH + 1.0
             inner = start
-            for side in interleave("A", "B", pair_ng // 2):
+            for side in interleave("A", "B", pair_instances):
                 gate, drain = ("VIN", "DA") if side == "A" else ("TAP", "DB")
                 inner = pair_row.place(inner, 2, gate, drain, "CS")
             pair_end = inner - Row.GAP
@@ -258,9 +274,9 @@ def main():
             # tail units centred under their pair
             for row, gate, drain, source in ((source_row, "VBP", "MID", "VDDA"), (cascode_row, "VBPC", "CS", "MID")):
                 width = row.width(unit_fingers)
-                span = source_m * width + (source_m - 1) * Row.GAP
+                span = source_units * width + (source_units - 1) * Row.GAP
                 cursor = (start + pair_end) / 2 - span / 2
-                for unit in range(source_m):
+                for unit in range(source_units):
                     cursor = row.place(cursor, unit_fingers, gate, drain, source)
             slot_end = pair_end + 1.0
 
