@@ -10,6 +10,10 @@ sys.path.insert(0, str(ROOT))
 
 from measure.table import BadInput, check_log  # noqa: E402
 
+# A .dc sweep converges only to reltol, and at 1e-3 that is about 1 mV on a 1 V ring node, or
+# 0.1 LSB of transition level, so every sweep tightens it. KLU keeps the sweep as fast as before.
+DC_OPTIONS = ".option reltol=1e-5 klu"
+
 TAPS = [f"TM{-k}" if k < 0 else f"T{k}" for k in range(-40, 101, 4)]
 RING = [f"R{n}" for n in range(32)]
 DONE = "trafold bench done"
@@ -26,7 +30,7 @@ def header_lines():
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
         raise BadInput(f"{missing} is not set; run this bench through signoff") from None
-    return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT}/benches/trafold_sources.spice"']
+    return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT}/benches/trafold_sources.spice"', DC_OPTIONS]
 
 
 def front_end(words):
