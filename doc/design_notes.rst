@@ -341,3 +341,18 @@ Operating point dominates the trim sweeps
 A first trim bench swept t6 and t58 in two .dc windows, each with its own operating point,
 and one measurement took about 9 s, of which about 3 s went to each operating point. One
 sweep across both windows takes about 6 to 8 s on a shared machine, so the bench uses one.
+
+Second cut
+==========
+
+Sweeps that stopped short of convergence
+----------------------------------------
+
+With the sign-off options (reltol=1e-3) a .dc sweep of the front end stops iterating once
+each node is within about 1 mV, which is 0.13 LSB of transition level. Two sweeps of the
+same circuit at tt, one with ngspice's default solver and one with KLU, gave offset errors
+of -0.031 and +0.095 LSB and largest INL of 0.060 and 0.173 LSB. With reltol=1e-5 both
+solvers agree on +0.095 and 0.173 LSB (schematic, early second-cut core, words at
+mid-code, runs outside the repository). Every .dc sweep of the command benches now sets
+reltol=1e-5 and KLU, which takes 36 s against 34 s before. The first cut's linearity
+figures came from sweeps at reltol=1e-3, so they carry this error.
