@@ -10,11 +10,12 @@ code. The ring averages the zero-crossing errors of the folding pairs, so no off
 compensation is used. Two 4-bit words on the reference ladder trim offset and gain once.
 
 ```
- VREFP --- reference ladder (rppd, taps -24..84 LSB, offset and gain trim legs) --- VREFN
-             | 28 folder taps, coarse taps 12, 32, 52
- VIN ------> core: 4 folders x 7 hv PMOS pairs -> rppd loads + closed 32-segment ring
-             |                                   -> 16 folding signals R(n) - R(n+16)
- IBIAS ----> bias (cascoded PMOS mirror) -> VBP, VBPC to 28 folder and 19 preamplifier tails
+ VREFP --- reference ladder (rppd, taps -40..100 LSB, offset and gain trim legs) --- VREFN
+             | 36 folder taps, coarse taps 12, 32, 52
+ VIN ------> core: 4 folders x 9 hv PMOS pairs -> 8 summing nodes -> 8 output cascodes
+             |     -> rppd loads and common-mode sinks -> closed 32-segment ring
+             |     -> 16 folding signals R(n) - R(n+16)
+ IBIAS ----> bias (cascoded PMOS mirror) -> VBP, VBPC to the tails; VBCAS, VBN to the core
  CLK ------> clock driver -> 19 comparators (hv PMOS preamplifier, lv StrongARM, NAND SR latch)
  TRIM_* ---> level shifters -> ladder trim switches
  16 fine + 3 coarse decisions -> encoder (falling-edge capture, decode, window, saturate,
