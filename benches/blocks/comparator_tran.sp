@@ -12,13 +12,13 @@ vddd VDDD 0 {vddd}
 
 * bias block, 20 uA sunk by the bench
 ibias IBIAS 0 20u
-xbias IBIAS VBP VBPC VDDA 0 trafold_bias
+xbias IBIAS VBP VBPC VBCAS VBN VDDA 0 trafold_bias
 
 * clock through 50 ohm, rising edges at 2 ns + k 10 ns
 vclock CLKSOURCE 0 pulse(0 {vddd} 2n 50p 50p 4.95n 10n)
 rclock CLKSOURCE CLK 50
 xdriver CLK CLKL VDDD 0 trafold_clock_driver
-cwire CLKL 0 570f ; estimated Metal2 wire, 19 x 150 um at 0.2 fF/um
+cwire CLKL 0 570f $ estimated Metal2 wire, 19 x 150 um at 0.2 fF/um
 
 * input sequence, changed at each falling edge
 * cycles 0 to 6: -small, +small, -small, VIN 1.30 against the tap, VIN 0.69 against the tap, +small, -small
@@ -31,7 +31,7 @@ rinn SOURCEN INN 1.5k
 
 * comparator under test
 xdut INP INN CLKL Q VBP VBPC VDDA VDDD 0 trafold_comparator
-cq Q 0 12f ; estimated wire 10 fF and flip-flop D input 2 fF
+cq Q 0 12f $ estimated wire 10 fF and flip-flop D input 2 fF
 
 * the other 18 comparators on the clock line
 vloadp LOADP 0 {vcm+5m}
@@ -90,6 +90,12 @@ print errors
 * measure latch gate levels and kickback
 let middle = (v(xdut.OUTP) + v(xdut.OUTN))/2
 meas tran preamp_common find middle at=11.9n
+let spread = v(xdut.OUTN) - v(xdut.OUTP)
+meas tran spread_at_decision find spread at=11.9n
+meas tran input_at_decision find v(INP) at=11.9n
+meas tran other_at_decision find v(INN) at=11.9n
+let preamp_gain = spread_at_decision/(input_at_decision - other_at_decision)
+print preamp_gain
 meas tran switched_gate find v(xdut.OUTN) at=36.9n
 meas tran peak_gate_p max v(xdut.OUTP)
 meas tran peak_gate_n max v(xdut.OUTN)
