@@ -4,9 +4,9 @@
 
 * preamplifier tails, one bias unit for each side
 xtailp unitp VBP VDDA VDDA sg13_hv_pmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ one tail unit, 20 uA
-xcascodep SOURCEP VBPC unitp VDDA sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ one cascode unit
+xcascodep SOURCEP VBPC unitp VDDA sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ one cascode unit
 xtailn unitn VBP VDDA VDDA sg13_hv_pmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ matches xtailp
-xcascoden SOURCEN VBPC unitn VDDA sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ matches xcascodep
+xcascoden SOURCEN VBPC unitn VDDA sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ matches xcascodep
 
 * Split the tail and join the two sources through a resistor. Each source then follows its own
 * gate in part, which takes about a fifth off the input capacitance for the same gate area.
