@@ -9,8 +9,8 @@ xtailn unitn VBP VDDA VDDA sg13_hv_pmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u p
 xcascoden SOURCEN VBPC unitn VDDA sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ matches xcascodep
 
 * Split the tail and join the two sources through a resistor. Each source then follows its own
-* gate in part, which takes about a fifth off the input capacitance for the same gate area.
-xdegenerate SOURCEP SOURCEN VDDA rppd w=1u l=3.85u $ about 1 kohm, gm R / 2 near 0.15
+* gate in part, which takes a tenth off the input capacitance (77 to 69 fF) for a tenth of the gain.
+xdegenerate SOURCEP SOURCEN VDDA rppd w=1u l=3.85u $ about 1 kohm
 
 * input pair, each device in its own n-well tied to its source
 xinp DP INP SOURCEP SOURCEP sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 20 um2, about 69 fF per input
@@ -23,7 +23,7 @@ xcascn OUTN SHARED DN DN sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=
 * loads and shared common-mode resistor
 xloadp OUTP SHARED VSS rppd w=1u l=76.9u $ 20 kohm, gain 4 to 4.8, output pole near 1 ns
 xloadn OUTN SHARED VSS rppd w=1u l=76.9u $ matches xloadp
-xshared SHARED VSS VSS rppd w=2u l=46.2u $ 6 kohm, output common mode 0.58 to 0.70 V
+xshared SHARED VSS VSS rppd w=2u l=46.2u $ 6 kohm, output common mode 0.57 to 0.73 V
 
 * swing clamp and output filter
 xclampp OUTN OUTN OUTP OUTP sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds a switched preamplifier to about 0.5 V differential
@@ -33,7 +33,7 @@ xfiltern OUTN VSS cap_cmim w=3.65u l=3.65u $ matches xfilterp
 
 * StrongARM latch
 xclk TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ decision in 0.7 ns at slow
-xlatp SP OUTN TAIL VSS sg13_lv_nmos w=8u l=0.3u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ latch offset over gain about 1.3 mV
+xlatp SP OUTN TAIL VSS sg13_lv_nmos w=8u l=0.3u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ latch offset over gain about 1.2 mV
 xlatn SN OUTP TAIL VSS sg13_lv_nmos w=8u l=0.3u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ matches xlatp
 xregn1 LN LP SP VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ regeneration
 xregn2 LP LN SN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xregn1

@@ -145,3 +145,141 @@ core (2.5 ns) and was not changed when the core's pairs grew to 1600 um, whose s
 mode is about 18 ns. The copy now uses one segment of the kept ring and about 3 pF (16 ns).
 The coarse windows tolerate 6 LSB of coarse error, so the slow ramp passed with either
 value. The mismatch of delays at a 20 MHz input is not simulated yet.
+
+Second-cut comparator
+---------------------
+
+The preamplifier has one tail unit (40/2 um at 20 uA, with its 40/1 um cascode unit) for
+each side of a 40/0.5 um hv PMOS input pair, and a 1 kohm rppd joins the two sources. Each
+input device sits in its own n-well on its source. Drain cascodes keep the pair's Miller
+charge off the ring, and their gates sit on a 6 kohm resistor that carries the whole 40 uA
+below two 20 kohm loads. Two lv PMOS devices across the outputs hold a fully switched
+preamplifier near 0.5 V differential, and a 20 fF MIM capacitor loads each output. The latch
+is the first cut's StrongARM and set-reset latch, with its stack nodes equalized instead of
+pulled to VDDD. Once the latch has decided, a transmission gate driven from the buffered
+latch nodes shorts the preamplifier outputs, and it opens again at the next reset.
+
+You can read the figures below from the ``comparator`` testbench (``signoff sim
+signoff/trafold.toml comparator --corner CORNER``, schematic, with ``trafold_bias`` at
+20 uA). The gain is the preamplifier output over its input at the end of a low phase with
+1 mV in, and the decision time runs from the latch clock to Q for 1 mV in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain
+     - Output common mode
+     - latch_gate_peak
+     - Wrong decisions
+     - Decision time, 1 mV
+   * - tt
+     - 4.37
+     - 0.646 V
+     - 1.050 V
+     - 0
+     - 0.37 to 0.41 ns
+   * - slow
+     - 4.08
+     - 0.727 V
+     - 1.097 V
+     - 0
+     - 0.57 to 0.65 ns
+   * - slow_cold
+     - 4.81
+     - 0.708 V
+     - 1.096 V
+     - 0
+     - 0.64 to 0.71 ns
+   * - fast
+     - 4.15
+     - 0.577 V
+     - 0.980 V
+     - 0
+     - 0.29 to 0.33 ns
+
+The crossing of fast devices, 110 C and the low supplies (ff, 2.97 V and 1.08 V, res and
+cap bcs) was run once in the same testbench outside sign-off. It gave no wrong decision,
+a peak of 0.959 V and a common mode of 0.591 V, but a gain of only 3.48.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Source
+   * - Input capacitance per input, antiphase drive at 10 MHz
+     - 69 fF at tt, 66 to 72 fF over the corners
+     - AC analysis of the comparator with ``trafold_bias``, schematic
+   * - Input-referred offset sigma
+     - 2.37 mV (mean -0.04 mV), 32 samples
+     - ``comparator_offset`` seeds 1 to 8 and two 12-comparator runs, tt with mismatch, schematic
+   * - Analog current
+     - 40 uA (0.132 mW)
+     - both tail units
+   * - Digital current at 100 MHz
+     - about 17.5 uA (0.021 mW)
+     - ``comparator``, tt, VDDD current over 19 comparators, clock driver share included
+
+``benches/blocks/comparator_offset.sp`` searches the offset of one comparator over 12 clock
+cycles. A bench integrator steps the differential input against each decision by 4 mV,
+2 mV and so on, so the search covers 8 mV either way and its last step is 2 uV. It prints
+``offset_mv`` only when the result stays inside the search range. One run takes about
+8 CPU-seconds.
+
+Latch gate overstress from the reset kick
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the falling clock edge the first cut pulls the stack nodes to VDDD, and the source of each
+latch input device rises with them to about 0.8 V. The whole gate capacitance of the input
+device carries that step onto the preamplifier output, whose impedance is 13 to 30 kohm,
+as a common-mode spike of 0.3 to 0.45 V. With 30 kohm loads and a degenerated pair the peak
+reached 1.34 V at tt (``comparator`` testbench with two load comparators and a lumped clock
+load, schematic). Three changes act on the cause. The output common mode is lower (0.58 to
+0.73 V). The stack nodes are equalized, so they rise only to about VDDD minus a threshold
+through the regeneration devices. The preamplifier outputs are shorted from the decision
+until the reset, so the remaining kick lands on balanced outputs instead of on a switched
+output. Note that removing the stack reset alone brought back a wrong decision in the first
+cut. The equalizer clears the same memory.
+
+Clocked switches between the input devices and the stack nodes keep the input channels at
+ground and cut the peak to 0.98 V at tt, but they were not kept. The switches then set the
+evaluation current while the input devices sit in triode, and the latch offset referred to
+the preamplifier input reached about 5 mV rms with 4 um switches and 1.3 mV with 32 um
+switches (12 samples, lv mismatch only, tt, same reduced testbench). Switches of 32 um would
+have tripled the clock load.
+
+Memory of a full-scale input
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After a cycle with VIN at 0.69 V against its tap, the preamplifier output relaxed from about
+0.5 V differential with a time constant near 1.5 ns. At the next rising edge it still held
++17 mV against the -4.4 mV that the 1 mV input called for, and the comparator repeated the
+large decision (1 wrong decision at tt, reduced testbench). Shorting the outputs after each
+decision removes the memory, and the preamplifier only has to develop 1 mV times its gain
+during the 5 ns low phase.
+
+Kickback reversed small decisions at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 30 kohm loads and no capacitance on the outputs, the latch input device that conducts
+more enters triode first, and its gate-to-drain capacitance pulls its own gate down. At fast
+the 4 mV preamplifier signal reversed within 200 ps of the rising edge, which gave 2 wrong
+decisions (reduced testbench, fast). The loads were lowered to 20 kohm over a 6 kohm shared
+resistor, which keeps the common mode, and each output got 20 fF. No reversal was seen at
+any corner after that.
+
+Input capacitance against offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The target of 25 to 50 fF per input with 1.2 to 1.6 mV of offset sigma cannot be met with
+the hv PMOS pair. Measured with antiphase drive, the first cut's input was 189 fF, not the
+94 fF in its comments, because the hv PMOS gate presents about 3.3 fF per um2 with its
+overlaps. At 50 fF the pair gets about 15 um2, whose threshold mismatch alone is 1.6 mV. The
+kit also draws each device's length with a 3 nm sigma that does not shrink with area, about
+0.6 % of current at L = 0.5 um. The kept pair (20 um2, 69 fF) gives 2.37 mV in all, of which
+the lv latch is about 1.2 mV (12 samples, lv mismatch only, tt). Over a folding gain of 2
+that is 0.15 LSB against the 0.08 LSB budget line. A longer pair (40/0.7 um, 91 fF) cut the
+hv share by about a quarter, so meeting 1.6 mV would take about four times the gate area
+and more than 200 fF. The product of offset and input capacitance is 0.16 mV pF, against
+0.36 mV pF for the first cut (1.9 mV at 189 fF).

@@ -4,6 +4,7 @@
 .include ../../cells/trafold_bias.spice
 
 .param vcm=0.95 range=16m period=10n first=2n
+.csparam search_range={range}
 .option method=gear reltol=1e-4
 
 * supplies
@@ -51,7 +52,7 @@ meas tran offset find v(SEARCH) at=$&readout
 meas tran before_last find v(SEARCH) at=$&previous
 let offset_mv = 1000*offset
 let resolution_uv = 1e6*abs(offset - before_last)
-let edge_margin_mv = 1000*(range/2 - abs(offset))
+let edge_margin_mv = 1000*(search_range/2 - abs(offset))
 print resolution_uv edge_margin_mv
 
 * refuse an offset that reached the edge of the search
