@@ -96,7 +96,9 @@ meas tran input_at_decision find v(INP) at=11.9n
 meas tran other_at_decision find v(INN) at=11.9n
 let preamp_gain = spread_at_decision/(input_at_decision - other_at_decision)
 print preamp_gain
-meas tran switched_gate find v(xdut.OUTN) at=36.9n
+* The outputs are shorted from each decision to the next reset, so read the switched
+* level at the end of the low phase with VIN at 0.69 V.
+meas tran switched_gate find v(xdut.OUTP) at=41.9n
 meas tran peak_gate_p max v(xdut.OUTP)
 meas tran peak_gate_n max v(xdut.OUTN)
 let gate_high = (v(xdut.OUTP) + v(xdut.OUTN) + abs(v(xdut.OUTP) - v(xdut.OUTN)))/2
