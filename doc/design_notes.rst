@@ -227,6 +227,14 @@ cycles. A bench integrator steps the differential input against each decision by
 ``offset_mv`` only when the result stays inside the search range. One run takes about
 8 CPU-seconds.
 
+The testbench drives each input through 1.5 kohm. With a source like a ring node (4 kohm and
+80 fF) instead, the kickback seen at the inputs between 12 and 17 ns is 0.17 mV differential
+and 3.8 mV common mode at tt, against 0.19 mV and 20.9 mV for the first cut in the same deck
+(schematic, run outside sign-off). In that deck both comparators miss the 1 mV decision that
+follows the 0.69 V cycle, because the source itself is still 8 % short of the final input at
+the clock edge and the preamplifier pole (129 to 177 MHz over the corners) adds its own lag.
+A ring node never steps by 200 mV in 0.1 ns, so this case is kept as a note and not as a row.
+
 Latch gate overstress from the reset kick
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
