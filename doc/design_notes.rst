@@ -214,6 +214,9 @@ a peak of 0.959 V and a common mode of 0.591 V, but a gain of only 3.48.
    * - Input-referred offset sigma
      - 2.37 mV (mean -0.04 mV), 32 samples
      - ``comparator_offset`` seeds 1 to 8 and two 12-comparator runs, tt with mismatch, schematic
+   * - Offset of the 16 fine comparators, rms a sample
+     - 2.11 to 2.73 mV
+     - ``mismatch``, tt, 3 samples, schematic
    * - Analog current
      - 40 uA (0.132 mW)
      - both tail units
