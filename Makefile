@@ -62,13 +62,15 @@ test: build/test/encoder_tb.vvp
 ramp: all
 	signoff sim $(CONFIG) ramp --corner tt
 
-# Block benches while designing: each at tt, the core's step also at both slow corners
-BLOCK_BENCHES = core_step core_dc bias_op comparator_offset ladder_dc level_shifter
+# Block benches while designing: each at tt, the core's step also at both slow corners, and
+# the comparator's offset over eight mismatch samples
+BLOCK_BENCHES = core_step core_dc bias_op ladder_dc level_shifter
 .PHONY: blocks
 blocks: all
 	for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 	signoff sim $(CONFIG) core_step --corner slow
 	signoff sim $(CONFIG) core_step --corner slow_cold
+	signoff sim $(CONFIG) comparator_offset --corner tt --samples 8
 
 # Every check over every corner
 signoff: all
