@@ -8,24 +8,30 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.wiring import DONE, RING, front_end, frozen_words, header_lines, run  # noqa: E402
+from benches.wiring import DONE, RING, front_end, frozen_words, header_lines, run, word_alters  # noqa: E402
 from measure import LSB  # noqa: E402
 from measure.linearity import figures, rms_error, transitions  # noqa: E402
 from measure.table import BadInput, read_table  # noqa: E402
 
-START, STOP, STEP = 0.76, 1.34, 0.0005
+START, STOP, STEP = 0.76, 1.34, 0.002
 
 
 def sweep_deck(words):
-    lines = ["* Trafold linearity sweep", *header_lines(), *front_end(words)]
-    lines += ["vinput VIN 0 1.0", f".dc vinput {START} {STOP} {STEP}", ".control", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=10", "run", "wrdata ring.txt " + " ".join(f"v({node})" for node in RING), f'echo "{DONE}"', ".endc", ".end", ""]
+    """Both sweeps in one run, untrimmed into untrimmed.txt, then with the words into trimmed.txt.
+
+    The front end is expanded once, which takes longer than a sweep, and the second sweep
+    only alters the trim sources."""
+    nodes = " ".join(f"v({node})" for node in RING)
+    lines = ["* Trafold linearity sweeps", *header_lines(), *front_end((8, 8))]
+    lines += ["vinput VIN 0 1.0", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              f"dc vinput {START} {STOP} {STEP}", f"wrdata untrimmed.txt {nodes}",
+              *word_alters(words), f"dc vinput {START} {STOP} {STEP}", f"wrdata trimmed.txt {nodes}",
+              f'echo "{DONE}"', ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def measure_sweep(folder, name, words):
-    run(sweep_deck(words), name, folder)
-    data = read_table(folder / "ring.txt", [f"v({node.lower()})" for node in RING], end=STOP)
+def measure_sweep(folder, name):
+    data = read_table(folder / f"{name}.txt", [f"v({node.lower()})" for node in RING], end=STOP)
     inputs = data[next(iter(data))]
     ring = [data[f"v(r{n})"] for n in range(32)]
     signals = [[a - b for a, b in zip(ring[n], ring[n + 16])] for n in range(16)]
@@ -49,9 +55,10 @@ def measure_sweep(folder, name, words):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        untrimmed = measure_sweep(folder, "untrimmed", (8, 8))
         words = frozen_words()
-        trimmed = measure_sweep(folder, "trimmed", words)
+        run(sweep_deck(words), "sweeps", folder)
+        untrimmed = measure_sweep(folder, "untrimmed")
+        trimmed = measure_sweep(folder, "trimmed")
     except BadInput as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1

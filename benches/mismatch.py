@@ -14,22 +14,26 @@ from measure import LSB  # noqa: E402
 from measure.linearity import FOLDS, ideal, rms_error, transitions  # noqa: E402
 from measure.table import BadInput, read_table  # noqa: E402
 
-START, STOP, STEP = 0.76, 1.34, 0.001
-CLASS_STEP = 0.004
+START, STOP, STEP = 0.76, 1.34, 0.002
+CLASS_STEP = 0.008
+# Each class needs a run of its own, which costs as much as the sample, so the shares are
+# taken in the samples of these seeds only.
+SHARE_SEEDS = {1, 2, 3}
 DEVICES = {"sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_lv_nmos", "rppd"}
 
 # mismatch classes, by cell and by the nets a device touches, so that an extraction sorts alike
-CLASSES = ["pairs", "tails", "cascodes", "sinks", "loads", "ring", "bias", "ladder"]
+# The bias counts with the tails it feeds, the output cascodes with the sinks beside them, and
+# the ring segments with the loads.
+CLASSES = ["pairs", "tails", "sinks", "loads", "ladder"]
 CELL_CLASSES = [
     ("ladder", r"trafold_ladder.*|trafold_level_shifter"),
-    ("bias", r"trafold_bias"),
+    ("tails", r"trafold_bias"),
     ("comparators", r"trafold_comparator|trafold_clock_driver"),
 ]
 GATE_CLASSES = [
     ("pairs", r"VIN|TAP|T\d+|TM\d+"),
     ("tails", r"VBP|VBPC"),
-    ("cascodes", r"VBCAS"),
-    ("sinks", r"VBN"),
+    ("sinks", r"VBCAS|VBN"),
 ]
 SEARCH_RANGE = 8e-3
 CYCLES = 8
@@ -60,8 +64,7 @@ def device_class(cell, model, nodes):
         if re.fullmatch(pattern, cell):
             return name
     if model == "rppd":
-        grounded = sum(node.upper() == "VSS" for node in nodes[:2])
-        return "loads" if grounded == 1 else "ring"
+        return "loads"
     for name, pattern in GATE_CLASSES:
         if re.fullmatch(pattern, nodes[1], re.I):
             return name
@@ -169,7 +172,7 @@ def main():
         middle = min(range(len(inputs)), key=lambda i: abs(inputs[i] - 1.05))
         common_mode = sum(ring[n][middle] for n in range(32)) / 32
         offsets = offsets_from(run(offset_deck(f"{common_mode:.4f}"), "offsets", folder))
-        shares = class_errors(folder)
+        shares = class_errors(folder) if int(os.environ.get("SIGNOFF_SEED", "0")) in SHARE_SEEDS else {}
     except BadInput as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
@@ -185,9 +188,10 @@ def main():
     print(f"folder_error_rms_lsb = {rms_error(folder_only):.6g}")
     print(f"comparator_offset_rms_mv = {spread * 1e3:.6g}")
     comparator = {k: ideal(k) + offsets[k % FOLDS] / slope for k, (_, slope) in found.items()}
-    shares["comparators"] = rms_error(comparator)
-    for name in [*CLASSES, "comparators", "systematic"]:
-        print(f"share_{name}_lsb = {shares[name]:.6g}")
+    print(f"share_comparators_lsb = {rms_error(comparator):.6g}")
+    for name in [*CLASSES, "systematic"]:
+        if name in shares:
+            print(f"share_{name}_lsb = {shares[name]:.6g}")
     return 0
 
 

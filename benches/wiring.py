@@ -46,6 +46,19 @@ def front_end(words):
     return lines
 
 
+def word_alters(words):
+    """Control lines that set the trim sources to other words without a new netlist."""
+    try:
+        level = float(os.environ["SIGNOFF_VDDD"])
+    except (KeyError, ValueError):
+        raise BadInput("SIGNOFF_VDDD is not set to a number; run this bench through signoff") from None
+    lines = []
+    for name, word in (("offset", words[0]), ("gain", words[1])):
+        for bit in range(4):
+            lines.append(f"alter @vtrim_{name}{bit}[dc] = {level * ((word >> bit) & 1):g}")
+    return lines
+
+
 def frozen_words():
     """The trim words written to trim/words.spice."""
     words = {}

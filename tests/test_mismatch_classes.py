@@ -35,10 +35,11 @@ Cw0 R0 VSS 1e-15
     ("trafold_core_pair", "sg13_hv_pmos", ["DTAP", "TAP", "CS", "VDDA"], "pairs"),
     ("trafold_core_pair", "sg13_hv_pmos", ["mid", "VBP", "VDDA", "VDDA"], "tails"),
     ("trafold_core", "sg13_hv_pmos", ["xfold0_t48_cs", "T48", "sum16", "VDDA"], "pairs"),
-    ("trafold_core", "sg13_hv_pmos", ["R0", "VBCAS", "sum0", "sum0"], "cascodes"),
+    ("trafold_core", "sg13_hv_pmos", ["R0", "VBCAS", "sum0", "sum0"], "sinks"),
     ("trafold_core", "sg13_hv_nmos", ["R0", "VBN", "VSS", "VSS"], "sinks"),
     ("trafold_core", "rppd", ["R0", "VSS", "VSS"], "loads"),
-    ("trafold_core", "rppd", ["R0", "R1", "VSS"], "ring"),
+    ("trafold_core", "rppd", ["R0", "R1", "VSS"], "loads"),
+    ("trafold_bias", "sg13_hv_pmos", ["source", "VBP", "VDDA", "VDDA"], "tails"),
     ("trafold_ladder", "rppd", ["A", "B", "VSS"], "ladder"),
     ("trafold_comparator", "sg13_lv_nmos", ["SP", "OUTN", "TAIL", "VSS"], "comparators"),
 ])
