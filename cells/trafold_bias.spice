@@ -32,7 +32,7 @@ xr2 VBCAS VSS VSS rppd w=2u l=240u  $ about 31 kohm, VBCAS near 0.62 V
 * sink gate
 xm10 sink_source VBP VDDA VDDA sg13_hv_pmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ matches xm1
 xm11 VBN VBPC sink_source VDDA sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ matches xm2
-xm12 VBN VBN VSS VSS sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ one tenth of a sink, so each sink takes 200 uA
+xm12 VBN VBN VSS VSS sg13_hv_nmos w=16u l=20u as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ one ninth of a sink, so each sink takes 180 uA
 
 * decoupling to VDDA
 xc1 VDDA VBP cap_cmim w=30u l=30u  $ about 1.3 pF, holds VBP against tail kickback

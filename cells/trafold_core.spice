@@ -10,8 +10,54 @@ xsource mid VBP VDDA VDDA sg13_hv_pmos w=40u l=2u m=5 as=13.6p ad=13.6p ps=40.68
 xcascode CS VBPC mid VDDA sg13_hv_pmos w=40u l=1u m=5 as=13.6p ad=13.6p ps=40.68u pd=40.68u  $ five cascode units
 
 * input pair, wells on VDDA
-xin DIN VIN CS VDDA sg13_hv_pmos w=320u l=0.4u ng=16 as=61.2p ad=54.4p ps=186.1u pd=165.4u  $ 0.156 uA/um at balance slews the common source in 2 ns at slow
-xtap DTAP TAP CS VDDA sg13_hv_pmos w=320u l=0.4u ng=16 as=61.2p ad=54.4p ps=186.1u pd=165.4u  $ matches xin
+xin1 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ 0.052 uA/um at balance slews the common source in 2 ns at slow
+xin2 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xin3 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xin4 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xin5 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xin6 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xin7 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xin8 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xin9 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xin10 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xin11 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xin12 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xin13 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xin14 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xin15 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xin16 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xin17 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xin18 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xin19 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xin20 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xin21 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xin22 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xin23 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xin24 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap1 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap2 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap3 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap4 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap5 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap6 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap7 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap8 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap9 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap10 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap11 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap12 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap13 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap14 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap15 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap16 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap17 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap18 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap19 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap20 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap21 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap22 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap23 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+xtap24 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
 .ends trafold_core_pair
 
 .subckt trafold_core VIN TM40 TM36 TM32 TM28 TM24 TM20 TM16 TM12 TM8 TM4 T0 T4 T8 T12 T16 T20 T24 T28
@@ -73,24 +119,24 @@ xcascode24 R24 VBCAS sum24 sum24 sg13_hv_pmos w=240u l=0.4u ng=12 as=47.6p ad=40
 xcascode28 R28 VBCAS sum28 sum28 sg13_hv_pmos w=240u l=0.4u ng=12 as=47.6p ad=40.8p ps=144.8u pd=124.1u  $ matches xcascode0
 
 * common-mode sinks
-xsink0 R0 VBN VSS VSS sg13_hv_nmos w=260u l=10u ng=13 as=47.6p ad=47.6p ps=144.8u pd=144.8u  $ takes part of the common current, so the loads can be larger
-xsink4 R4 VBN VSS VSS sg13_hv_nmos w=260u l=10u ng=13 as=47.6p ad=47.6p ps=144.8u pd=144.8u  $ matches xsink0
-xsink8 R8 VBN VSS VSS sg13_hv_nmos w=260u l=10u ng=13 as=47.6p ad=47.6p ps=144.8u pd=144.8u  $ matches xsink0
-xsink12 R12 VBN VSS VSS sg13_hv_nmos w=260u l=10u ng=13 as=47.6p ad=47.6p ps=144.8u pd=144.8u  $ matches xsink0
-xsink16 R16 VBN VSS VSS sg13_hv_nmos w=260u l=10u ng=13 as=47.6p ad=47.6p ps=144.8u pd=144.8u  $ matches xsink0
-xsink20 R20 VBN VSS VSS sg13_hv_nmos w=260u l=10u ng=13 as=47.6p ad=47.6p ps=144.8u pd=144.8u  $ matches xsink0
-xsink24 R24 VBN VSS VSS sg13_hv_nmos w=260u l=10u ng=13 as=47.6p ad=47.6p ps=144.8u pd=144.8u  $ matches xsink0
-xsink28 R28 VBN VSS VSS sg13_hv_nmos w=260u l=10u ng=13 as=47.6p ad=47.6p ps=144.8u pd=144.8u  $ matches xsink0
+xsink0 R0 VBN VSS VSS sg13_hv_nmos w=144u l=20u ng=6 as=32.64p ad=24.48p ps=98.72u pd=74.04u  $ takes part of the common current, so the loads can be larger
+xsink4 R4 VBN VSS VSS sg13_hv_nmos w=144u l=20u ng=6 as=32.64p ad=24.48p ps=98.72u pd=74.04u  $ matches xsink0
+xsink8 R8 VBN VSS VSS sg13_hv_nmos w=144u l=20u ng=6 as=32.64p ad=24.48p ps=98.72u pd=74.04u  $ matches xsink0
+xsink12 R12 VBN VSS VSS sg13_hv_nmos w=144u l=20u ng=6 as=32.64p ad=24.48p ps=98.72u pd=74.04u  $ matches xsink0
+xsink16 R16 VBN VSS VSS sg13_hv_nmos w=144u l=20u ng=6 as=32.64p ad=24.48p ps=98.72u pd=74.04u  $ matches xsink0
+xsink20 R20 VBN VSS VSS sg13_hv_nmos w=144u l=20u ng=6 as=32.64p ad=24.48p ps=98.72u pd=74.04u  $ matches xsink0
+xsink24 R24 VBN VSS VSS sg13_hv_nmos w=144u l=20u ng=6 as=32.64p ad=24.48p ps=98.72u pd=74.04u  $ matches xsink0
+xsink28 R28 VBN VSS VSS sg13_hv_nmos w=144u l=20u ng=6 as=32.64p ad=24.48p ps=98.72u pd=74.04u  $ matches xsink0
 
 * output loads
-xload0 R0 VSS VSS rppd w=6u l=115u b=0  $ sets the ring common mode near 0.95 V
-xload4 R4 VSS VSS rppd w=6u l=115u b=0  $ matches xload0
-xload8 R8 VSS VSS rppd w=6u l=115u b=0  $ matches xload0
-xload12 R12 VSS VSS rppd w=6u l=115u b=0  $ matches xload0
-xload16 R16 VSS VSS rppd w=6u l=115u b=0  $ matches xload0
-xload20 R20 VSS VSS rppd w=6u l=115u b=0  $ matches xload0
-xload24 R24 VSS VSS rppd w=6u l=115u b=0  $ matches xload0
-xload28 R28 VSS VSS rppd w=6u l=115u b=0  $ matches xload0
+xload0 R0 VSS VSS rppd w=6u l=81u b=0  $ sets the ring common mode near 0.95 V
+xload4 R4 VSS VSS rppd w=6u l=81u b=0  $ matches xload0
+xload8 R8 VSS VSS rppd w=6u l=81u b=0  $ matches xload0
+xload12 R12 VSS VSS rppd w=6u l=81u b=0  $ matches xload0
+xload16 R16 VSS VSS rppd w=6u l=81u b=0  $ matches xload0
+xload20 R20 VSS VSS rppd w=6u l=81u b=0  $ matches xload0
+xload24 R24 VSS VSS rppd w=6u l=81u b=0  $ matches xload0
+xload28 R28 VSS VSS rppd w=6u l=81u b=0  $ matches xload0
 
 * interpolation ring, closed from R31 onto R0 like every other segment
 xring0 R0 R1 VSS rppd w=2u l=36.7u b=0  $ three interpolated nodes between folder outputs

@@ -145,9 +145,9 @@ foreach level 0.6906 0.8
   op
   let pair_vsd = 10
   foreach pair xfold0_tm32 xfold0_tm16 xfold0_t0 xfold0_t16 xfold0_t32 xfold0_t48 xfold0_t64 xfold0_t80 xfold0_t96 xfold1_tm28 xfold1_tm12 xfold1_t4 xfold1_t20 xfold1_t36 xfold1_t52 xfold1_t68 xfold1_t84 xfold2_tm24 xfold2_tm8 xfold2_t8 xfold2_t24 xfold2_t40 xfold2_t56 xfold2_t72 xfold2_t88 xfold3_tm20 xfold3_tm4 xfold3_t12 xfold3_t28 xfold3_t44 xfold3_t60 xfold3_t76 xfold3_t92
-    let vsd = abs(@n.xcore.{$pair}.xin.nsg13_hv_pmos[vds])
+    let vsd = abs(@n.xcore.{$pair}.xin1.nsg13_hv_pmos[vds])
     let pair_vsd = (vsd lt pair_vsd) * vsd + (vsd ge pair_vsd) * pair_vsd
-    let vsd = abs(@n.xcore.{$pair}.xtap.nsg13_hv_pmos[vds])
+    let vsd = abs(@n.xcore.{$pair}.xtap1.nsg13_hv_pmos[vds])
     let pair_vsd = (vsd lt pair_vsd) * vsd + (vsd ge pair_vsd) * pair_vsd
   end
   let output_margin = 10
