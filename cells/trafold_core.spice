@@ -6,11 +6,14 @@
 * tail
 * Five units as one m=5 device: the model divides the mismatch sigma by sqrt(m), so the tail
 * current spreads as five separate units would, at a fifth of the simulation cost.
-xsource mid VBP VDDA VDDA sg13_hv_pmos w=40u l=2u m=5 as=13.6p ad=13.6p ps=40.68u pd=40.68u  $ five bias units of 20 uA, 0.06 % a tail
+xsource mid VBP VDDA VDDA sg13_hv_pmos w=40u l=2u m=5 as=13.6p ad=13.6p ps=40.68u pd=40.68u  $ five 20 uA bias units, the unit that VBP copies
 xcascode CS VBPC mid VDDA sg13_hv_pmos w=40u l=1u m=5 as=13.6p ad=13.6p ps=40.68u pd=40.68u  $ five cascode units
 
 * input pair, wells on VDDA
-xin1 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ 0.052 uA/um at balance slews the common source in 2 ns at slow
+* Each device is drawn as separate finger groups because the kit draws its 3 nm length
+* mismatch once per instance, whatever the width; at L = 0.5 um one draw alone is a
+* 0.8 mV offset, and the groups average it as the fingers of the layout do.
+xin1 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ one finger group of 24, W/L 1920 in all keeps 50 uA in weak inversion
 xin2 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
 xin3 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
 xin4 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
@@ -109,7 +112,7 @@ xfold3_t76 VIN T76 sum28 sum12 VBP VBPC VDDA trafold_core_pair
 xfold3_t92 VIN T92 sum12 sum28 VBP VBPC VDDA trafold_core_pair
 
 * output cascodes into the ring folder nodes
-xcascode0 R0 VBCAS sum0 sum0 sg13_hv_pmos w=240u l=0.4u ng=12 as=47.6p ad=40.8p ps=144.8u pd=124.1u  $ holds the summing node near 1.4 V, about 0.25 ns with its 9 drains
+xcascode0 R0 VBCAS sum0 sum0 sg13_hv_pmos w=240u l=0.4u ng=12 as=47.6p ad=40.8p ps=144.8u pd=124.1u  $ whole output current, so the 9 drains see about 0.5 ns
 xcascode4 R4 VBCAS sum4 sum4 sg13_hv_pmos w=240u l=0.4u ng=12 as=47.6p ad=40.8p ps=144.8u pd=124.1u  $ matches xcascode0
 xcascode8 R8 VBCAS sum8 sum8 sg13_hv_pmos w=240u l=0.4u ng=12 as=47.6p ad=40.8p ps=144.8u pd=124.1u  $ matches xcascode0
 xcascode12 R12 VBCAS sum12 sum12 sg13_hv_pmos w=240u l=0.4u ng=12 as=47.6p ad=40.8p ps=144.8u pd=124.1u  $ matches xcascode0
@@ -119,7 +122,7 @@ xcascode24 R24 VBCAS sum24 sum24 sg13_hv_pmos w=240u l=0.4u ng=12 as=47.6p ad=40
 xcascode28 R28 VBCAS sum28 sum28 sg13_hv_pmos w=240u l=0.4u ng=12 as=47.6p ad=40.8p ps=144.8u pd=124.1u  $ matches xcascode0
 
 * common-mode sinks
-xsink0 R0 VBN VSS VSS sg13_hv_nmos w=144u l=20u ng=6 as=32.64p ad=24.48p ps=98.72u pd=74.04u  $ takes part of the common current, so the loads can be larger
+xsink0 R0 VBN VSS VSS sg13_hv_nmos w=144u l=20u ng=6 as=32.64p ad=24.48p ps=98.72u pd=74.04u  $ 2880 um2 and a high Vov for matching, 180 uA from VBN
 xsink4 R4 VBN VSS VSS sg13_hv_nmos w=144u l=20u ng=6 as=32.64p ad=24.48p ps=98.72u pd=74.04u  $ matches xsink0
 xsink8 R8 VBN VSS VSS sg13_hv_nmos w=144u l=20u ng=6 as=32.64p ad=24.48p ps=98.72u pd=74.04u  $ matches xsink0
 xsink12 R12 VBN VSS VSS sg13_hv_nmos w=144u l=20u ng=6 as=32.64p ad=24.48p ps=98.72u pd=74.04u  $ matches xsink0
@@ -129,7 +132,7 @@ xsink24 R24 VBN VSS VSS sg13_hv_nmos w=144u l=20u ng=6 as=32.64p ad=24.48p ps=98
 xsink28 R28 VBN VSS VSS sg13_hv_nmos w=144u l=20u ng=6 as=32.64p ad=24.48p ps=98.72u pd=74.04u  $ matches xsink0
 
 * output loads
-xload0 R0 VSS VSS rppd w=6u l=81u b=0  $ sets the ring common mode near 0.95 V
+xload0 R0 VSS VSS rppd w=6u l=81u b=0  $ 270 uA sets the ring common mode near 0.95 V
 xload4 R4 VSS VSS rppd w=6u l=81u b=0  $ matches xload0
 xload8 R8 VSS VSS rppd w=6u l=81u b=0  $ matches xload0
 xload12 R12 VSS VSS rppd w=6u l=81u b=0  $ matches xload0

@@ -145,3 +145,189 @@ core (2.5 ns) and was not changed when the core's pairs grew to 1600 um, whose s
 mode is about 18 ns. The copy now uses one segment of the kept ring and about 3 pF (16 ns).
 The coarse windows tolerate 6 LSB of coarse error, so the slow ramp passed with either
 value. The mismatch of delays at a 20 MHz input is not simulated yet.
+
+Second-cut core
+===============
+
+The second-cut core has four folders of nine hv PMOS pairs at the taps 4j + 16i, with the
+wells at VDDA and the drains cross-coupled onto eight summing nodes. A common-gate hv PMOS
+cascode carries the whole current of each summing node into its ring folder node, where an
+rppd load and an hv NMOS common-mode sink set the common mode. The closed ring of 32 equal
+rppd segments interpolates between the folder nodes. ``trafold_bias`` copies the 20 uA
+reference into VBP and VBPC for every tail unit, into an rppd for VBCAS, and into an NMOS
+diode for VBN. There is no loop.
+
+.. list-table:: Sizes
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Reason
+   * - pair device (xin, xtap)
+     - 24 separate instances of w=40u l=0.5u, 960 um in all
+     - W/L 1920 keeps 50 uA in weak inversion, so the folder slope S (gm/ID) is high; the
+       groups average the kit's length mismatch
+   * - tail
+     - 5 units w=40u l=2u under 5 cascode units w=40u l=1u, 100 uA
+     - the unit that the preamplifiers also use on VBP and VBPC
+   * - output cascode
+     - w=240u l=0.4u, well on its source
+     - carries about 450 uA, summing node about 0.5 ns
+   * - sink
+     - w=144u l=20u, 180 uA (nine units of the 16/20 reference)
+     - 2880 um2 at a high overdrive for matching, below the smallest transient node current
+   * - load
+     - rppd w=6u l=81u
+     - 270 uA sets the ring common mode to 0.95 V at tt
+   * - ring segment
+     - rppd w=2u l=36.7u
+     - about the load value
+   * - VBCAS
+     - one cascoded unit into rppd w=2u l=240u
+     - the summing node tracks the ring common mode plus one Vsg
+
+The bias cell and the core draw 3.69 mA from VDDA at tt (12.2 mW, operating point of
+``core_step.sp``, schematic), 3.60 mA of it in the 36 tails.
+
+Bias lines for the preamplifiers
+--------------------------------
+
+A preamplifier tail unit must be the same devices as the core's: sg13_hv_pmos w=40u l=2u on
+VBP under a cascode w=40u l=1u on VBPC, 20 uA each. With these devices the unit source keeps
+about 125 mV and the cascode about 125 mV above saturation at slow_cold with the common
+source at 1.4094 V plus one Vsg. A unit of another size on VBP does not carry 20 uA.
+
+Length mismatch of the pairs
+----------------------------
+
+The first sizing (one instance of w=320u l=0.4u a device) gave 0.67 to 1.45 LSB RMS in
+three samples (``mismatch``, tt, schematic), nearly all from the folders. With the mismatch
+switched off in every other device class, the pairs alone gave 0.75 LSB in sample 1. The
+kit draws a length deviation of 3 nm for each instance whatever its width, and at
+L = 0.4 um that one draw moves Vgs by 1.39 mV at 50 uA (0.82 mV at 0.5 um, 0.30 mV at
+1 um). The folder's net slope is only S = 0.4 to 0.6 of one pair's, so a pair offset moves
+its crossing by about 1/S times as much. The pairs are now 24 separate finger groups at
+L = 0.5 um, which cuts the length share by about five, and W/L 1920 raises S. In the
+same run the tails alone gave 0.10 LSB (units of 40/2 um carry about 0.2 % each, not the
+0.06 % of the budget) and the sinks with the cascodes 0.13 LSB. The sinks were then made
+longer and narrower (high overdrive), and their current cut from 260 to 180 uA.
+
+Step figures
+------------
+
+``benches/blocks/core_step.sp`` steps the input from 0.80 to 1.30 V and back through 50 ohm
+with 200 ps edges, with ideal taps, the bias cell fed by 20 uA and 52 fF on each ring node.
+Each row below is one attempt (schematic, tt and slow). Settling is the time after the
+input's 50 % point until all 16 folding signals stay within 0.5 LSB, input-referred.
+
+.. list-table:: Attempts (``core_step.sp``, schematic)
+   :header-rows: 1
+
+   * - Attempt
+     - G tt / slow
+     - Ring tau tt / slow (ns)
+     - Slew tt / slow (ns)
+     - Settling tt / slow (ns)
+     - Folder mismatch (LSB RMS)
+     - What it taught
+   * - 1: pairs w=320u l=0.4u, one instance each; sinks w=260u l=10u at 260 uA; loads l=115u
+     - 1.64 / 0.70
+     - 2.01 / 2.35
+     - 1.00 / 1.06
+     - 6.80 / 9.25
+     - 0.64 to 1.46 (three samples)
+     - fast enough to come near the row, but the length draws put the mismatch five times
+       over its budget
+   * - 2: pairs 480/0.6 um in 12 groups; sinks w=104u l=26u at 260 uA
+     - 1.52 / 0.55
+     - 3.16 / 4.42
+     - 1.97 / 2.10
+     - 11.13 / 16.91
+     - 0.27, 0.14
+     - a longer L at the same W/L costs gm/ID and S, and slows the slew and the ring
+   * - 3: pairs 960/0.5 um in 24 groups; sinks as in 2
+     - 2.94 / 1.51
+     - 3.28 / 4.06
+     - 3.19 / 3.39
+     - 13.04 / 16.93
+     - 0.18, 0.06
+     - W/L 1920 doubles the gain for the same settling at slow, so gain can be traded
+       for a smaller load
+   * - 4 (kept): pairs as in 3; sinks w=144u l=20u at 180 uA; loads l=81u
+     - 2.22 / 1.20
+     - 1.80 / 1.85
+     - 3.20 / 3.39
+     - 10.16 / 11.53
+     - see below
+     - the smaller load buys back part of the time constant
+
+The folder mismatch column comes from the ``mismatch`` bench's core sweep with seeds 1 and
+2 (tt, schematic), except in attempt 1, which is the whole bench. A fifth candidate, pairs
+640/0.8 um in 8 groups with 300 uA sinks, gave 0.27 and 0.23 LSB and left its sinks only
+27 mV above saturation at fast, so it was dropped without a step run. The smallest
+output-cascode current after a step was 384 uA and the smallest sink current 259 uA in
+attempt 1 (tt), so a 180 uA sink never starves its node.
+
+The kept core settles in 10.16 ns at tt, 11.53 ns at slow and SLOWCOLD ns at slow_cold
+(``core_step.sp``, schematic), against the 6 ns of the settling row. About 3.4 ns of it is
+the slew of the crossing pairs' common sources, which each carry 1.92 mm of pair width, and the rest is the tail of the ring at about 1.8 ns. The row stays open. A
+faster core needs narrower or shorter pairs, and both undo the mismatch figures above.
+
+Static figures
+--------------
+
+.. list-table:: ``linearity``, words at mid-code, schematic
+   :header-rows: 1
+
+   * - Corner
+     - DNL (LSB)
+     - INL (LSB)
+     - Offset (LSB)
+     - Gain error (LSB)
+     - Folding gain, mean (min)
+     - Ring common mode (V)
+   * - tt
+     - 0.040
+     - 0.052
+     - -0.032
+     - 0.083
+     - 2.22 (2.13)
+     - 0.945
+   * - slow
+     - 0.050
+     - 0.178
+     - 0.104
+     - -0.071
+     - 1.19 (1.14)
+     - 1.057
+   * - slow_cold
+     - 0.040
+     - 0.045
+     - -0.045
+     - 0.083
+     - 2.77 (2.65)
+     - 1.035
+   * - fast
+     - 0.040
+     - 0.065
+     - -0.061
+     - 0.126
+     - 2.52 (2.43)
+     - 0.847
+
+No code is missing at any corner, and offset and gain move from their tt values by at most
+0.14 LSB and 0.16 LSB (both at slow). The trim words were still 8 and 8 for these runs.
+
+With the input at 1.4094 V at slow_cold, the tail unit sources and their cascodes stay
+125 mV above saturation, the output cascodes 300 mV and the sinks 460 mV; at 0.69 V the
+pairs keep at least 155 mV between source and drain (``core_dc.sp``, schematic).
+
+Mismatch
+--------
+
+Ten samples of ``mismatch`` (tt, schematic, words 8 and 8) gave 0.103 to 0.227 LSB RMS,
+two of them above the 0.2 LSB row (samples 1 and 6). The folder part was 0.059 to
+0.193 LSB and the comparators, still the first cut's, 1.21 to 2.18 mV RMS. The shares of the
+device classes were not measured again on the kept core (in the first sizing the tails alone
+gave 0.10 LSB). The tail share is set by the 40/2 um unit that the bias lines are built on,
+and the pair share can only fall at the price of a slower slew. The row stays open.
