@@ -181,7 +181,7 @@ diode for VBN. There is no loop.
      - 270 uA sets the ring common mode to 0.95 V at tt
    * - ring segment
      - rppd w=2u l=36.7u
-     - about the load value
+     - 4.8 kohm against the 3.5 kohm load, kept from the first sizing
    * - VBCAS
      - one cascoded unit into rppd w=2u l=240u
      - the summing node tracks the ring common mode plus one Vsg
@@ -268,7 +268,7 @@ The folder mismatch column comes from the ``mismatch`` bench's core sweep with s
 output-cascode current after a step was 384 uA and the smallest sink current 259 uA in
 attempt 1 (tt), so a 180 uA sink never starves its node.
 
-The kept core settles in 10.16 ns at tt, 11.53 ns at slow and SLOWCOLD ns at slow_cold
+The kept core settles in 10.16 ns at tt, 11.53 ns at slow and 10.39 ns at slow_cold
 (``core_step.sp``, schematic), against the 6 ns of the settling row. About 3.4 ns of it is
 the slew of the crossing pairs' common sources, which each carry 1.92 mm of pair width, and the rest is the tail of the ring at about 1.8 ns. The row stays open. A
 faster core needs narrower or shorter pairs, and both undo the mismatch figures above.
