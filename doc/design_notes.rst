@@ -187,7 +187,9 @@ diode for VBN. There is no loop.
      - the summing node tracks the ring common mode plus one Vsg
 
 The bias cell and the core draw 3.69 mA from VDDA at tt (12.2 mW, operating point of
-``core_step.sp``, schematic), 3.60 mA of it in the 36 tails.
+``core_step.sp``, schematic), 3.60 mA of it in the 36 tails. The bias cell alone draws
+90.7 uA with IBIAS (0.30 mW), and every tail unit copies 20.0 uA (``bias_op.sp``, tt,
+schematic).
 
 Bias lines for the preamplifiers
 --------------------------------
@@ -320,7 +322,8 @@ No code is missing at any corner, and offset and gain move from their tt values 
 
 With the input at 1.4094 V at slow_cold, the tail unit sources and their cascodes stay
 125 mV above saturation, the output cascodes 300 mV and the sinks 460 mV; at 0.69 V the
-pairs keep at least 155 mV between source and drain (``core_dc.sp``, schematic).
+pairs keep at least 155 mV between source and drain. At fast, where the ring common mode is
+lowest (0.85 V), the sinks keep 300 mV (``core_dc.sp``, schematic).
 
 Mismatch
 --------
@@ -329,5 +332,6 @@ Ten samples of ``mismatch`` (tt, schematic, words 8 and 8) gave 0.103 to 0.227 L
 two of them above the 0.2 LSB row (samples 1 and 6). The folder part was 0.059 to
 0.193 LSB and the comparators, still the first cut's, 1.21 to 2.18 mV RMS. The shares of the
 device classes were not measured again on the kept core (in the first sizing the tails alone
-gave 0.10 LSB). The tail share is set by the 40/2 um unit that the bias lines are built on,
+gave 0.10 LSB). Five samples of another draw (``--seed 1``) gave 0.126 to 0.193 LSB.
+The tail share is set by the 40/2 um unit that the bias lines are built on,
 and the pair share can only fall at the price of a slower slew. The row stays open.
