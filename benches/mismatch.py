@@ -41,8 +41,19 @@ PERIOD = 10e-9
 FIRST_EDGE = 5e-9
 
 
-def sweep_deck(header=None, step=STEP, table="ring.txt"):
-    lines = ["* Trafold mismatch sample, core sweep", *(header or header_lines()), *front_end((8, 8))]
+def drawn_header(folder, name="drawn", keep=None):
+    """The header lines with the cells split as drawn, and with only class keep's mismatch if given."""
+    base = header_lines()
+    text = split_as_drawn(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    if keep is not None:
+        text = netlist_with_one_class(text, keep)
+    path = folder / f"cells_{name}.spice"
+    path.write_text(text)
+    return [base[0], f'.include "{path}"', *base[2:]]
+
+
+def sweep_deck(header, step=STEP, table="ring.txt"):
+    lines = ["* Trafold mismatch sample, core sweep", *header, *front_end((8, 8))]
     lines += ["vinput VIN 0 1.0", f".dc vinput {START} {STOP} {step}", ".control", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=10", "run", f"wrdata {table} " + " ".join(f"v({node})" for node in RING), f'echo "{DONE}"', ".endc", ".end", ""]
     return "\n".join(lines)
@@ -56,6 +67,50 @@ def levels_of(folder, table):
     signals = [[a - b for a, b in zip(ring[n], ring[n + 16])] for n in range(FOLDS)]
     found, problems = transitions(inputs, signals)
     return found, problems, inputs, ring
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def number(text):
+    found = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not found:
+        raise BadInput(f"unreadable value {text!r} in the netlist")
+    return float(found.group(1)) * SCALE[found.group(2)]
+
+
+def split_as_drawn(text):
+    """The cells with every MOS of the core split into the instances that its layout draws.
+
+    The kit draws its length mismatch once per instance, whatever the width or m, so a pair
+    device of 48 fingers drawn as one instance would carry one 3 nm draw where the layout
+    has 24 groups. A device with m > 1 becomes m instances (the tail units), and any other
+    becomes one instance for every two fingers, or for every finger where their count is odd
+    (the sinks), as the layout script places them."""
+    lines, cell = [], None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            cell = words[1]
+        elif words[:1] == [".ends"]:
+            cell = None
+        elif (cell and re.fullmatch(r"trafold_core.*", cell) and words and words[0][:1].lower() == "x"
+              and any(re.fullmatch(r"sg13_(hv|lv)_[np]mos", word) for word in words)):
+            model = next(i for i, word in enumerate(words) if re.fullmatch(r"sg13_(hv|lv)_[np]mos", word))
+            params = dict(word.split("=", 1) for word in words[model + 1:] if "=" in word)
+            multiplier, fingers = int(params.pop("m", "1")), int(params.get("ng", "1"))
+            parts = multiplier if multiplier > 1 else fingers // 2 if fingers % 2 == 0 else fingers
+            if multiplier == 1 and parts > 1:
+                params["ng"] = str(fingers // parts)
+                for name in ("w", "as", "ad", "ps", "pd"):
+                    if name in params:
+                        params[name] = f"{number(params[name]) / parts:.6g}"
+            head = " ".join(words[1:model + 1])
+            tail = " ".join(f"{name}={value}" for name, value in params.items())
+            lines += [f"{words[0]}_{part} {head} {tail}" for part in range(parts)]
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def device_class(cell, model, nodes):
@@ -95,13 +150,9 @@ def class_errors(folder):
     Each class runs with the same seed as the sample, but with the other classes' mismatch off
     the kit draws its devices' values anew, so a share is the class's spread, not its part of
     this very sample."""
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    header = os.environ["SIGNOFF_HEADER"]
     shares = {}
     for name in [*CLASSES, "none"]:
-        path = folder / f"cells_{name}.spice"
-        path.write_text(netlist_with_one_class(netlist, name))
-        lines = [f'.include "{header}"', f'.include "{path}"', *header_lines()[2:]]
+        lines = drawn_header(folder, name, keep=name)
         run(sweep_deck(lines, CLASS_STEP, f"ring_{name}.txt"), f"sweep_{name}", folder)
         found, _, _, _ = levels_of(folder, f"ring_{name}.txt")
         shares[name] = {k: level for k, (level, _) in found.items()}
@@ -165,7 +216,7 @@ def offsets_from(log):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        run(sweep_deck(), "sweep", folder)
+        run(sweep_deck(drawn_header(folder)), "sweep", folder)
         found, problems, inputs, ring = levels_of(folder, "ring.txt")
         for problem in problems:
             print(f"mismatch: {problem}")

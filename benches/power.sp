@@ -11,6 +11,9 @@
 .include trafold_sources.spice
 .include ../trim/words.spice
 
+* KLU solves the whole converter in about two thirds of the default solver's time
+.option klu
+
 * full-scale 5 MHz sine through 50 ohm
 * The phase puts its rising zero crossing at 75 ns, so the measured 100 ns sweep the whole
 * range once and every comparator, set-reset latch and output bit toggles.

@@ -10,6 +10,9 @@
 .include trafold_sources.spice
 .include ../trim/words.spice
 
+* KLU solves the whole converter in about two thirds of the default solver's time
+.option klu
+
 * input ramp from 0.78 V to 1.32 V over 221 samples, 3.2 a code, through 50 ohm
 vinput vin_src 0 pwl(0 0.78 10n 0.78 2220n 1.32 2350n 1.32)
 rinput vin_src VIN 50

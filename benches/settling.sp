@@ -10,6 +10,9 @@
 .include trafold_sources.spice
 .include ../trim/words.spice
 
+* KLU solves the whole converter in about two thirds of the default solver's time
+.option klu
+
 * full-scale steps both ways through 50 ohm with 200 ps edges
 * Each step gets 50 ns, so that a slow signal still settles inside its own window.
 vinput vin_src 0 pwl(0 0.80 5n 0.80 5.2n 1.30 55n 1.30 55.2n 0.80 105n 0.80)

@@ -10,14 +10,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.wiring import DONE, front_end, frozen_words, header_lines, run  # noqa: E402
+from benches.wiring import Session, front_end, frozen_words, header_lines, word_alters  # noqa: E402
 from measure import LSB  # noqa: E402
 from measure.linearity import crossings, ideal  # noqa: E402
 from measure.table import BadInput, read_table  # noqa: E402
 from trim.search import HIGH, LOW, MIDDLE, TrimError, search  # noqa: E402
 
-WINDOW_LSB = 9
-STEP = 0.002
+WINDOW_LSB = 6
+STEP = 0.004
 SOURCES = ROOT / "benches" / "trafold_sources.spice"
 WORDS_FILE = ROOT / "trim" / "words.spice"
 
@@ -47,14 +47,16 @@ def predicted(k, words, references, nominal):
     return level + LSB * (0.5 * (offset - MIDDLE) - 0.5 * (gain - MIDDLE) * (PIVOT - k) / 64)
 
 
-def sweep_deck(words, references, start, stop, nodes):
+def front_end_deck():
+    """The front end at mid-code, which every measurement alters to its own words and references."""
+    return "\n".join(["* Trafold trim front end", *header_lines(), *front_end((MIDDLE, MIDDLE)), "vinput VIN 0 1.0",
+                      ".end", ""])
+
+
+def sweep_commands(words, references, start, stop, nodes, table):
     vrefp, vrefn = references
-    lines = ["* Trafold trim sweep", *header_lines(), *front_end(words), "vinput VIN 0 1.0",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-             f"alter vrefp dc = {vrefp:.6f}", f"alter vrefn dc = {vrefn:.6f}",
-             f"dc vinput {start:.3f} {stop:.3f} {STEP}", "wrdata ring.txt " + " ".join(f"v({node})" for node in nodes),
-             f'echo "{DONE}"', ".endc", ".end", ""]
-    return "\n".join(lines)
+    return [*word_alters(words), f"alter vrefp dc = {vrefp:.6f}", f"alter vrefn dc = {vrefn:.6f}",
+            f"dc vinput {start:.3f} {stop:.3f} {STEP}", f"wrdata {table} " + " ".join(f"v({node})" for node in nodes)]
 
 
 def crossing(data, low, high, positive, negative, rising, where):
@@ -75,8 +77,9 @@ def crossing(data, low, high, positive, negative, rising, where):
 class FrontEnd:
     """Measures t6 and t58 of the front end for given words and references."""
 
-    def __init__(self, folder, references, nominal, label):
-        self.folder, self.references, self.nominal, self.label = folder, references, nominal, label
+    def __init__(self, session, folder, references, nominal, label):
+        self.session, self.folder = session, folder
+        self.references, self.nominal, self.label = references, nominal, label
 
     def __call__(self, offset, gain):
         words = (offset, gain)
@@ -86,13 +89,18 @@ class FrontEnd:
             n = k % 16
             centre = predicted(k, words, self.references, self.nominal)
             windows[k] = (centre - WINDOW_LSB * LSB, centre + WINDOW_LSB * LSB, f"r{n}", f"r{n + 16}", (k - n) % 32 == 0)
-        start = round(windows[LOW][0] - STEP, 3)
-        stop = round(start + STEP * round((windows[HIGH][1] + STEP - start) / STEP), 3)
-        nodes = [node for k in (LOW, HIGH) for node in windows[k][2:4]]
         name = f"{self.label}_o{offset}_g{gain}"
-        run(sweep_deck(words, self.references, start, stop, nodes), name, self.folder)
-        data = read_table(self.folder / "ring.txt", [f"v({node})" for node in nodes], end=stop)
-        return {k: crossing(data, *windows[k], where=f"{name}: t{k}") for k in (LOW, HIGH)}
+        print(f"trim: {name}", flush=True)
+        levels = {}
+        for k in (LOW, HIGH):
+            low, high, positive, negative, rising = windows[k]
+            start = round(low - STEP, 3)
+            stop = round(start + STEP * round((high + STEP - start) / STEP), 3)
+            table = f"{name}_t{k}.txt"
+            self.session(sweep_commands(words, self.references, start, stop, [positive, negative], table))
+            data = read_table(self.folder / table, [f"v({positive})", f"v({negative})"], end=stop)
+            levels[k] = crossing(data, *windows[k], where=f"{name}: t{k}")
+        return levels
 
 
 def coupling(result):
@@ -137,10 +145,12 @@ def main():
     parser.add_argument("--shift-lsb", type=float, default=2.0, help="reference shift of the four checks, in LSB")
     options = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    session = None
     try:
         nominal = reference_levels()
         print(f"trim: references {nominal[0]:.4f} and {nominal[1]:.4f} V")
-        result = search(FrontEnd(folder, nominal, nominal, "nominal"))
+        session = Session(front_end_deck(), "front_end", folder)
+        result = search(FrontEnd(session, folder, nominal, nominal, "nominal"))
         frozen = frozen_words()
         print(f"offset_word = {result.offset_word}")
         print(f"gain_word = {result.gain_word}")
@@ -165,7 +175,7 @@ def main():
             references = (nominal[0] + top, nominal[1] + bottom)
             want = expected_words(result, (top, bottom), nominal, slope)
             try:
-                found = search(FrontEnd(folder, references, nominal, label))
+                found = search(FrontEnd(session, folder, references, nominal, label))
                 got = (found.offset_word, found.gain_word)
                 detail = f"residues {found.offset_residue_lsb:+.3f} and {found.gain_residue_lsb:+.3f} LSB"
             except TrimError as error:
@@ -178,6 +188,9 @@ def main():
     except (BadInput, TrimError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
+    finally:
+        if session is not None:
+            session.close()
     if options.write:
         write_words(result)
     return 0

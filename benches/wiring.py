@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.table import BadInput, check_log  # noqa: E402
+from measure.table import LOG_ERRORS, BadInput, check_log  # noqa: E402
 
 # A .dc sweep converges only to reltol, and at 1e-3 that is about 1 mV on a 1 V ring node, or
 # 0.1 LSB of transition level, so every sweep tightens it. KLU keeps the sweep as fast as before.
@@ -83,3 +83,49 @@ def run(deck_text, name, folder):
     if done.returncode != 0:
         raise BadInput(f"{log}: ngspice exited with {done.returncode}")
     return check_log(log, DONE)
+
+
+class Session:
+    """One ngspice process in pipe mode, so that one expansion of the circuit serves many analyses.
+
+    Each call sends control lines and an echo of a marker, and reads the output up to that
+    marker. An error in the output, or ngspice ending first, raises BadInput."""
+
+    def __init__(self, deck_text, name, folder):
+        self.folder = folder
+        self.count = 0
+        deck = folder / f"{name}.sp"
+        deck.write_text(deck_text)
+        self.log = open(folder / f"{name}.log", "w")
+        print(f"{name}: starting ngspice in pipe mode", flush=True)
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self(["set wr_singlescale", "set wr_vecnames", "option numdgt=10"])
+
+    def __call__(self, lines):
+        self.count += 1
+        marker = f"{DONE} {self.count}"
+        self.process.stdin.write("\n".join([*lines, f'echo "{marker}"']) + "\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(output))
+                raise BadInput(f"ngspice ended before command {self.count} was done: {' '.join(lines)[:80]}")
+            output.append(line)
+            if line.strip() == marker:
+                break
+        text = "".join(output)
+        self.log.write(text)
+        self.log.flush()
+        if found := LOG_ERRORS.search(text):
+            raise BadInput(f"ngspice reported: {found.group(0).strip()} (command {self.count})")
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait()
+        self.log.close()

@@ -4,63 +4,15 @@
 .subckt trafold_core_pair VIN TAP DIN DTAP VBP VBPC VDDA
 
 * tail
-* Five units as one m=5 device: the model divides the mismatch sigma by sqrt(m), so the tail
-* current spreads as five separate units would, at a fifth of the simulation cost.
 xsource mid VBP VDDA VDDA sg13_hv_pmos w=40u l=2u m=5 as=13.6p ad=13.6p ps=40.68u pd=40.68u  $ five 20 uA bias units, the unit that VBP copies
 xcascode CS VBPC mid VDDA sg13_hv_pmos w=40u l=1u m=5 as=13.6p ad=13.6p ps=40.68u pd=40.68u  $ five cascode units
 
 * input pair, wells on VDDA
-* Each device is drawn as separate finger groups because the kit draws its 3 nm length
-* mismatch once per instance, whatever the width; at L = 0.5 um one draw alone is a
-* 0.8 mV offset, and the groups average it as the fingers of the layout do.
-xin1 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ one finger group of 24, W/L 1920 in all keeps 50 uA in weak inversion
-xin2 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xin3 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xin4 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xin5 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xin6 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xin7 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xin8 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xin9 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xin10 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xin11 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xin12 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xin13 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xin14 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xin15 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xin16 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xin17 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xin18 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xin19 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xin20 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xin21 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xin22 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xin23 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xin24 DIN VIN CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap1 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap2 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap3 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap4 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap5 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap6 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap7 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap8 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap9 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap10 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap11 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap12 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap13 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap14 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap15 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap16 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap17 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap18 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap19 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap20 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap21 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap22 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap23 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
-xtap24 DTAP TAP CS VDDA sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=6.8p ps=41.36u pd=20.68u  $ matches xin1
+* The kit draws its 3 nm length mismatch once per instance, whatever the width, which at
+* L = 0.5 um is a 0.8 mV offset. The mismatch bench therefore splits every core device
+* into the instances that its layout draws, here 24 groups of two fingers.
+xin DIN VIN CS VDDA sg13_hv_pmos w=960u l=0.5u ng=48 as=326.4p ad=163.2p ps=992.64u pd=496.32u  $ W/L 1920 keeps 50 uA in weak inversion, drawn as 24 groups of two fingers
+xtap DTAP TAP CS VDDA sg13_hv_pmos w=960u l=0.5u ng=48 as=326.4p ad=163.2p ps=992.64u pd=496.32u  $ matches xin
 .ends trafold_core_pair
 
 .subckt trafold_core VIN TM40 TM36 TM32 TM28 TM24 TM20 TM16 TM12 TM8 TM4 T0 T4 T8 T12 T16 T20 T24 T28

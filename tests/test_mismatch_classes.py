@@ -2,7 +2,7 @@
 
 import pytest
 
-from benches.mismatch import device_class, netlist_with_one_class
+from benches.mismatch import device_class, netlist_with_one_class, split_as_drawn
 from measure.table import BadInput
 
 SCHEMATIC = """* cells
@@ -63,3 +63,35 @@ def test_only_one_class_keeps_mismatch(netlist):
     assert kept and all("VIN" in line or " T" in line or "TAP" in line for line in kept)
     assert len(kept) < len(devices)
     assert not any(line.startswith("Cw") and "mm_ok" in line for line in lines)
+
+
+def test_core_devices_split_as_drawn():
+    print("a 16-finger pair device, an m=5 tail and a ladder switch")
+    lines = split_as_drawn(SCHEMATIC + """.subckt trafold_ladder A B G VSS
+xswitch A G B VSS sg13_hv_nmos w=1000u l=0.45u ng=50
+.ends trafold_ladder
+""").splitlines()
+    pairs = [line for line in lines if line.startswith("xin_")]
+    tails = [line for line in lines if line.startswith("xsource_")]
+    assert len(pairs) == 8 and all("w=40u" in line or "w=4e-05" in line for line in pairs)
+    assert all("ng=2" in line for line in pairs)
+    assert len(tails) == 5 and all("w=40u" in line and "m=" not in line for line in tails)
+    assert sum(line.startswith("xcascode0_") for line in lines) == 6
+    assert any(line.startswith("xswitch ") and "ng=50" in line for line in lines)
+
+
+def test_extracted_devices_split_as_drawn():
+    print("merged extraction: 16 pair fingers, 10 tail fingers")
+    lines = split_as_drawn(EXTRACTED).splitlines()
+    assert sum(line.startswith("X0_") for line in lines) == 8
+    assert sum(line.startswith("X1_") for line in lines) == 5
+    widths = [line for line in lines if line.startswith("X1_")]
+    assert all("w=4e-05" in line and "ng=2" in line for line in widths)
+
+
+
+def test_odd_fingers_split_one_a_finger():
+    print("a sink of 13 fingers")
+    lines = split_as_drawn(EXTRACTED).splitlines()
+    sinks = [line for line in lines if line.startswith("X2_")]
+    assert len(sinks) == 13 and all("ng=1" in line for line in sinks)
