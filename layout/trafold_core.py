@@ -431,16 +431,17 @@ def main():
         d.hline(2, ring_left + 9 * ring_pitch + ring_w + 0.75, vss_right + 0.3, heads["bottom"])
         d.via(2, vss_right, heads["bottom"])
         # segments 8r .. 8r + 7 in a serpentine, node k of the row between segments k - 1 and k
+        segments = [ring_items[8 * r + i]["nodes"][:2] for i in range(8)]
+        names = [segments[0][0]] + [second for _, second in segments]
+        if any(segments[i][0] != names[i] for i in range(8)):
+            raise SystemExit(f"layout: ring segments {8 * r} to {8 * r + 7} do not form a chain")
         spots = {k: [] for k in range(9)}
         for i in range(8):
-            segment = 8 * r + i
-            if ring_items[segment]["nodes"][:2] != [f"R{segment}", f"R{(segment + 1) % 32}"]:
-                raise SystemExit(f"layout: ring segment {segment} does not join R{segment} and R{(segment + 1) % 32}")
             centre = ring_left + (i + 1) * ring_pitch + ring_w / 2
             spots[i].append((centre, "bottom" if i % 2 == 0 else "top"))
             spots[i + 1].append((centre, "top" if i % 2 == 0 else "bottom"))
         for k, places in spots.items():
-            net = f"R{(8 * r + k) % 32}"
+            net = names[k]
             y = heads[places[0][1]]
             xs = [x for x, _ in places]
             d.hline(1, min(xs) - 0.3, max(xs) + 0.3, y, width=0.46)
