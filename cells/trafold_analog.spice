@@ -40,14 +40,15 @@ xfine14 R14 R30 CLKL FINE14 VBP VBPC VDDA VDDD VSS trafold_comparator
 xfine15 R15 R31 CLKL FINE15 VBP VBPC VDDA VDDD VSS trafold_comparator
 
 * coarse comparators on the input
-* Each coarse input sees one ring segment and about 3 pF, a single-pole copy of the ring's slowest
-* mode (about 18 ns), so that its delay stays near the fine path's.
-xcoarse_r0 VIN VINC0 VSS rppd w=1u l=20.4u  $ one ring segment, about 5.4 kohm
-xcoarse_r1 VIN VINC1 VSS rppd w=1u l=20.4u  $ one ring segment, about 5.4 kohm
-xcoarse_r2 VIN VINC2 VSS rppd w=1u l=20.4u  $ one ring segment, about 5.4 kohm
-xcoarse_c0 VINC0 VSS cap_cmim w=45u l=45u  $ about 3 pF, with the segment a 16 ns time constant
-xcoarse_c1 VINC1 VSS cap_cmim w=45u l=45u  $ about 3 pF, with the segment a 16 ns time constant
-xcoarse_c2 VINC2 VSS cap_cmim w=45u l=45u  $ about 3 pF, with the segment a 16 ns time constant
+* Each coarse input sees one ring segment and about 0.5 pF, a single-pole copy of the fine
+* path's small-signal delay (summing node and ring, about 2.3 ns), so that both paths see
+* the input at nearly the same time.
+xcoarse_r0 VIN VINC0 VSS rppd w=2u l=36.7u  $ one ring segment, about 4.8 kohm
+xcoarse_r1 VIN VINC1 VSS rppd w=2u l=36.7u  $ matches xcoarse_r0
+xcoarse_r2 VIN VINC2 VSS rppd w=2u l=36.7u  $ matches xcoarse_r0
+xcoarse_c0 VINC0 VSS cap_cmim w=18u l=18u  $ about 0.5 pF, with the segment a 2.3 ns time constant
+xcoarse_c1 VINC1 VSS cap_cmim w=18u l=18u  $ matches xcoarse_c0
+xcoarse_c2 VINC2 VSS cap_cmim w=18u l=18u  $ matches xcoarse_c0
 xcoarse0 VINC0 T12 CLKL COARSE0 VBP VBPC VDDA VDDD VSS trafold_comparator
 xcoarse1 VINC1 T32 CLKL COARSE1 VBP VBPC VDDA VDDD VSS trafold_comparator
 xcoarse2 VINC2 T52 CLKL COARSE2 VBP VBPC VDDA VDDD VSS trafold_comparator
