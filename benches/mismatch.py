@@ -15,7 +15,7 @@ from measure.linearity import FOLDS, ideal, rms_error, transitions  # noqa: E402
 from measure.table import BadInput, read_table  # noqa: E402
 
 START, STOP, STEP = 0.76, 1.34, 0.002
-CLASS_STEP = 0.008
+CLASS_STEP = 0.004
 # Each class needs a run of its own, which costs as much as the sample, so the shares are
 # taken in the samples of these seeds only.
 SHARE_SEEDS = {1, 2, 3}
