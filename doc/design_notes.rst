@@ -166,9 +166,8 @@ diode for VBN. There is no loop.
      - Size
      - Reason
    * - pair device (xin, xtap)
-     - 24 separate instances of w=40u l=0.5u, 960 um in all
-     - W/L 1920 keeps 50 uA in weak inversion, so the folder slope S (gm/ID) is high; the
-       groups average the kit's length mismatch
+     - w=960u l=0.5u ng=48, drawn as 24 groups of two fingers
+     - W/L 1920 keeps 50 uA in weak inversion, so the folder slope S (gm/ID) is high
    * - tail
      - 5 units w=40u l=2u under 5 cascode units w=40u l=1u, 100 uA
      - the unit that the preamplifiers also use on VBP and VBPC
@@ -210,8 +209,9 @@ switched off in every other device class, the pairs alone gave 0.75 LSB in sampl
 kit draws a length deviation of 3 nm for each instance whatever its width, and at
 L = 0.4 um that one draw moves Vgs by 1.39 mV at 50 uA (0.82 mV at 0.5 um, 0.30 mV at
 1 um). The folder's net slope is only S = 0.4 to 0.6 of one pair's, so a pair offset moves
-its crossing by about 1/S times as much. The pairs are now 24 separate finger groups at
-L = 0.5 um, which cuts the length share by about five, and W/L 1920 raises S. In the
+its crossing by about 1/S times as much. The pairs are now drawn as 24 groups of two
+fingers at L = 0.5 um, which cuts the length share by about five, and W/L 1920 raises S. In
+the
 same run the tails alone gave 0.10 LSB (units of 40/2 um carry about 0.2 % each, not the
 0.06 % of the budget) and the sinks with the cascodes 0.13 LSB. The sinks were then made
 longer and narrower (high overdrive), and their current cut from 260 to 180 uA.
@@ -274,8 +274,9 @@ attempt 1 (tt), so a 180 uA sink never starves its node.
 
 The kept core settles in 10.16 ns at tt, 11.53 ns at slow and 10.39 ns at slow_cold
 (``core_step.sp``, schematic), against the 6 ns of the settling row. About 3.4 ns of it is
-the slew of the crossing pairs' common sources, which each carry 1.92 mm of pair width, and the rest is the tail of the ring at about 1.8 ns. The row stays open. A
-faster core needs narrower or shorter pairs, and both undo the mismatch figures above.
+the slew of the crossing pairs' common sources, which each carry 1.92 mm of pair width, and
+the rest is the tail of the ring at about 1.8 ns. The row stays open. A faster core needs
+narrower or shorter pairs, and both undo the mismatch figures above.
 
 Static figures
 ~~~~~~~~~~~~~~
@@ -695,3 +696,28 @@ solvers agree on +0.095 and 0.173 LSB (schematic, early second-cut core, words a
 mid-code, runs outside the repository). Every .dc sweep of the command benches now sets
 reltol=1e-5 and KLU, which takes 36 s against 34 s before. The first cut's linearity
 figures came from sweeps at reltol=1e-3, so they carry this error.
+
+Pair groups that tripled every run
+----------------------------------
+
+The core first kept each pair device as 24 separate instances in the schematic, so that
+the kit drew 24 length deviations a device, as the layout's 24 groups of two fingers would
+have. That made 1728 pair instances, and every bench that holds the core slowed down by
+about three (100 ns of the ramp: 199 s against 64 s with one instance a device, tt,
+schematic, runs outside the repository), which put one ramp near an hour. The schematic
+now has one device a side (w=960u ng=48), and the mismatch bench alone splits every core
+device into the instances that the layout draws before it simulates a sample (24 groups a
+pair device, five units a tail, one a sink finger). The nominal circuit is the same, and
+only the mismatch bench pays for the split.
+
+Settling of the whole converter
+-------------------------------
+
+The settling bench runs the whole converter with the extracted core, the real ladder and
+the comparators under their clock. At slow it gives 21.7 ns after the rising step and
+10.2 ns after the falling one (``settling``, slow, extracted core, run outside CI on the
+kept design), against 11.5 and 9.9 ns for the core alone on bench taps (``core_step``,
+slow, schematic). The slow rising tail is seen on signals 0 and 1 only. The likely cause is
+the recovery of the taps after the pairs' gate charge, through the ladder and its 18 pF
+tap capacitors, which the core-alone deck does not have; this has not been checked by a
+separate run. The row stays open with that figure.
