@@ -721,3 +721,14 @@ slow, schematic). The slow rising tail is seen on signals 0 and 1 only. The like
 the recovery of the taps after the pairs' gate charge, through the ladder and its 18 pF
 tap capacitors, which the core-alone deck does not have; this has not been checked by a
 separate run. The row stays open with that figure.
+
+Larger comparator pair against the mismatch row
+-----------------------------------------------
+
+The comparators' share of the untrimmed transition error is about 0.14 LSB a sample
+(2.4 mV over a folding gain of 2.2), the largest term of the mismatch row. A preamplifier
+pair of 80/1 um instead of 40/0.5 um (four times the area, about 280 fF an input) lowered
+the offset to 1.84 mV sigma over eight samples (``comparator_offset``, tt, schematic) but
+made one wrong decision at tt, the 1 mV decision right after the 0.69 V input
+(``comparator``, tt, schematic), because the larger input recovers too slowly through the
+bench's 1.5 kohm source. It was not kept, and the mismatch row stays open.
