@@ -257,7 +257,7 @@ def main():
         sink_row = Row(d, "n", sink_finger, sink_l, sink_y, ["VBN"], ["VSS", "RA", "RB"])
         source_row = Row(d, "p", unit_finger, source_l, source_y, ["VBP"], ["MID", "VDDA"])
         cascode_row = Row(d, "p", unit_finger, cascode_l, cascode_y, ["VBPC"], ["CS", "MID"])
-        pair_row = Row(d, "p", finger, pair_l, pair_y, ["VIN", "TAP"], ["CS", "DA", "DB"])
+        pair_row = Row(d, "p", finger, pair_l, pair_y, ["VIN", "TAP", "VDDA"], ["CS", "DA", "DB"])
         sum_y = {nets[0]: pair_row.top + 1.5, nets[1]: pair_row.top + 2.5}
 
         x = 0.0
@@ -266,18 +266,27 @@ def main():
             slot_edges.append(x)
             start = x + TIE_WIDTH + 1.0
             inner = start
-            for side in interleave("A", "B", pair_instances):
+            for index, side in enumerate(interleave("A", "B", pair_instances)):
+                # well tie every twelve instances, strapped up to the row's own VDDA line
+                if index and index % 12 == 0:
+                    pair_row.implant()
+                    d.tie("n", inner + 0.6, pair_row.y, pair_row.y + finger, pair_row.gate_y["VDDA"])
+                    inner += 0.6 + TIE_WIDTH + 1.0
                 gate, drain = ("VIN", "DA") if side == "A" else ("TAP", "DB")
                 inner = pair_row.place(inner, 2, gate, drain, "CS")
             pair_end = inner - Row.GAP
 
-            # tail units centred under their pair
+            # tail units centred under their pair, with a well tie on either side
+            group = []
             for row, gate, drain, source in ((source_row, "VBP", "MID", "VDDA"), (cascode_row, "VBPC", "CS", "MID")):
                 width = row.width(unit_fingers)
                 span = source_units * width + (source_units - 1) * Row.GAP
                 cursor = (start + pair_end) / 2 - span / 2
+                group += [cursor, cursor + span]
                 for unit in range(source_units):
                     cursor = row.place(cursor, unit_fingers, gate, drain, source)
+            for x_tie in (min(group) - 1.0 - TIE_WIDTH, max(group) + 1.0):
+                d.tie("n", x_tie, source_row.y, cascode_row.y + unit_finger, source_row.strip_y["VDDA"])
             slot_end = pair_end + 1.0
 
             # local buses and their links in metal3
@@ -330,7 +339,7 @@ def main():
         d.via(2, spines["VBN"], y)
 
         # global buses and the summing lines
-        for row, net in ((pair_row, "VIN"), (cascode_row, "VBPC"), (source_row, "VBP"), (source_row, "VDDA")):
+        for row, net in ((pair_row, "VIN"), (pair_row, "VDDA"), (cascode_row, "VBPC"), (source_row, "VBP"), (source_row, "VDDA")):
             y = row.bus(net, spines[net] - 0.5, band_right)
             d.via(2, spines[net], y)
         for net, y in sum_y.items():
