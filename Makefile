@@ -95,3 +95,18 @@ trim:
 	cd $(TRIM_RUN)/spec/trim/tt && SPICE_USERINIT_DIR=$(CURDIR)/$(TRIM_RUN)/spice PDK=ihp-sg13g2 \
 		SIGNOFF_HEADER=$$PWD/header.spice SIGNOFF_NETLIST=$$PWD/cells.spice SIGNOFF_DIR=$$PWD \
 		$(PYTHON) $(CURDIR)/benches/trim.py --write --words-only
+
+# Corner crossings, outside CI: the shortest bench of each block at every crossing that the
+# supply and temperature ranges allow, two runs at once
+# core_dc is run for the saturation margins of the bias-fed tails and cascodes, because
+# bias_op still instantiates the first-cut bias and stops on its port count.
+CROSSINGS_CONFIG = benches/crossings.toml
+CROSSING_CORNERS = slow_cold,fast_hot_low,fast_cold_low,slow_high,slow_mos_fast_passives,fast_mos_slow_passives
+CROSSING_BENCHES = level_shifter bias_op ladder_dc comparator linearity core_step core_dc
+.PHONY: crossings
+crossings: layout
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+		echo "crossings: $$bench at $(CROSSING_CORNERS)"; \
+		signoff sim $(CROSSINGS_CONFIG) $$bench --corner $(CROSSING_CORNERS) -j 2 \
+			--out build/crossings/$$bench || status=1; \
+	done; exit $$status
