@@ -98,15 +98,18 @@ trim:
 
 # Corner crossings, outside CI: the shortest bench of each block at every crossing that the
 # supply and temperature ranges allow, two runs at once
-# core_dc is run for the saturation margins of the bias-fed tails and cascodes, because
-# bias_op still instantiates the first-cut bias and stops on its port count.
+# core_step and core_dc probe nets inside the pair cells, which the flat extraction does not
+# keep, so they run on the schematic. core_dc also gives the saturation margins of the tails
+# and cascodes on the bias lines.
 CROSSINGS_CONFIG = benches/crossings.toml
 CROSSING_CORNERS = slow_cold,fast_hot_low,fast_cold_low,slow_high,slow_mos_fast_passives,fast_mos_slow_passives
 CROSSING_BENCHES = level_shifter bias_op ladder_dc comparator linearity core_step core_dc
+SCHEMATIC_BENCHES = core_step core_dc
 .PHONY: crossings
 crossings: layout
 	@status=0; for bench in $(CROSSING_BENCHES); do \
-		echo "crossings: $$bench at $(CROSSING_CORNERS)"; \
-		signoff sim $(CROSSINGS_CONFIG) $$bench --corner $(CROSSING_CORNERS) -j 2 \
+		view=; case " $(SCHEMATIC_BENCHES) " in *" $$bench "*) view=--schematic;; esac; \
+		echo "crossings: $$bench $$view at $(CROSSING_CORNERS)"; \
+		signoff sim $(CROSSINGS_CONFIG) $$bench --corner $(CROSSING_CORNERS) -j 2 $$view \
 			--out build/crossings/$$bench || status=1; \
 	done; exit $$status
