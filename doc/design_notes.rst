@@ -695,3 +695,381 @@ solvers agree on +0.095 and 0.173 LSB (schematic, early second-cut core, words a
 mid-code, runs outside the repository). Every .dc sweep of the command benches now sets
 reltol=1e-5 and KLU, which takes 36 s against 34 s before. The first cut's linearity
 figures came from sweeps at reltol=1e-3, so they carry this error.
+
+Corner crossings
+----------------
+
+The sign-off corners move process, supplies and temperature together. The crossings below
+set them against each other inside the ranges of the specification (VDDA 3.3 V and VDDD
+1.2 V, each within 10 %, and 0 to 110 C), and pair transistors of one corner with passives
+of the other. They are corners of ``benches/crossings.toml``, which includes the sign-off
+configuration and only adds corner names. It sits outside ``signoff/``, so CI never runs it.
+
+.. list-table:: Crossing corners
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - res, cap, hbt
+     - VDDA
+     - VDDD
+     - Temperature
+   * - slow_cold (sign-off corner)
+     - ss
+     - wcs
+     - 2.97 V
+     - 1.08 V
+     - 0 C
+   * - fast_hot_low
+     - ff
+     - bcs
+     - 2.97 V
+     - 1.08 V
+     - 110 C
+   * - fast_cold_low
+     - ff
+     - bcs
+     - 2.97 V
+     - 1.08 V
+     - 0 C
+   * - slow_high
+     - ss
+     - wcs
+     - 3.63 V
+     - 1.32 V
+     - 110 C
+   * - slow_mos_fast_passives
+     - ss
+     - bcs
+     - 2.97 V
+     - 1.08 V
+     - 110 C
+   * - fast_mos_slow_passives
+     - ff
+     - wcs
+     - 3.63 V
+     - 1.32 V
+     - 0 C
+
+``make crossings`` runs the shortest bench of each block at all six, two simulations at a
+time with one ngspice thread each, and leaves every run under ``build/crossings/BENCH``. You
+can run a subset with ``make crossings CROSSING_BENCHES="comparator linearity"``. The core's
+step and dc decks probe nets inside the pair cells, which the flat extraction does not keep,
+so the target runs them on the schematic. ``linearity`` and ``ladder_dc`` simulate the
+extracted core (``make layout``) with the other blocks as schematics. The figures below come
+from the core on main after the pairs became one device each, with trim words 8 and 8.
+
+Level shifter
+~~~~~~~~~~~~~
+
+Both outputs reach the rails at every crossing (at VDDA, and within 1 uV of VSS),
+and the idle current stays below 1.4 nA from VDDA and 15 nA from VDDD, both largest at
+fast_hot_low. The trim words are static, so the delays into the largest switch gates carry
+no budget.
+
+.. list-table:: ``level_shifter``, schematic, delays in ns
+   :header-rows: 1
+
+   * - Corner
+     - OUT rise
+     - OUTB fall
+     - OUT fall
+     - OUTB rise
+   * - tt
+     - 11.8
+     - 26.4
+     - 19.2
+     - 24.9
+   * - slow_cold
+     - 13.2
+     - 28.5
+     - 21.7
+     - 30.2
+   * - fast_hot_low
+     - 13.0
+     - 28.8
+     - 21.8
+     - 29.5
+   * - fast_cold_low
+     - 10.3
+     - 23.2
+     - 17.9
+     - 23.6
+   * - slow_high
+     - 16.0
+     - 32.9
+     - 22.6
+     - 31.5
+   * - slow_mos_fast_passives
+     - 16.3
+     - 34.5
+     - 25.8
+     - 37.0
+   * - fast_mos_slow_passives
+     - 9.6
+     - 23.1
+     - 16.2
+     - 19.0
+
+Bias
+~~~~
+
+``bias_op`` holds the unit drains at 2.2 V and the sink at 0.95 V. Every unit carries
+20.0 uA and every sink 180 to 181 uA, and each device stays at least 124 mV above
+saturation, so the 100 mV headroom of the plan holds at every crossing.
+
+.. list-table:: ``bias_op``, schematic, margins above saturation in mV
+   :header-rows: 1
+
+   * - Corner
+     - Tail unit source
+     - Tail unit cascode
+     - Sink
+   * - slow_cold
+     - 125
+     - 286
+     - 434
+   * - fast_hot_low
+     - 142
+     - 184
+     - 357
+   * - fast_cold_low
+     - 124
+     - 294
+     - 455
+   * - slow_high
+     - 149
+     - 829
+     - 332
+   * - slow_mos_fast_passives
+     - 144
+     - 174
+     - 332
+   * - fast_mos_slow_passives
+     - 129
+     - 950
+     - 455
+
+``core_dc``, which reads the same margins inside the core, stops at every crossing, because
+it still probes the pair devices as ``xin1`` and ``xtap1`` and the pair cell now names them
+``xin`` and ``xtap``. Its headroom figures at the crossings are therefore missing.
+
+Comparator
+~~~~~~~~~~
+
+Every crossing meets both rows of the ``comparator`` bench: no wrong decision, and a
+latch_gate_peak of 1.138 V at most (fast_mos_slow_passives) against 1.32 V. The
+preamplifier common mode stays inside 0.55 to 0.8 V, and the decision for 1 mV takes
+0.71 ns at most against the 1.5 ns budget. The gain falls below the plan's 4 to 6 at the two
+crossings that join bcs passives with 110 C and 2.97 V (3.48 and 3.43). With bcs passives
+at 0 C, or wcs passives at 110 C, it stays at 4.19.
+
+.. list-table:: ``comparator``, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Gain
+     - Common mode
+     - latch_gate_peak
+     - Wrong decisions
+     - Decision, 1 mV
+     - Kickback, differential
+   * - slow_cold
+     - 4.81
+     - 0.708 V
+     - 1.096 V
+     - 0
+     - 0.64 to 0.71 ns
+     - 0.18 mV
+   * - fast_hot_low
+     - 3.48
+     - 0.591 V
+     - 0.959 V
+     - 0
+     - 0.37 to 0.42 ns
+     - 0.34 mV
+   * - fast_cold_low
+     - 4.19
+     - 0.577 V
+     - 0.971 V
+     - 0
+     - 0.38 to 0.43 ns
+     - 0.30 mV
+   * - slow_high
+     - 4.19
+     - 0.726 V
+     - 1.124 V
+     - 0
+     - 0.37 to 0.41 ns
+     - 0.47 mV
+   * - slow_mos_fast_passives
+     - 3.43
+     - 0.589 V
+     - 0.947 V
+     - 0
+     - 0.64 to 0.71 ns
+     - 0.23 mV
+   * - fast_mos_slow_passives
+     - 5.05
+     - 0.712 V
+     - 1.138 V
+     - 0
+     - 0.23 to 0.26 ns
+     - 0.56 mV
+
+Core
+~~~~
+
+The core keeps its operating point at every crossing. The smallest output-cascode current
+after a step is 381 uA and the smallest sink current 180 uA, so no node starves. Its dynamics
+stay where the kept core has them at tt and slow, well outside the settling row, at every
+crossing.
+
+.. list-table:: ``core_step``, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Folding gain, mean (min)
+     - Slew (ns)
+     - Ring time constant (ns)
+     - Settling up / down (ns)
+     - settle_ns
+   * - slow_cold
+     - 2.77 (2.65)
+     - 3.27
+     - 1.86
+     - 10.08 / 10.56
+     - 10.56
+   * - fast_hot_low
+     - 1.10 (1.05)
+     - 3.37
+     - 1.99
+     - 8.61 / 11.06
+     - 11.06
+   * - fast_cold_low
+     - 2.44 (2.34)
+     - 3.27
+     - 2.85
+     - 10.56 / 10.48
+     - 10.56
+   * - slow_high
+     - 1.28 (1.23)
+     - 3.25
+     - 1.89
+     - 9.23 / 11.12
+     - 11.12
+   * - slow_mos_fast_passives
+     - 0.98 (0.93)
+     - 3.40
+     - 1.71
+     - 9.22 / 10.85
+     - 10.85
+   * - fast_mos_slow_passives
+     - 3.07 (2.96)
+     - 3.14
+     - 2.51
+     - 10.66 / 10.67
+     - 10.67
+
+Every static row holds at every crossing with the words frozen, and each figure also meets
+the plan's targets after trim (DNL 0.25, INL 0.4, offset and gain 0.3 LSB). The ring common
+mode stays inside 0.8 to 1.1 V.
+
+.. list-table:: ``linearity``, extracted core, words 8 and 8, errors in LSB
+   :header-rows: 1
+
+   * - Corner
+     - Missing codes
+     - DNL
+     - INL
+     - Offset
+     - Gain error
+     - Folding gain, mean (min)
+     - Ring common mode
+   * - slow_cold
+     - 0
+     - 0.040
+     - 0.044
+     - -0.044
+     - 0.083
+     - 2.77 (2.65)
+     - 1.038 V
+   * - fast_hot_low
+     - 0
+     - 0.047
+     - 0.149
+     - 0.073
+     - -0.011
+     - 1.10 (1.05)
+     - 0.868 V
+   * - fast_cold_low
+     - 0
+     - 0.040
+     - 0.086
+     - -0.017
+     - 0.103
+     - 2.45 (2.35)
+     - 0.850 V
+   * - slow_high
+     - 0
+     - 0.047
+     - 0.092
+     - -0.001
+     - -0.012
+     - 1.28 (1.23)
+     - 1.059 V
+   * - slow_mos_fast_passives
+     - 0
+     - 0.051
+     - 0.145
+     - 0.072
+     - -0.110
+     - 0.98 (0.93)
+     - 0.868 V
+   * - fast_mos_slow_passives
+     - 0
+     - 0.041
+     - 0.110
+     - -0.046
+     - 0.157
+     - 3.08 (2.97)
+     - 1.038 V
+
+The folding gain follows temperature first and the passives second. It lies between 2.45
+and 3.08 at 0 C and between 0.98 and 1.28 at 110 C, and at either temperature the wcs
+passives give the higher gain. The lowest is 0.93 at the worst crossing of
+slow_mos_fast_passives. The comparator offset enters a transition divided by this gain, so
+with the 2.37 mV sigma measured at tt its share there would be about 0.31 LSB RMS, against
+the 0.08 LSB budget line at typical. The ``transition_sigma`` row samples mismatch at tt
+only, so this is no row miss, but a mismatch run at slow_mos_fast_passives is the check to
+make before the corners are closed.
+
+Misses at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows that the ``comparator`` and ``linearity`` benches feed hold at every crossing.
+The table lists what misses a budget of the plan, or could not be measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figure
+     - Against
+   * - ``core_step``, every crossing (schematic)
+     - settle_ns 10.56 to 11.12 ns, worst at slow_high
+     - 6 ns of the settling row, which the plan expects to stay out of reach; no crossing is
+       slower than slow (11.53 ns)
+   * - ``core_step``, every crossing (schematic)
+     - slew 3.14 to 3.40 ns, ring time constant 1.71 to 2.85 ns
+     - 2 ns of slew and 0.84 ns of total time constant in the settling budget
+   * - ``comparator``, fast_hot_low and slow_mos_fast_passives (schematic)
+     - preamplifier gain 3.48 and 3.43
+     - gain 4 to 6 of the comparator in the plan's block table
+   * - ``core_dc``, every crossing
+     - no figure, the run stops on ``xin1`` and ``xtap1``
+     - headroom of the tails, cascodes, sinks and pairs inside the core
+   * - ``core_step`` and ``core_dc`` on the extracted core
+     - no figure, the flat extraction has no ``xcore.xfold0_t64.cs`` and no pair devices by
+       name
+     - the same decks on the schematic
