@@ -757,7 +757,10 @@ can run a subset with ``make crossings CROSSING_BENCHES="comparator linearity"``
 step and dc decks probe nets inside the pair cells, which the flat extraction does not keep,
 so the target runs them on the schematic. ``linearity`` and ``ladder_dc`` simulate the
 extracted core (``make layout``) with the other blocks as schematics. The figures below come
-from the core on main after the pairs became one device each, with trim words 8 and 8.
+from the core on main after the pairs became one device each, with trim words 8 and 8. The
+level shifter and comparator runs came before that core was merged, and nothing they
+simulate has changed since, except the diode of VBN in ``trafold_bias``, which neither
+bench loads.
 
 Level shifter
 ~~~~~~~~~~~~~
@@ -917,6 +920,70 @@ at 0 C, or wcs passives at 110 C, it stays at 4.19.
      - 0.23 to 0.26 ns
      - 0.56 mV
 
+Ladder
+~~~~~~
+
+The trim steps stay even at every crossing, and with the words frozen the taps at 0, 32 and
+64 move from their tt levels by 0.090 LSB at most (slow_mos_fast_passives), inside the
+0.2 LSB of the plan. The kickback of the merged core is another matter. A full-scale step
+moves a folder tap by 0.250 to 0.319 LSB, over the 0.25 LSB budget at every crossing, and
+the worst tap is T12 at each of them. The 20 MHz sine stays below it (0.223 LSB at most).
+The core before the merge, with 320/0.4 um pairs, gave 0.101 to 0.131 LSB for the step in
+the same runs, so the larger pairs of the kept core carry the extra charge.
+
+.. list-table:: ``ladder_dc``, extracted core, words 8 and 8, in LSB unless noted
+   :header-rows: 1
+
+   * - Corner
+     - Ladder current (mA)
+     - Offset steps
+     - Gain steps
+     - Tap drift from tt
+     - Full-scale step
+     - 20 MHz sine
+   * - slow_cold
+     - 0.73
+     - 0.442 to 0.465
+     - 0.449 to 0.560
+     - 0.013
+     - 0.254
+     - 0.188
+   * - fast_hot_low
+     - 0.86
+     - 0.438 to 0.457
+     - 0.446 to 0.555
+     - 0.074
+     - 0.302
+     - 0.210
+   * - fast_cold_low
+     - 0.86
+     - 0.449 to 0.468
+     - 0.449 to 0.560
+     - 0.038
+     - 0.319
+     - 0.223
+   * - slow_high
+     - 0.73
+     - 0.433 to 0.459
+     - 0.447 to 0.557
+     - 0.055
+     - 0.250
+     - 0.183
+   * - slow_mos_fast_passives
+     - 0.86
+     - 0.421 to 0.447
+     - 0.444 to 0.552
+     - 0.090
+     - 0.286
+     - 0.199
+   * - fast_mos_slow_passives
+     - 0.73
+     - 0.457 to 0.475
+     - 0.451 to 0.562
+     - 0.067
+     - 0.278
+     - 0.205
+
 Core
 ~~~~
 
@@ -1063,6 +1130,9 @@ The table lists what misses a budget of the plan, or could not be measured.
    * - ``core_step``, every crossing (schematic)
      - slew 3.14 to 3.40 ns, ring time constant 1.71 to 2.85 ns
      - 2 ns of slew and 0.84 ns of total time constant in the settling budget
+   * - ``ladder_dc``, every crossing (extracted core)
+     - full-scale step kickback 0.250 to 0.319 LSB, worst at fast_cold_low, always on T12
+     - 0.25 LSB of tap movement in the plan's ladder entry
    * - ``comparator``, fast_hot_low and slow_mos_fast_passives (schematic)
      - preamplifier gain 3.48 and 3.43
      - gain 4 to 6 of the comparator in the plan's block table
