@@ -927,9 +927,10 @@ The trim steps stay even at every crossing, and with the words frozen the taps a
 64 move from their tt levels by 0.090 LSB at most (slow_mos_fast_passives), inside the
 0.2 LSB of the plan. The kickback of the merged core is another matter. A full-scale step
 moves a folder tap by 0.250 to 0.319 LSB, over the 0.25 LSB budget at every crossing, and
-the worst tap is T12 at each of them. The 20 MHz sine stays below it (0.223 LSB at most).
-The core before the merge, with 320/0.4 um pairs, gave 0.101 to 0.131 LSB for the step in
-the same runs, so the larger pairs of the kept core carry the extra charge.
+the worst tap is T52 at each of them (T56 under the sine, which stays below the budget at
+0.223 LSB at most). The core before the merge, with 320/0.4 um pairs, gave 0.101 to
+0.131 LSB for the step at the same corners, so the rise comes with the kept core. Note that
+the coarse comparator on T52 is not in this bench.
 
 .. list-table:: ``ladder_dc``, extracted core, words 8 and 8, in LSB unless noted
    :header-rows: 1
@@ -1131,7 +1132,7 @@ The table lists what misses a budget of the plan, or could not be measured.
      - slew 3.14 to 3.40 ns, ring time constant 1.71 to 2.85 ns
      - 2 ns of slew and 0.84 ns of total time constant in the settling budget
    * - ``ladder_dc``, every crossing (extracted core)
-     - full-scale step kickback 0.250 to 0.319 LSB, worst at fast_cold_low, always on T12
+     - full-scale step kickback 0.250 to 0.319 LSB, worst at fast_cold_low, always on T52
      - 0.25 LSB of tap movement in the plan's ladder entry
    * - ``comparator``, fast_hot_low and slow_mos_fast_passives (schematic)
      - preamplifier gain 3.48 and 3.43
