@@ -63,13 +63,16 @@ ramp: all
 	signoff sim $(CONFIG) ramp --corner tt
 
 # Block benches while designing: each at tt, the core's step also at both slow corners, and
-# the comparator's offset over eight mismatch samples
-BLOCK_BENCHES = core_step core_dc bias_op ladder_dc level_shifter
+# the comparator's offset over eight mismatch samples. The core's decks probe its inner nets,
+# which the flat extraction does not keep, so they simulate its schematic.
+BLOCK_BENCHES = bias_op ladder_dc level_shifter
+CORE_BENCHES = core_step core_dc
 .PHONY: blocks
 blocks: all
 	for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
-	signoff sim $(CONFIG) core_step --corner slow
-	signoff sim $(CONFIG) core_step --corner slow_cold
+	for bench in $(CORE_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --schematic || exit 1; done
+	signoff sim $(CONFIG) core_step --corner slow --schematic
+	signoff sim $(CONFIG) core_step --corner slow_cold --schematic
 	signoff sim $(CONFIG) comparator_offset --corner tt --samples 8
 
 # Every check over every corner
