@@ -82,14 +82,24 @@ signoff: all
 clean:
 	rm -rf build spec
 
-# Tests, then every configuration in signoff/, then the list of what is open
+# Tests, then every configuration in signoff/ side by side, then the list of what is open
 check: all test
-	for config in signoff/*.toml; do \
+	@mkdir -p build/check
+	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
-		signoff run $$config || exit 1; \
-	done
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+		name=$$(basename $$config .toml); \
+		echo "check: signoff run $$config (log in build/check/$$name.log)"; \
+		( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; \
+		  echo "check: $$config finished with exit $$(cat build/check/$$name.status)" ) & \
+	done; wait
+	@failed=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		name=$$(basename $$config .toml); \
+		cat build/check/$$name.log; \
+		[ "$$(cat build/check/$$name.status 2>/dev/null)" = 0 ] || failed=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$failed
 
 # Trim words at 27 C typical: the whole trim bench, then the nominal search again on that
 # run's header, netlist and ngspice start-up file, which writes trim/words.spice
