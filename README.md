@@ -24,51 +24,84 @@ compensation is used. Two 4-bit words on the reference ladder trim offset and ga
 
 ## Status
 
-This is the first cut of the whole converter on transistors. Every analog block is a
-hand-written SPICE subcircuit on the kit's devices, and the encoder is synthesisable
-SystemVerilog. The core is not drawn yet, so every figure below comes from the schematic.
-What is not met or not built is listed in `signoff/pending`, which CI prints.
+This is the second cut. Every analog block is a hand-written SPICE subcircuit on the kit's
+devices, and the encoder is synthesisable SystemVerilog. The core (folders, tails,
+cascodes, sinks, loads and ring) is drawn by `layout/trafold_core.py`, passes DRC and LVS in
+`signoff/trafold_core.toml`, and every bench that holds the core simulates its extraction.
+The other blocks are simulated from their schematics. What is not met or not built is
+listed in `signoff/pending`, which CI prints.
 
-Every figure in this table comes from the schematic, in the run `signoff run
-signoff/trafold.toml` that CI makes (the ramp at typical also from `make ramp`). The corners
-are tt (3.3 V, 1.2 V, 27 C), slow (ss, 2.97 V, 1.08 V, 110 C, resistors and capacitors
-wcs), slow_cold (as slow at 0 C) and fast (ff, 3.63 V, 1.32 V, 0 C, bcs). The trim words
-are at mid-code (8 and 8) because the trim search is not built yet.
+![The drawn core](doc/trafold_core_layout.png)
+
+The picture is made by `make layout-plot` from the GDS that `make layout` draws. The core
+is 1.29 mm by 0.49 mm. Each folder is one band of nine pair slots (a pair of 24 interleaved
+groups of two fingers, its five tail units centred under it), with the folder's two
+interleaved sinks below and its two output cascodes at the right end. The loads and the
+ring's four rows of eight segments, each row with a dummy segment at both ends, sit on the
+right.
+
+Every figure in this table comes from one `signoff run signoff/trafold.toml`, as CI makes
+it, with the core extracted and the other blocks as schematics. The corners are tt (3.3 V,
+1.2 V, 27 C), slow (ss, 2.97 V, 1.08 V, 110 C, resistors and capacitors wcs), slow_cold (as
+slow at 0 C) and fast (ff, 3.63 V, 1.32 V, 0 C, bcs). The trim words found at tt are 8 and
+8, which `trim/words.spice` holds frozen for every corner.
 
 | Row | Limit | tt | slow | slow_cold | fast | Status |
 |---|---|---|---|---|---|---|
 | Ramp, codes in order (whole converter, encoder in co-simulation) | 64 | 64 | 64 | 64 | 64 | met |
-| Missing codes (schematic core) | 0 | 0 | 0 | 0 | 0 | met on the schematic |
-| Largest DNL (schematic core) | 0.5 LSB | 0.056 | 0.206 | 0.047 | 0.047 | met on the schematic |
-| Largest INL against the ideal levels (schematic core) | 0.75 LSB | 0.110 | 0.697 | 0.083 | 0.092 | met on the schematic |
-| Offset error | 1 LSB | -0.107 | -0.669 | -0.083 | -0.092 | met |
-| Gain error | 1 LSB | 0.216 | 1.366 | 0.120 | 0.167 | missed at slow |
-| Untrimmed transition error, RMS, worst of 30 samples | 0.2 LSB | 0.437 | | | | missed (0.194 to 0.437) |
-| Settling of the 16 folding signals | 6 ns | | 29.9 | 29.9 | | missed (not settled in the 30 ns window) |
-| Total power at 100 MS/s, encoder as gates | 20 mW | 14.3 | | | | met |
-| Peak latch input gate, coarse comparator fully switched (project row) | 1.32 V | 1.369 | 1.357 | 1.395 | 1.359 | missed |
+| Missing codes | 0 | 0 | 0 | 0 | 0 | met |
+| Largest DNL | 0.5 LSB | 0.040 | 0.050 | 0.040 | 0.040 | met (stretch 0.35 met) |
+| Largest INL against the ideal levels | 0.75 LSB | 0.051 | 0.127 | 0.044 | 0.072 | met |
+| Offset error, words frozen | 1 LSB | -0.033 | 0.052 | -0.044 | -0.045 | met |
+| Gain error, words frozen | 1 LSB | 0.084 | -0.039 | 0.083 | 0.117 | met |
+| Untrimmed transition error, RMS, 30 samples | 0.2 LSB | 0.140 to 0.239 | | | | missed (6 of 30) |
+| Settling of the 16 folding signals | 6 ns | | 15.3 | 13.0 | | missed |
+| Total power at 100 MS/s, full-scale 5 MHz input, encoder as gates | 20 mW | 15.9 | | | | met |
+| Peak latch input gate (project row) | 1.32 V | 1.050 | 1.097 | 1.096 | 0.980 | met |
 | Wrong comparator decisions in six cycles (project row) | 0 | 0 | 0 | 0 | 0 | met |
+| Trim words differing from the frozen ones (project row) | 0 | 0 | | | | met |
+| Shifted-reference trim cases that miss their words (project row) | 0 | 0 | | | | met |
 | SNDR at 5 MHz, model | 35 dB | | | | | not built |
 | Model against transistor INL | 0.25 LSB | | | | | not built |
 | Encoder bench, reset test, flow | | | | | | not built |
 
-The linearity bench also prints figures that the plan's budgets name. The folding gain at
-the crossings is 1.82 on average at tt (1.74 at its lowest), 0.94 at slow, 2.38 at
-slow_cold and 2.05 at fast. The ring common mode is 0.948 V at tt, 1.059 V at slow,
-1.038 V at slow_cold and 0.850 V at fast. In the mismatch run, the comparator offsets have
-an RMS of 1.1 to 2.2 mV a sample at the preamplifier input, and the folder part of the
-transition error alone is 0.18 to 0.43 LSB.
+The drawn core's own configuration (`signoff run signoff/trafold_core.toml`) has no DRC
+error, matches its schematic in LVS, and holds the project row `interpolation`: no
+interpolated transition lies more than 0.15 LSB from the line between its two folder
+transitions, on the core alone with the real ladder and bias (0.046 LSB at the worst
+corner, extracted, in a run of the configuration on the layout before the well ties were
+added within each slot).
 
-CPU time, from the same run: one ramp takes about 19 CPU-minutes, against the plan's 10,
-and one mismatch sample about 80 CPU-seconds. The whole of `.ci/run` took 37 minutes of wall time on 8 cores (148 CPU-minutes), which
-is over the 30 minutes that CI aims at. The planted ring fault's rerun of the typical ramp
-takes 17 of those minutes on its own.
+The linearity bench also prints the folding gain at the crossings: 2.22 on average at tt
+(2.13 at its lowest), 1.20 at slow, 2.77 at slow_cold and 2.52 at fast. The ring common
+mode is 0.948 V at tt, 1.059 V at slow, 1.038 V at slow_cold and 0.850 V at fast. The
+mismatch bench prints each device class's share of the untrimmed error in samples 1 to 3:
+
+| Class | Share, samples 1 to 3 (LSB RMS) |
+|---|---|
+| comparators (offset over the local folding gain) | 0.153, 0.121, 0.159 |
+| pairs | 0.057, 0.075, 0.096 |
+| tails and bias | 0.051, 0.097, 0.059 |
+| loads and ring | 0.049, 0.021, 0.043 |
+| ladder | 0.023, 0.027, 0.023 |
+| sinks and output cascodes | 0.010, 0.017, 0.005 |
+| systematic (no mismatch) | 0.030 |
+
+The comparators' offsets, 2.1 to 3.0 mV RMS a sample, are the largest term, and they
+hold the mismatch row open. Settling is held open by the slew of the crossing pairs'
+common sources and the ring's tail. The design notes record the attempts on both rows.
+
+CPU time: one ramp takes about 20 CPU-minutes at tt, against the 15 that the plan allows,
+and one mismatch sample about 2 CPU-minutes. The sign-off run of `signoff/trafold.toml`
+alone took 36 minutes of wall time on 8 cores, before its planted fault.
+CI_WALL_TIME
 
 ## Tools
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and
-the Icarus co-simulation library, Icarus Verilog, Yosys with `read_slang`, Python 3 with
-pytest, and `signoff`, the sign-off command that judges the project. Its last line is the
+the Icarus co-simulation library, Icarus Verilog, Yosys with `read_slang`, KLayout with the
+kit's PCells, Magic and Netgen (which the sign-off command uses for the extraction), Python 3
+with pytest, and `signoff`, the sign-off command that judges the project. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure
 stands in `signoff/pending`.
 
@@ -83,14 +116,22 @@ Run the tests and the whole sign-off, as CI does, with:
 
     .ci/run
 
-`make test` runs only the unit tests of the measurement code and the encoder's decode test.
+`make test` runs only the unit tests and the encoder's decode test. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the core into `build/gds/trafold_core.gds`, extracts it with `signoff extract`, and merges its parallel fingers into `build/extracted/trafold_core_merged.spice`, which the benches simulate |
+| `make trim` | runs the trim search at 27 C typical and writes the words it finds into `trim/words.spice` |
+| `make blocks` | runs the block benches of `benches/blocks/` (see its index) |
+| `make crossings` | runs the shortest bench of each block at the crossing corners of `benches/crossings.toml` |
+| `make layout-plot` | draws `doc/trafold_core_layout.png` from the GDS |
 
 ## Interface
 
 | Port | Direction | Domain | Function |
 |---|---|---|---|
 | VIN | input | analog | 0.80 to 1.30 V from a 50 ohm source |
-| VREFP, VREFN | input | analog | ladder references, 1.5154 V and 0.5241 V |
+| VREFP, VREFN | input | analog | ladder references, 1.6127 V and 0.3857 V |
 | IBIAS | input | analog | 20 uA, sunk by the bench from the diode-connected PMOS |
 | CLK | input | VDDD | 100 MHz sample clock, 50 % duty cycle |
 | RST_N | input | VDDD | asynchronous reset of the encoder, active low |
@@ -100,8 +141,9 @@ Run the tests and the whole sign-off, as CI does, with:
 | VDDD | supply | | 1.2 V +- 10 % |
 | VSS | ground | | common ground |
 
-Inputs from 0.69 to 0.80 V read code 0 and inputs from 1.30 to 1.41 V read code 63.
-Beyond that window the code is not defined.
+Inputs from -14 LSB (0.6906 V) to 0.80 V read code 0 and inputs from 1.30 V to 78 LSB
+(1.4094 V) read code 63, as the encoder's windows are designed. Beyond that window the code
+is not defined. The window measured at each corner is not published yet.
 
 ## Repository
 
@@ -111,8 +153,9 @@ Beyond that window the code is not defined.
 | rtl/ | trafold_encoder.sv |
 | benches/ | ngspice decks and the command benches that run decks and measure; blocks/ holds block-level decks |
 | measure/ | transitions, DNL, INL, offset, gain, codes, settling, and the strict ngspice table and log reader |
-| trim/ | the frozen trim words |
+| trim/ | the trim search and the frozen trim words |
+| layout/ | the klayout.db script of the core, the finger merge of its extraction, and its picture |
 | flow/ | the gate-netlist converter for the power bench |
-| signoff/ | trafold.toml, the locked limits and the pending list |
+| signoff/ | trafold.toml (the converter), trafold_core.toml (the drawn core), the locked limits and the pending list |
 | tests/ | unit tests, the encoder test, cases/ and faults/ |
-| doc/ | design_review.rst and design_notes.rst |
+| doc/ | design_review.rst, design_notes.rst and the layout picture |
