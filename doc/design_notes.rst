@@ -1181,3 +1181,46 @@ The table lists what misses a budget of the plan, or could not be measured.
      - no figure, the flat extraction has no ``xcore.xfold0_t64.cs`` and no pair devices by
        name
      - the same decks on the schematic
+
+Drawn core
+----------
+
+``layout/trafold_core.py`` reads the sizes and nets of ``cells/trafold_core.spice`` and
+draws the core with the kit's PCells, one instance at a time. Each pair device is drawn as
+groups of two fingers, the two devices of a pair interleaved in ABBA order, and its five
+tail units and five tail cascode units sit in rows centred under it, so a tail's units
+share the pair's centroid. The two sinks of a folder (its two outputs) are interleaved
+finger by finger in ABBA order under the folder's band, between substrate ties. The ring is
+four rows of eight segments with a dummy segment at each end of each row, both heads of a
+dummy on VSS, and the closing segment (R31 to R0) is the last segment of the fourth row,
+drawn like every other. Both outputs of a folder run as two equal metal4 lines over the
+band to two output cascodes side by side. Every port is labelled on metal in the top cell.
+
+Well ties between pairs only
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing tied each band's n-well at the slot edges only. With 24 groups a pair
+device the slots grew to 113 um, and 1584 places lay more than 20 um from a tie (LU.a,
+``signoff run signoff/trafold_core.toml``). A tie now stands after every twelve groups of
+the pair row, strapped up to a VDDA line of its own above the row, and one on either side
+of each slot's tail units. DRC is clean after that change (``signoff run
+signoff/trafold_core.toml --only drc``).
+
+A narrow ring segment is refused by LVS
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The planted layout fault draws ring segment 11 at half width, which doubles its
+resistance. The plan was to aim it at the core-alone row ``interpolation``, but the
+extraction's match compares the width of every rppd and refuses the layout first, so the
+fault is aimed at ``lvs`` instead, and only the GDS is drawn again for it.
+
+Simulation time of the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic's extraction holds one device a finger, 1968 hv PMOS for the first core, and a
+linearity run on it took 6 minutes 45 seconds against 31 s on the schematic (tt, runs
+outside the repository). ``layout/merge_fingers.py`` therefore writes the extraction again
+with the parallel fingers of each device merged into as many devices as the schematic has
+there, and keeps every capacitor. The sign-off configurations simulate that netlist, which
+they check against the schematic. A linearity run on it takes about 1.35 times as long as
+on the schematic.
