@@ -3,9 +3,8 @@ Design review
 
 The faults below were found in the plan before any circuit was drawn, by calculation
 from the plan and the kit's model files with no simulation. Cases S1 to S4 came from a
-later reading of the plan and the specification. Each row names the test or
-run that covers it. Where that part is not built yet, the row says so and the case stands
-in ``signoff/pending``.
+later reading of the plan and the specification. Each row names the test or run that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +53,9 @@ in ``signoff/pending``.
      - Bisecting offset on t6 and gain on t58 in turn does not converge.
      - serious
      - Gain is bisected first on t58 - t6, then offset on t6.
-     - not built yet: the trim search and its test stand in ``signoff/pending``
+     - ``tests/test_trim.py`` on a synthetic transfer with gain errors of +0.7 and -0.7 LSB
+       and an offset; the ``trim`` bench (rows ``trim_words_frozen`` and
+       ``trim_reference_shift``)
    * - 7
      - The extended string leaves no room for trim between references of 0.74 and
        1.36 V.
@@ -83,27 +84,27 @@ in ``signoff/pending``.
      - A coarse preamplifier fully switched by VIN at 1.30 V drives one thin-oxide
        latch gate to twice its common mode, up to 1.6 V.
      - serious
-     - The preamplifier loads share one rppd to VSS that carries part of the common
-       mode, so a fully switched output settles at 1.168 V or less at every corner. A
-       spike to 1.40 V for about 200 ps at each latch reset is still open.
-     - row ``latch_gate_peak`` of the ``comparator`` bench, at every corner; listed in
-       ``signoff/pending`` while the spike remains
+     - The preamplifier loads share one rppd to VSS, two lv PMOS clamp the output swing,
+       the latch's stack nodes are equalized instead of pulled to VDDD, and the
+       preamplifier outputs are shorted once the latch has decided. The latch gate stays
+       at 1.10 V or below at every corner.
+     - row ``latch_gate_peak`` of the ``comparator`` bench, at every corner
    * - S2
      - References at their ideal values make sign-off trim a converter that needs no
        trim, so swapped trim bits go unseen.
      - moderate
      - The trim runs must use references shifted by a few LSB both ways, and every
        one of the 15 steps of each word is checked.
-     - not built yet: the trim target and these runs stand in ``signoff/pending``
-       (``trim``, ``trim_references``); ``benches/blocks/ladder_dc.sp`` checks all 15
-       steps of each word at tt
+     - row ``trim_reference_shift`` of the ``trim`` bench (four shifts of 2 LSB);
+       ``benches/blocks/ladder_dc.sp`` checks all 15 steps of each word
    * - S3
      - The linearity and settling rows name the extracted core, but a configuration
        of kind models simulates the schematic.
      - serious
-     - The four rows stay listed in ``signoff/pending`` as ``extracted_core`` until the
-       linearity and settling benches run on the extracted core.
-     - ``signoff/pending`` row ``extracted_core``
+     - The core is drawn, and the configuration gives it its layout, so the linearity,
+       mismatch and settling benches simulate its extraction.
+     - ``signoff/trafold_core.toml`` (DRC, LVS, extraction); the ``linearity`` and
+       ``settling`` rows
    * - S4
      - The mismatch row was budgeted at typical only, while it was read as running at
        four corners.
