@@ -533,7 +533,15 @@ Operating point dominates the trim sweeps
 
 A first trim bench swept t6 and t58 in two .dc windows, each with its own operating point,
 and one measurement took about 9 s, of which about 3 s went to each operating point. One
-sweep across both windows takes about 6 to 8 s on a shared machine, so the bench uses one.
+sweep across both windows took about 6 to 8 s on a shared machine, so the bench used one.
+
+With the kept core every ngspice run spends about 20 s expanding the kit's device
+subcircuits before its first point (``rusage``, tt, a front-end .dc, run outside the
+repository), which a run a measurement paid each time. The bench now keeps one ngspice
+process in pipe mode for the whole search and alters the trim sources and references
+between sweeps, and it sweeps two windows of 6 LSB at 4 mV around t6 and t58. A 4 mV step
+moves no transition of the linearity sweep by more than 0.001 LSB against 0.5 mV (tt,
+schematic, runs outside the repository).
 
 
 Second-cut comparator
