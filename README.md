@@ -34,7 +34,7 @@ listed in `signoff/pending`, which CI prints.
 ![The drawn core](doc/trafold_core_layout.png)
 
 The picture is made by `make layout-plot` from the GDS that `make layout` draws. The core
-is 1.29 mm by 0.49 mm. Each folder is one band of nine pair slots (a pair of 24 interleaved
+is 1.35 mm by 0.49 mm. Each folder is one band of nine pair slots (a pair of 24 interleaved
 groups of two fingers, its five tail units centred under it), with the folder's two
 interleaved sinks below and its two output cascodes at the right end. The loads and the
 ring's four rows of eight segments, each row with a dummy segment at both ends, sit on the
