@@ -898,9 +898,58 @@ saturation, so the 100 mV headroom of the plan holds at every crossing.
      - 950
      - 455
 
-``core_dc``, which reads the same margins inside the core, stops at every crossing, because
-it still probes the pair devices as ``xin1`` and ``xtap1`` and the pair cell now names them
-``xin`` and ``xtap``. Its headroom figures at the crossings are therefore missing.
+``core_dc`` reads the same margins inside the core, with VIN at 0.6906, 0.80, 1.32 and
+1.4094 V. Its first runs at the crossings stopped because it probed the pair devices by
+the names of the split pair cell (``xin1``); with the probes on ``xin`` and ``xtap`` it gives
+the least margins below (``signoff sim benches/crossings.toml core_dc --schematic``,
+schematic, V). The tail cascode at slow devices with fast passives keeps exactly the
+plan's 100 mV, and every other margin is larger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tail source
+     - Tail cascode
+     - Output cascode
+     - Sink
+     - Pair source to drain
+   * - slow_cold
+     - 0.125
+     - 0.125
+     - 0.296
+     - 0.464
+     - 0.155
+   * - fast_hot_low
+     - 0.142
+     - 0.208
+     - 0.126
+     - 0.251
+     - 0.301
+   * - fast_cold_low
+     - 0.124
+     - 0.234
+     - 0.229
+     - 0.304
+     - 0.305
+   * - slow_high
+     - 0.149
+     - 0.578
+     - 0.193
+     - 0.413
+     - 0.308
+   * - slow_mos_fast_passives
+     - 0.143
+     - 0.100
+     - 0.263
+     - 0.229
+     - 0.275
+   * - fast_mos_slow_passives
+     - 0.129
+     - 0.728
+     - 0.153
+     - 0.478
+     - 0.329
 
 Comparator
 ~~~~~~~~~~
@@ -1182,9 +1231,6 @@ The table lists what misses a budget of the plan, or could not be measured.
    * - ``comparator``, fast_hot_low and slow_mos_fast_passives (schematic)
      - preamplifier gain 3.48 and 3.43
      - gain 4 to 6 of the comparator in the plan's block table
-   * - ``core_dc``, every crossing
-     - no figure, the run stops on ``xin1`` and ``xtap1``
-     - headroom of the tails, cascodes, sinks and pairs inside the core
    * - ``core_step`` and ``core_dc`` on the extracted core
      - no figure, the flat extraction has no ``xcore.xfold0_t64.cs`` and no pair devices by
        name
