@@ -40,8 +40,8 @@ interleaved sinks below and its two output cascodes at the right end. The loads 
 ring's four rows of eight segments, each row with a dummy segment at both ends, sit on the
 right.
 
-Every figure in this table comes from one `signoff run signoff/trafold.toml`, as CI makes
-it, with the core extracted and the other blocks as schematics. The corners are tt (3.3 V,
+Every figure in this table comes from the `signoff run signoff/trafold.toml` of one `.ci/run`
+on a clean clone, with the core extracted and the other blocks as schematics. The corners are tt (3.3 V,
 1.2 V, 27 C), slow (ss, 2.97 V, 1.08 V, 110 C, resistors and capacitors wcs), slow_cold (as
 slow at 0 C) and fast (ff, 3.63 V, 1.32 V, 0 C, bcs). The trim words found at tt are 8 and
 8, which `trim/words.spice` holds frozen for every corner.
@@ -54,8 +54,8 @@ slow at 0 C) and fast (ff, 3.63 V, 1.32 V, 0 C, bcs). The trim words found at tt
 | Largest INL against the ideal levels | 0.75 LSB | 0.051 | 0.127 | 0.044 | 0.072 | met |
 | Offset error, words frozen | 1 LSB | -0.033 | 0.052 | -0.044 | -0.045 | met |
 | Gain error, words frozen | 1 LSB | 0.084 | -0.039 | 0.083 | 0.117 | met |
-| Untrimmed transition error, RMS, 30 samples | 0.2 LSB | 0.140 to 0.239 | | | | missed (6 of 30) |
-| Settling of the 16 folding signals | 6 ns | | 15.3 | 13.0 | | missed |
+| Untrimmed transition error, RMS, 30 samples | 0.2 LSB | 0.130 to 0.265 | | | | missed (7 of 30) |
+| Settling of the 16 folding signals | 6 ns | | 15.7 | 13.1 | | missed |
 | Total power at 100 MS/s, full-scale 5 MHz input, encoder as gates | 20 mW | 15.9 | | | | met |
 | Peak latch input gate (project row) | 1.32 V | 1.050 | 1.097 | 1.096 | 0.980 | met |
 | Wrong comparator decisions in six cycles (project row) | 0 | 0 | 0 | 0 | 0 | met |
@@ -68,9 +68,9 @@ slow at 0 C) and fast (ff, 3.63 V, 1.32 V, 0 C, bcs). The trim words found at tt
 The drawn core's own configuration (`signoff run signoff/trafold_core.toml`) has no DRC
 error, matches its schematic in LVS, and holds the project row `interpolation`: no
 interpolated transition lies more than 0.15 LSB from the line between its two folder
-transitions, on the core alone with the real ladder and bias (0.046 LSB at the worst
-corner, extracted, in a run of the configuration on the layout before the well ties were
-added within each slot).
+transitions, on the core alone with the real ladder and bias (0.040, 0.042, 0.040 and
+0.039 LSB at tt, slow, slow_cold and fast, extracted, in the same `.ci/run`). The core's
+area is 0.67 mm2.
 
 The linearity bench also prints the folding gain at the crossings: 2.22 on average at tt
 (2.13 at its lowest), 1.20 at slow, 2.77 at slow_cold and 2.52 at fast. The ring common
@@ -80,21 +80,24 @@ mismatch bench prints each device class's share of the untrimmed error in sample
 | Class | Share, samples 1 to 3 (LSB RMS) |
 |---|---|
 | comparators (offset over the local folding gain) | 0.153, 0.121, 0.159 |
-| pairs | 0.057, 0.075, 0.096 |
-| tails and bias | 0.051, 0.097, 0.059 |
-| loads and ring | 0.049, 0.021, 0.043 |
+| pairs | 0.080, 0.085, 0.080 |
+| tails and bias | 0.057, 0.082, 0.072 |
+| loads and ring | 0.023, 0.045, 0.054 |
 | ladder | 0.023, 0.027, 0.023 |
-| sinks and output cascodes | 0.010, 0.017, 0.005 |
+| sinks and output cascodes | 0.015, 0.020, 0.015 |
 | systematic (no mismatch) | 0.030 |
 
-The comparators' offsets, 2.1 to 3.0 mV RMS a sample, are the largest term, and they
-hold the mismatch row open. Settling is held open by the slew of the crossing pairs'
+Each class's share comes from a run of its own with the other classes' mismatch off, so it
+is that class's spread at the sample's seed, not its exact part of the sample. The
+comparators' offsets, 1.8 to 3.0 mV RMS a sample, are the largest term, and they hold the
+mismatch row open. Settling is held open by the slew of the crossing pairs'
 common sources and the ring's tail. The design notes record the attempts on both rows.
 
 CPU time: one ramp takes about 20 CPU-minutes at tt, against the 15 that the plan allows,
-and one mismatch sample about 2 CPU-minutes. The sign-off run of `signoff/trafold.toml`
-alone took 36 minutes of wall time on 8 cores, before its planted fault.
-CI_WALL_TIME
+and one mismatch sample about 2 CPU-minutes. The whole of `.ci/run` on a clean clone with an
+empty HOME took 42 minutes 40 seconds of wall time on 8 cores and 222 CPU-minutes, over the
+30 minutes that CI aims at. On a 2-core machine it would need about two hours, at the
+limit of what CI allows, so the project lists it as open (`ci_time`).
 
 ## Tools
 
