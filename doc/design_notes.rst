@@ -722,13 +722,15 @@ Settling of the whole converter
 -------------------------------
 
 The settling bench runs the whole converter with the extracted core, the real ladder and
-the comparators under their clock. At slow it gives 21.7 ns after the rising step and
-10.2 ns after the falling one (``settling``, slow, extracted core, run outside CI on the
-kept design), against 11.5 and 9.9 ns for the core alone on bench taps (``core_step``,
-slow, schematic). The slow rising tail is seen on signals 0 and 1 only. The likely cause is
-the recovery of the taps after the pairs' gate charge, through the ladder and its 18 pF
-tap capacitors, which the core-alone deck does not have; this has not been checked by a
-separate run. The row stays open with that figure.
+the comparators under their clock. In the clean-clone CI run the slowest folding signal
+settles 13.8 ns after the rising step and 15.7 ns after the falling one at slow, and 10.1
+and 13.1 ns at slow_cold (``settling``, extracted core), against 9.9 and 11.5 ns at slow
+for the core alone on bench taps (``core_step``, schematic). An earlier run on the same
+core, before the coarse delay copy was matched to the new ring and the pairs became one
+device each, gave 21.7 ns after the rising step at slow (run outside CI). The extra time
+over the core alone most likely comes from the taps, which the pairs' gate charge kicks by
+up to 0.3 LSB (``ladder_dc``) and which recover through the ladder and its 18 pF tap
+capacitors; this has not been checked by a separate run. The row stays open.
 
 Larger comparator pair against the mismatch row
 -----------------------------------------------
