@@ -41,7 +41,8 @@ ring's four rows of eight segments, each row with a dummy segment at both ends, 
 right.
 
 Every figure in this table comes from the `signoff run signoff/trafold.toml` of one `.ci/run`
-on a clean clone, with the core extracted and the other blocks as schematics. The corners are tt (3.3 V,
+on a clean clone (commit 4cceacd), with the core extracted and the other blocks as
+schematics. The corners are tt (3.3 V,
 1.2 V, 27 C), slow (ss, 2.97 V, 1.08 V, 110 C, resistors and capacitors wcs), slow_cold (as
 slow at 0 C) and fast (ff, 3.63 V, 1.32 V, 0 C, bcs). The trim words found at tt are 8 and
 8, which `trim/words.spice` holds frozen for every corner.
