@@ -7,10 +7,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.wiring import DONE, RING, ROOT, front_end, header_lines, run  # noqa: E402
-from measure import LSB  # noqa: E402
-from measure.linearity import interpolation_error, transitions  # noqa: E402
-from measure.table import BadInput, read_table  # noqa: E402
+from benches.wiring import DONE, RING, ROOT, front_end, header_lines, ring_transitions, run  # noqa: E402
+from measure.linearity import interpolation_error  # noqa: E402
+from measure.table import BadInput  # noqa: E402
 
 START, STOP, STEP = 0.76, 1.34, 0.0005
 STIMULUS = ["trafold_ladder", "trafold_level_shifter", "trafold_bias"]
@@ -30,11 +29,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         run(sweep_deck(), "sweep", folder)
-        data = read_table(folder / "ring.txt", [f"v({node.lower()})" for node in RING], end=STOP)
-        inputs = data[next(iter(data))]
-        ring = [data[f"v(r{n})"] for n in range(32)]
-        signals = [[a - b for a, b in zip(ring[n], ring[n + 16])] for n in range(16)]
-        found, problems = transitions(inputs, signals)
+        _, _, found, problems = ring_transitions(folder / "ring.txt", STOP)
         for problem in problems:
             print(f"core_alone: {problem}")
         levels = {k: level for k, (level, _) in found.items()}

@@ -8,10 +8,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.wiring import DONE, RING, front_end, frozen_words, header_lines, run, word_alters  # noqa: E402
+from benches.wiring import DONE, RING, front_end, frozen_words, header_lines, ring_transitions, run, word_alters  # noqa: E402
 from measure import LSB  # noqa: E402
-from measure.linearity import figures, rms_error, transitions  # noqa: E402
-from measure.table import BadInput, read_table  # noqa: E402
+from measure.linearity import figures, rms_error  # noqa: E402
+from measure.table import BadInput  # noqa: E402
 
 START, STOP, STEP = 0.76, 1.34, 0.002
 
@@ -31,11 +31,7 @@ def sweep_deck(words):
 
 
 def measure_sweep(folder, name):
-    data = read_table(folder / f"{name}.txt", [f"v({node.lower()})" for node in RING], end=STOP)
-    inputs = data[next(iter(data))]
-    ring = [data[f"v(r{n})"] for n in range(32)]
-    signals = [[a - b for a, b in zip(ring[n], ring[n + 16])] for n in range(16)]
-    found, problems = transitions(inputs, signals)
+    inputs, ring, found, problems = ring_transitions(folder / f"{name}.txt", STOP)
     for problem in problems:
         print(f"{name}: {problem}")
     levels = {k: level for k, (level, _) in found.items()}

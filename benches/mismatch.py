@@ -14,11 +14,11 @@ from measure import LSB  # noqa: E402
 from measure.linearity import FOLDS, ideal, rms_error, transitions  # noqa: E402
 from measure.table import BadInput, read_table  # noqa: E402
 
-START, STOP, STEP = 0.76, 1.34, 0.002
-CLASS_STEP = 0.004
+# A 4 mV step moves no transition by more than 0.001 LSB against a 2 mV one.
+START, STOP, STEP = 0.76, 1.34, 0.004
 # Each class needs a run of its own, which costs as much as the sample, so the shares are
-# taken in the samples of these seeds only.
-SHARE_SEEDS = {1, 2, 3}
+# taken in the first sample only.
+SHARE_SEEDS = {1}
 DEVICES = {"sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_lv_nmos", "rppd"}
 
 # mismatch classes, by cell and by the nets a device touches, so that an extraction sorts alike
@@ -35,8 +35,9 @@ GATE_CLASSES = [
     ("tails", r"VBP|VBPC"),
     ("sinks", r"VBCAS|VBN"),
 ]
+# Six halvings of the 8 mV range leave 0.125 mV, under 0.01 LSB at the input.
 SEARCH_RANGE = 8e-3
-CYCLES = 8
+CYCLES = 6
 PERIOD = 10e-9
 FIRST_EDGE = 5e-9
 
@@ -52,9 +53,9 @@ def drawn_header(folder, name="drawn", keep=None):
     return [base[0], f'.include "{path}"', *base[2:]]
 
 
-def sweep_deck(header, step=STEP, table="ring.txt"):
+def sweep_deck(header, table="ring.txt"):
     lines = ["* Trafold mismatch sample, core sweep", *header, *front_end((8, 8))]
-    lines += ["vinput VIN 0 1.0", f".dc vinput {START} {STOP} {step}", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += ["vinput VIN 0 1.0", f".dc vinput {START} {STOP} {STEP}", ".control", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=10", "run", f"wrdata {table} " + " ".join(f"v({node})" for node in RING), f'echo "{DONE}"', ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -79,6 +80,21 @@ def number(text):
     return float(found.group(1)) * SCALE[found.group(2)]
 
 
+def device_lines(text):
+    """Each line of the cells with the cell that holds it and, for a subcircuit device, its model."""
+    cell = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            cell = words[1]
+        elif words[:1] == [".ends"]:
+            cell = None
+        model = None
+        if cell and words and words[0][:1].lower() == "x":
+            model = next((word for word in words if word in DEVICES), None)
+        yield cell, line, words, model
+
+
 def split_as_drawn(text):
     """The cells with every MOS of the core split into the instances that its layout draws.
 
@@ -87,29 +103,23 @@ def split_as_drawn(text):
     has 24 groups. A device with m > 1 becomes m instances (the tail units), and any other
     becomes one instance for every two fingers, or for every finger where their count is odd
     (the sinks), as the layout script places them."""
-    lines, cell = [], None
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] == [".subckt"]:
-            cell = words[1]
-        elif words[:1] == [".ends"]:
-            cell = None
-        elif (cell and re.fullmatch(r"trafold_core.*", cell) and words and words[0][:1].lower() == "x"
-              and any(re.fullmatch(r"sg13_(hv|lv)_[np]mos", word) for word in words)):
-            model = next(i for i, word in enumerate(words) if re.fullmatch(r"sg13_(hv|lv)_[np]mos", word))
-            params = dict(word.split("=", 1) for word in words[model + 1:] if "=" in word)
-            multiplier, fingers = int(params.pop("m", "1")), int(params.get("ng", "1"))
-            parts = multiplier if multiplier > 1 else fingers // 2 if fingers % 2 == 0 else fingers
-            if multiplier == 1 and parts > 1:
-                params["ng"] = str(fingers // parts)
-                for name in ("w", "as", "ad", "ps", "pd"):
-                    if name in params:
-                        params[name] = f"{number(params[name]) / parts:.6g}"
-            head = " ".join(words[1:model + 1])
-            tail = " ".join(f"{name}={value}" for name, value in params.items())
-            lines += [f"{words[0]}_{part} {head} {tail}" for part in range(parts)]
+    lines = []
+    for cell, line, words, model in device_lines(text):
+        if not (model and model != "rppd" and re.fullmatch(r"trafold_core.*", cell)):
+            lines.append(line)
             continue
-        lines.append(line)
+        at = words.index(model)
+        params = dict(word.split("=", 1) for word in words[at + 1:] if "=" in word)
+        multiplier, fingers = int(params.pop("m", "1")), int(params.get("ng", "1"))
+        parts = multiplier if multiplier > 1 else fingers // 2 if fingers % 2 == 0 else fingers
+        if multiplier == 1 and parts > 1:
+            params["ng"] = str(fingers // parts)
+            for name in ("w", "as", "ad", "ps", "pd"):
+                if name in params:
+                    params[name] = f"{number(params[name]) / parts:.6g}"
+        head = " ".join(words[1:at + 1])
+        tail = " ".join(f"{name}={value}" for name, value in params.items())
+        lines += [f"{words[0]}_{part} {head} {tail}" for part in range(parts)]
     return "\n".join(lines) + "\n"
 
 
@@ -128,18 +138,10 @@ def device_class(cell, model, nodes):
 
 def netlist_with_one_class(text, keep):
     """The cells with the mismatch of every device outside class keep switched off (mm_ok=0)."""
-    lines, cell = [], None
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] == [".subckt"]:
-            cell = words[1]
-        elif words[:1] == [".ends"]:
-            cell = None
-        elif cell and words and words[0][:1].lower() == "x" and any(word in DEVICES for word in words):
-            model = next(word for word in words if word in DEVICES)
-            nodes = words[1:words.index(model)]
-            if device_class(cell, model, nodes) != keep:
-                line += " mm_ok=0"
+    lines = []
+    for cell, line, words, model in device_lines(text):
+        if model and device_class(cell, model, words[1:words.index(model)]) != keep:
+            line += " mm_ok=0"
         lines.append(line)
     return "\n".join(lines) + "\n"
 
@@ -153,7 +155,7 @@ def class_errors(folder):
     shares = {}
     for name in [*CLASSES, "none"]:
         lines = drawn_header(folder, name, keep=name)
-        run(sweep_deck(lines, CLASS_STEP, f"ring_{name}.txt"), f"sweep_{name}", folder)
+        run(sweep_deck(lines, f"ring_{name}.txt"), f"sweep_{name}", folder)
         found, _, _, _ = levels_of(folder, f"ring_{name}.txt")
         shares[name] = {k: level for k, (level, _) in found.items()}
     reference = shares.pop("none")

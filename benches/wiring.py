@@ -8,7 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.table import LOG_ERRORS, BadInput, check_log  # noqa: E402
+from measure.linearity import FOLDS, transitions  # noqa: E402
+from measure.table import LOG_ERRORS, BadInput, check_log, read_table  # noqa: E402
 
 # A .dc sweep converges only to reltol, and at 1e-3 that is about 1 mV on a 1 V ring node, or
 # 0.1 LSB of transition level, so every sweep tightens it. KLU keeps the sweep as fast as before.
@@ -129,3 +130,13 @@ class Session:
             self.process.stdin.flush()
             self.process.wait()
         self.log.close()
+
+
+def ring_transitions(path, end):
+    """Inputs, the 32 ring node voltages and the transitions of the 16 folding signals in one .dc table."""
+    data = read_table(path, [f"v({node.lower()})" for node in RING], end=end)
+    inputs = data[next(iter(data))]
+    ring = [data[f"v(r{n})"] for n in range(32)]
+    signals = [[a - b for a, b in zip(ring[n], ring[n + 16])] for n in range(FOLDS)]
+    found, problems = transitions(inputs, signals)
+    return inputs, ring, found, problems
