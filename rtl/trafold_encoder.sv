@@ -10,6 +10,8 @@ module trafold_encoder (
 
     logic [15:0] fine_q;
     logic [2:0]  coarse_q;
+    logic [3:0]  low;
+    logic [3:0]  high;
     logic [4:0]  ones;
     logic [1:0]  region;
     logic [4:0]  position;
@@ -27,17 +29,30 @@ module trafold_encoder (
         end
     end
 
-    // Count ones, so a bubble moves the code by one step only
+    // Count ones in each half of the fine code
     always_comb begin
-        ones = '0;
-        for (int n = 0; n < 16; n++) ones = ones + 5'(fine_q[n]);
+        low  = '0;
+        high = '0;
+        for (int n = 0; n < 8; n++) begin
+            low  = low + 4'(fine_q[n]);
+            high = high + 4'(fine_q[n + 8]);
+        end
+        ones   = 5'(low) + 5'(high);
         region = 2'(coarse_q[0]) + 2'(coarse_q[1]) + 2'(coarse_q[2]);
     end
 
     // Decode the circular thermometer code to x mod 32
+    // ones and 8 + high - low are two triangles of x mod 32, a quarter period apart. Each is
+    // read only where it is steep, and the other picks its side, so a single bubble moves the
+    // position by one LSB at most.
     always_comb begin
-        if (fine_q[0]) position = ones - 5'd1;
-        else           position = 5'd31 - ones;
+        if (ones >= 5'd4 && ones <= 5'd12) begin
+            if (low < high) position = 5'd31 - ones;
+            else            position = ones - 5'd1;
+        end else begin
+            if (ones > 5'd8) position = 5'd15 + 5'(high) - 5'(low);
+            else             position = 5'd31 - 5'(high) + 5'(low);
+        end
     end
 
     // Place x in the 32 LSB window of the coarse region

@@ -51,6 +51,44 @@ module encoder_tb;
         end
     endtask
 
+    // Apply a fine code in one coarse region and check that the code lies in [lowest, highest]
+    task automatic apply_code(logic [15:0] code, logic [2:0] region_code, int lowest, int highest, int state, int bubble);
+        @(posedge clk);
+        #1 fine = code;
+        coarse = region_code;
+        @(posedge clk);
+        @(posedge clk);
+        #1 checks++;
+        if (dout < 6'(lowest) || dout > 6'(highest) || $isunknown(dout)) begin
+            failures++;
+            if (failures < 20)
+                $display("FAIL state=%0d bubble=%0d coarse=%b dout=%0d expected %0d to %0d", state, bubble, region_code, dout, lowest, highest);
+        end
+    endtask
+
+    function automatic int saturate(int level);
+        return level < 0 ? 0 : level > 63 ? 63 : level;
+    endfunction
+
+    // Check every state and every single bubble in each window, one LSB away from its edges
+    task automatic sweep_bubbles();
+        int first[4] = '{-14, 6, 26, 46};
+        logic [2:0] region_code[4] = '{3'b000, 3'b001, 3'b011, 3'b111};
+        logic [15:0] code;
+        int x;
+        for (int region = 0; region < 4; region++)
+            for (int state = 0; state < 32; state++) begin
+                x = state;
+                while (x < first[region]) x += 32;
+                while (x >= first[region] + 32) x -= 32;
+                if (x == first[region] || x == first[region] + 31) continue;
+                code = fine_code(state + 0.5);
+                apply_code(code, region_code[region], saturate(x), saturate(x), state, -1);
+                for (int bubble = 0; bubble < 16; bubble++)
+                    apply_code(code ^ (16'd1 << bubble), region_code[region], saturate(x - 1), saturate(x + 1), state, bubble);
+            end
+    endtask
+
     initial begin
         real errors[5] = '{-5.0, -2.5, 0.0, 2.5, 5.0};
         fine = '0;
@@ -59,6 +97,9 @@ module encoder_tb;
         $display("encoder_tb: sweeping x from -14 to 78 LSB with coarse errors up to 5 LSB");
         for (real x = -13.75; x < 78.0; x += 0.5)
             foreach (errors[a]) apply(x, errors[a], errors[(a + 1) % 5], errors[(a + 3) % 5]);
+        $display("encoder_tb: %0d checks, %0d failures", checks, failures);
+        $display("encoder_tb: every state and every single bubble in each coarse window");
+        sweep_bubbles();
         $display("encoder_tb: %0d checks, %0d failures", checks, failures);
         if (failures == 0) $display("ENCODER PASS");
         else $display("ENCODER FAIL");
