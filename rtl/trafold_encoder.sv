@@ -10,12 +10,13 @@ module trafold_encoder (
 
     logic [15:0] fine_q;
     logic [2:0]  coarse_q;
-    logic [3:0]  low;
-    logic [3:0]  high;
-    logic [4:0]  ones;
-    logic [1:0]  region;
+    logic [17:0] ring;
+    logic [15:0] corrected;
+    logic [31:0] circle;
+    logic [31:0] boundary;
     logic [4:0]  position;
-    logic signed [7:0] level;
+    logic [1:0]  region;
+    logic [1:0]  fold;
     logic [5:0]  code;
 
     // Capture the SR latches while they hold
@@ -29,47 +30,51 @@ module trafold_encoder (
         end
     end
 
-    // Count ones in each half of the fine code
+    // Correct single bubbles
+    // The fine code and its inverse form a circle of 32 bits with one run of 16 ones. Each bit
+    // takes the majority of itself and its two neighbours on that circle, which removes a
+    // bubble inside a run and leaves one at the edge of a run as a move of one LSB.
     always_comb begin
-        low  = '0;
-        high = '0;
-        for (int n = 0; n < 8; n++) begin
-            low  = low + 4'(fine_q[n]);
-            high = high + 4'(fine_q[n + 8]);
-        end
-        ones   = 5'(low) + 5'(high);
+        ring = {~fine_q[0], fine_q, ~fine_q[15]};
+        for (int n = 0; n < 16; n++)
+            corrected[n] = (ring[n] & ring[n + 1]) | (ring[n] & ring[n + 2]) | (ring[n + 1] & ring[n + 2]);
+        circle = {~corrected, corrected};
         region = 2'(coarse_q[0]) + 2'(coarse_q[1]) + 2'(coarse_q[2]);
     end
 
-    // Decode the circular thermometer code to x mod 32
-    // ones and 8 + high - low are two triangles of x mod 32, a quarter period apart. Each is
-    // read only where it is steep, and the other picks its side, so a single bubble moves the
-    // position by one LSB at most.
+    // Find the top of the run of ones
     always_comb begin
-        if (ones >= 5'd4 && ones <= 5'd12) begin
-            if (low < high) position = 5'd31 - ones;
-            else            position = ones - 5'd1;
-        end else begin
-            if (ones > 5'd8) position = 5'd15 + 5'(high) - 5'(low);
-            else             position = 5'd31 - 5'(high) + 5'(low);
-        end
+        for (int m = 0; m < 32; m++)
+            boundary[m] = circle[m] & ~circle[(m + 1) % 32];
+    end
+
+    // Encode it as x mod 32
+    always_comb begin
+        position = '0;
+        for (int m = 0; m < 32; m++)
+            if (boundary[m]) position = position | 5'(m);
     end
 
     // Place x in the 32 LSB window of the coarse region
+    // Folds 1 and 2 put x at position and at position + 32. Fold 0 lies below code 0 and
+    // fold 3 above code 63.
     always_comb begin
         unique case (region)
-            2'd0: level = (position < 5'd18) ? 8'(position) : 8'(position) - 8'sd32;
-            2'd1: level = (position >= 5'd6) ? 8'(position) : 8'(position) + 8'sd32;
-            2'd2: level = (position >= 5'd26) ? 8'(position) : 8'(position) + 8'sd32;
-            default: level = (position >= 5'd14) ? 8'(position) + 8'sd32 : 8'(position) + 8'sd64;
+            2'd0:    fold = (position < 5'd18) ? 2'd1 : 2'd0;
+            2'd1:    fold = (position >= 5'd6) ? 2'd1 : 2'd2;
+            2'd2:    fold = (position >= 5'd26) ? 2'd1 : 2'd2;
+            default: fold = (position >= 5'd14) ? 2'd2 : 2'd3;
         endcase
     end
 
     // Saturate to the code range
     always_comb begin
-        if (level < 0)        code = 6'd0;
-        else if (level > 63)  code = 6'd63;
-        else                  code = level[5:0];
+        unique case (fold)
+            2'd0:    code = 6'd0;
+            2'd1:    code = {1'b0, position};
+            2'd2:    code = {1'b1, position};
+            default: code = 6'd63;
+        endcase
     end
 
     // Register the output

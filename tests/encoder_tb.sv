@@ -90,7 +90,7 @@ module encoder_tb;
     endtask
 
     initial begin
-        real errors[5] = '{-5.0, -2.5, 0.0, 2.5, 5.0};
+        static real errors[5] = '{-5.0, -2.5, 0.0, 2.5, 5.0};
         fine = '0;
         coarse = '0;
         #12 rst_n = 1;
