@@ -128,3 +128,8 @@ crossings: layout
 		signoff sim $(CROSSINGS_CONFIG) $$bench --corner $(CROSSING_CORNERS) -j 2 $$view \
 			--out build/crossings/$$bench || status=1; \
 	done; exit $$status
+
+# Encoder through the stock OpenROAD flow at the slow and fast corners, in build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py
