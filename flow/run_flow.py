@@ -42,9 +42,9 @@ def main():
     command = ["make", "-f", str(Path(flow_home) / "Makefile"),
                f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"WORK_HOME={work}", f"NUM_CORES={THREADS}"]
     log_path = work / "flow.log"
-    print(f"run_flow: {' '.join(command)}", flush=True)
-    print(f"run_flow: log in {log_path}", flush=True)
+    print(f"run_flow: flow in {work}, log in {log_path}", flush=True)
     with open(log_path, "w") as log:
+        log.write(" ".join(command) + "\n")
         process = subprocess.Popen(command, cwd=work, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         for line in process.stdout:
             log.write(line)
