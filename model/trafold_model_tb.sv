@@ -1,0 +1,90 @@
+// Trafold model runs: sine record or static sweep
+`timescale 1ps/1ps
+
+module trafold_model_tb;
+
+    localparam real PERIOD = 10000.0;  // ps
+    localparam real INPUT_STEP = 250.0;
+    localparam int  WARMUP = 8;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    real        vin = 1.05;
+    logic [5:0] dout;
+
+    string mode, path;
+    real   frequency, amplitude, centre, start, stop, step;
+    int    samples, file;
+
+    trafold_model model (.clk(clk), .rst_n(rst_n), .vin(vin), .dout(dout));
+
+    // Clock with its first rising edge at 5 ns
+    initial begin
+        #(PERIOD / 2);
+        forever begin
+            clk = 1'b1;
+            #(PERIOD / 2);
+            clk = 1'b0;
+            #(PERIOD / 2);
+        end
+    end
+
+    initial begin
+        if (!$value$plusargs("mode=%s", mode)) $fatal(1, "trafold_model_tb: no +mode=sine or +mode=sweep");
+        if (!$value$plusargs("out=%s", path)) $fatal(1, "trafold_model_tb: no +out=FILE");
+        file = $fopen(path, "w");
+        if (file == 0) $fatal(1, "trafold_model_tb: cannot write %s", path);
+        #(PERIOD / 4);
+        rst_n = 1'b1;
+        if (mode == "sine") record_sine();
+        else if (mode == "sweep") record_sweep();
+        else $fatal(1, "trafold_model_tb: unknown mode %s", mode);
+        $fclose(file);
+        $display("trafold_model_tb: %s done", mode);
+        $finish;
+    end
+
+    // Sine from the start of time, updated 100 ps after each input step so that no update
+    // falls on a clock edge or a model step; one code a cycle after the warm-up
+    task automatic record_sine();
+        int written;
+        if (!($value$plusargs("frequency=%f", frequency) && $value$plusargs("amplitude=%f", amplitude)
+              && $value$plusargs("centre=%f", centre) && $value$plusargs("samples=%d", samples)))
+            $fatal(1, "trafold_model_tb: a sine needs +frequency, +amplitude, +centre and +samples");
+        $fdisplay(file, "# code");
+        fork
+            forever begin
+                vin = centre + amplitude * $sin(2.0 * 3.141592653589793 * frequency * $realtime * 1e-12);
+                #(INPUT_STEP);
+            end
+        join_none
+        written = 0;
+        repeat (WARMUP) @(negedge clk);
+        while (written < samples) begin
+            @(negedge clk);
+            $fdisplay(file, "%0d", dout);
+            written++;
+        end
+        disable fork;
+    endtask
+
+    // One input level a cycle, set on the falling edge. The next rising edge latches it, the
+    // falling edge after that captures it, and the rising edge after that registers its code,
+    // so dout read two falling edges later belongs to it.
+    task automatic record_sweep();
+        int count;
+        if (!($value$plusargs("start=%f", start) && $value$plusargs("stop=%f", stop)
+              && $value$plusargs("step=%f", step)))
+            $fatal(1, "trafold_model_tb: a sweep needs +start, +stop and +step");
+        if (step <= 0.0 || stop <= start) $fatal(1, "trafold_model_tb: the sweep does not rise");
+        count = $rtoi((stop - start) / step + 0.5) + 1;
+        $fdisplay(file, "# vin_v code");
+        @(negedge clk);
+        for (int k = 0; k < count + 2; k++) begin
+            if (k >= 2) $fdisplay(file, "%.9f %0d", start + (k - 2) * step, dout);
+            if (k < count) vin = start + k * step;
+            @(negedge clk);
+        end
+    endtask
+
+endmodule
