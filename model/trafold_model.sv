@@ -19,7 +19,7 @@ module trafold_model (
     real    width [FOLDERS];           // V, tanh argument scale of every pair of the folder
     real    folder_gain [FOLDERS];     // V, differential folder-node swing of one switched tail
     real    ring_weight [SIGNALS][FOLDERS];
-    real    lag_time;                  // s, slowest time constant of the fine path
+    real    lag_time [4];              // s, fine path time constant of ring node 4 j + m, by m
     real    coarse_delay;              // s, RC copy in front of the coarse comparators
     real    latch_offset_fine [SIGNALS];
     real    latch_offset_coarse [3];
@@ -32,8 +32,8 @@ module trafold_model (
     logic [15:0] bubble;               // fine decisions inverted after the latch
     bit          static_mode;          // no lag, no delay and no noise
 
-    real  lagged [FOLDERS];
     real  folder_now [FOLDERS];
+    real  lagged [SIGNALS];
     real  delayed_vin;
     real  last_step;
     logic [15:0] fine;
@@ -68,12 +68,16 @@ module trafold_model (
         return target + (state - target) * $exp(-dt / tau);
     endfunction
 
-    // Differential ring signal n, R(n) against R(n + 16)
+    // Differential ring signal n, R(n) against R(n + 16), from the folder values in folder_now
     function automatic real ring(int n);
         real sum;
         sum = 0.0;
         for (int j = 0; j < FOLDERS; j++) sum += ring_weight[n][j] * folder_now[j];
         return sum;
+    endfunction
+
+    function automatic void evaluate_folders(real v);
+        for (int j = 0; j < FOLDERS; j++) folder_now[j] = folder(j, v);
     endfunction
 
     function automatic real gaussian();
@@ -103,7 +107,7 @@ module trafold_model (
     function automatic int kind_entries(int kind);
         case (kind)
             0, 1:    return TAPS;
-            2, 3:    return FOLDERS;
+            2, 3, 5: return FOLDERS;
             4:       return SIGNALS * FOLDERS;
             7:       return SIGNALS;
             8:       return 3;
@@ -136,7 +140,7 @@ module trafold_model (
                 2:  width[index] = value;
                 3:  folder_gain[index] = value;
                 4:  ring_weight[index / FOLDERS][index % FOLDERS] = value;
-                5:  lag_time = value;
+                5:  lag_time[index] = value;
                 6:  coarse_delay = value;
                 7:  latch_offset_fine[index] = value;
                 8:  latch_offset_coarse[index] = value;
@@ -166,18 +170,19 @@ module trafold_model (
         fine = '0;
         coarse = '0;
         #1;
-        for (int j = 0; j < FOLDERS; j++) lagged[j] = folder(j, vin);
+        evaluate_folders(vin);
+        for (int n = 0; n < SIGNALS; n++) lagged[n] = ring(n);
         delayed_vin = vin;
         last_step = $realtime;
     end
 
-    // Advance the fine and coarse paths on the model's own time step, half a step off the
+    // Advance the ring and the coarse path on the model's own time step, half a step off the
     // clock grid, so that no step falls on a clock edge
     initial begin
         #(STEP / 2);
         while (!static_mode) begin
-            for (int j = 0; j < FOLDERS; j++)
-                lagged[j] = relax(lagged[j], folder(j, vin), STEP * 1e-12, lag_time);
+            evaluate_folders(vin);
+            for (int n = 0; n < SIGNALS; n++) lagged[n] = relax(lagged[n], ring(n), STEP * 1e-12, lag_time[n % 4]);
             delayed_vin = relax(delayed_vin, vin, STEP * 1e-12, coarse_delay);
             last_step = $realtime;
             #(STEP);
@@ -188,12 +193,12 @@ module trafold_model (
     always @(posedge clk) begin
         real dt, coarse_input, signal;
         dt = ($realtime - last_step) * 1e-12;
-        for (int j = 0; j < FOLDERS; j++)
-            folder_now[j] = static_mode ? folder(j, vin) : relax(lagged[j], folder(j, vin), dt, lag_time);
+        evaluate_folders(vin);
         coarse_input = static_mode ? vin : relax(delayed_vin, vin, dt, coarse_delay);
 
         for (int n = 0; n < SIGNALS; n++) begin
-            signal = ring(n) - latch_offset_fine[n];
+            signal = static_mode ? ring(n) : relax(lagged[n], ring(n), dt, lag_time[n % 4]);
+            signal -= latch_offset_fine[n];
             if (!static_mode) signal += noise_fine * gaussian();
             fine[n] <= (signal > 0.0) ^ bubble[n];
         end

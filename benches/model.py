@@ -1,0 +1,500 @@
+#!/usr/bin/env python3
+"""Real-number model at one corner"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.wiring import DONE, frozen_words, header_lines, run  # noqa: E402
+from measure import LSB  # noqa: E402
+from measure.linearity import FOLDS, figures, ideal, transitions  # noqa: E402
+from measure.spectrum import coherent_bin, read_codes, sndr_db, spectrum_dbfs  # noqa: E402
+from measure.table import BadInput, read_table  # noqa: E402
+
+START, STOP, STEP = 0.68, 1.42, 0.002
+TAPS = list(range(-40, 101, 4))
+RING = [f"r{n}" for n in range(32)]
+CONVERTER = "xconverter"
+RATE, SIZE = 100e6, 4096
+CENTRE, AMPLITUDE = 1.05, 0.25
+SWEEP_STEP = 0.02 * LSB
+# Phase delays are read at 10 MHz, where every pole of the fine and coarse paths is still
+# far off, so the phase over the angular frequency is the sum of their time constants.
+DELAY_FREQUENCY = 10e6
+SEARCH_RANGE = 0.256
+SEARCH_CYCLES = 13
+PERIOD, FIRST_EDGE = 10e-9, 5e-9
+SEED = 1
+MODEL_SOURCES = [ROOT / "model" / "trafold_model.sv", ROOT / "model" / "trafold_model_tb.sv",
+                 ROOT / "rtl" / "trafold_encoder.sv"]
+
+
+def tap_name(tap):
+    return f"tm{-tap}" if tap < 0 else f"t{tap}"
+
+
+def folder_taps(j):
+    """Taps of folder j's nine pairs, lowest first, and each pair's sign at the folder node."""
+    first = -2 if j < 2 else -3
+    return [(4 * j + 16 * i, 1 if i % 2 == 0 else -1) for i in range(first, first + 9)]
+
+
+def cell_device(cell, name):
+    """The w and l of one rppd instance in a cell file, so that a bench measures the drawn size."""
+    path = ROOT / "cells" / f"{cell}.spice"
+    for line in path.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words[:1] == [name]:
+            sizes = dict(word.split("=", 1) for word in words if "=" in word)
+            if "w" in sizes and "l" in sizes:
+                return sizes["w"], sizes["l"]
+    raise BadInput(f"{path}: no device {name} with w and l")
+
+
+def converter_deck(words):
+    """Whole analog converter with the clock held low, for the DC sweep, the AC runs and the noise.
+
+    The comparators stay on the ring and the coarse inputs, so that the AC runs see their
+    load. KLU is left out, because ngspice's .noise gives wrong results with it."""
+    load_w, load_l = cell_device("trafold_core", "xload0")
+    segment_w, segment_l = cell_device("trafold_core", "xring0")
+    base = header_lines()
+    lines = ["* Trafold model parameters, converter at DC, AC and noise", *base[:3], ".option reltol=1e-5",
+             f'.include "{ROOT}/cells/trafold_analog.spice"',
+             f".param trim_offset_word={words[0]}", f".param trim_gain_word={words[1]}",
+             "vinput vin_src 0 dc 1.05 ac 1", "rinput vin_src VIN 50",
+             f"{CONVERTER} VIN VREFP VREFN IBIAS CLK TRIM_OFFSET0 TRIM_OFFSET1 TRIM_OFFSET2 TRIM_OFFSET3",
+             "+ TRIM_GAIN0 TRIM_GAIN1 TRIM_GAIN2 TRIM_GAIN3",
+             "+ " + " ".join(f"FINE{n}" for n in range(16)) + " COARSE0 COARSE1 COARSE2 VDDA VDDD 0 trafold_analog"]
+    lines += [f"cload_fine{n} FINE{n} 0 3f" for n in range(16)]
+    lines += [f"cload_coarse{n} COARSE{n} 0 3f" for n in range(3)]
+
+    # one load and one ring segment alone, 100 mV across each near the ring common mode
+    lines += ["vload_top load_top 0 1.0", "vload_bottom load_bottom 0 0.9",
+              f"xsample_load load_top load_bottom 0 rppd w={load_w} l={load_l} b=0",
+              "vsegment_top segment_top 0 1.0", "vsegment_bottom segment_bottom 0 0.9",
+              f"xsample_segment segment_top segment_bottom 0 rppd w={segment_w} l={segment_l} b=0"]
+
+    ring = " ".join(f"v({CONVERTER}.{node})" for node in RING)
+    taps = " ".join(f"v({CONVERTER}.{tap_name(tap)})" for tap in TAPS)
+    fine = f"v({CONVERTER}.xfine0.outp, {CONVERTER}.xfine0.outn)"
+    coarse = f"v({CONVERTER}.xcoarse1.outp, {CONVERTER}.xcoarse1.outn)"
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              f"dc vinput {START} {STOP} {STEP}",
+              f"wrdata sweep.txt {ring} {taps} i(vload_top) i(vsegment_top)"]
+
+    # AC at the crossings of signals 0 to 3 (transitions 32 to 35), the folder node first. At
+    # transition 32 fine comparator 0 and coarse comparator 1 are both at balance.
+    for m in range(4):
+        lines += [f"alter vinput dc = {ideal(32 + m):.6f}",
+                  f"ac lin 1 {DELAY_FREQUENCY:g} {DELAY_FREQUENCY:g}",
+                  f"let signal{m} = v({CONVERTER}.r{m}) - v({CONVERTER}.r{m + 16})",
+                  f"print mag(v(vin)) ph(v(vin)) mag(signal{m}) ph(signal{m})"]
+        if m == 0:
+            lines += [f"let fine_out = {fine}", f"let coarse_in = v({CONVERTER}.vinc1)", f"let coarse_out = {coarse}",
+                      "print mag(fine_out) mag(coarse_in) ph(coarse_in) mag(coarse_out)"]
+    lines += [
+              # noise at a fine and a coarse preamplifier output, both at balance
+              f"alter vinput dc = {ideal(32):.6f}",
+              f"noise {fine} vinput dec 20 1e3 1e11",
+              "print onoise_total",
+              f"noise {coarse} vinput dec 20 1e3 1e11",
+              "print onoise_total",
+              f'echo "{DONE}"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def offset_deck(fine_mode, coarse_mode):
+    """A fine and a coarse comparator, each driven by a successive-approximation search of its
+    own offset at its own input common mode.
+
+    After each decision a bench integrator moves the differential input against the decision
+    by a halving step, so the input converges on the offset."""
+    stop = FIRST_EDGE + SEARCH_CYCLES * PERIOD
+    lines = ["* Trafold model parameters, latch offsets", *header_lines(),
+             ".param trim_offset_word=8", ".param trim_gain_word=8",
+             "xbias IBIAS VBP VBPC VBCAS VBN VDDA 0 trafold_bias", "xclock CLK CLKL VDDD 0 trafold_clock_driver",
+             "cwire_clock CLKL 0 570f",
+             f"vwindow WINDOW 0 pulse(0 1 {FIRST_EDGE + 3e-9} 10p 10p 1.99n {PERIOD})"]
+    step = f"{SEARCH_RANGE / 2e-9}"
+    for name, mode in (("fine", fine_mode), ("coarse", coarse_mode)):
+        lines += [
+            f"bsearch_{name} 0 search_{name} i={step}*pow(2, -1-floor((time-{FIRST_EDGE})/{PERIOD}))"
+            f"*(v(q_{name}) > 0.5*v(VDDD) ? -1 : 1)*v(WINDOW)",
+            f"csearch_{name} search_{name} 0 1",
+            f"rsearch_{name} search_{name} 0 1T",
+            f"bplus_{name} drivep_{name} 0 v={mode:.4f}+v(search_{name})/2",
+            f"bminus_{name} driven_{name} 0 v={mode:.4f}-v(search_{name})/2",
+            f"rplus_{name} drivep_{name} inp_{name} 1.5k",
+            f"rminus_{name} driven_{name} inn_{name} 1.5k",
+            f"x{name} inp_{name} inn_{name} CLKL q_{name} VBP VBPC VDDA VDDD 0 trafold_comparator",
+            f"cload_{name} q_{name} 0 3f",
+        ]
+    readout = stop - 1e-9
+    lines += [".option method=gear reltol=1e-4", ".control", "save search_fine search_coarse",
+              f"tran 100p {stop}",
+              f"meas tran offset_fine find v(search_fine) at={readout}",
+              f"meas tran offset_coarse find v(search_coarse) at={readout}",
+              f'echo "{DONE}"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def printed(log, name):
+    """Every value printed as 'name = value' in an ngspice log, in order."""
+    values = []
+    for line in log.splitlines():
+        found = re.match(rf"\s*{re.escape(name)}\s*=\s*(\S+)", line, re.I)
+        if found:
+            try:
+                value = float(found.group(1).rstrip(","))
+            except ValueError:
+                raise BadInput(f"garbled value in: {line.strip()}") from None
+            if not math.isfinite(value):
+                raise BadInput(f"{name} is not finite: {line.strip()}")
+            values.append(value)
+    return values
+
+
+def one_printed(log, name, count=1):
+    values = printed(log, name)
+    if len(values) != count:
+        raise BadInput(f"the log prints {name} {len(values)} times, not {count}")
+    return values
+
+
+def phase_delay(phase_out, phase_in):
+    """Delay in seconds from two phases in radians at DELAY_FREQUENCY."""
+    lag = phase_in - phase_out
+    lag = (lag + math.pi) % (2 * math.pi) - math.pi
+    if lag <= 0:
+        raise BadInput(f"a path leads its input by {-lag:.4g} rad at {DELAY_FREQUENCY:g} Hz")
+    return lag / (2 * math.pi * DELAY_FREQUENCY)
+
+
+def ring_weights(ratio):
+    """Differential ring signal n for a unit folder signal at folder j, in units of the load.
+
+    The half circuit is 16 nodes with one segment between neighbours, closing from node 15
+    onto the inverted node 0, and a load on every fourth node. ratio is segment over load."""
+    size = 16
+    conductance = [[0.0] * size for _ in range(size)]
+    for n in range(size):
+        following = (n + 1) % size
+        sign = -1.0 if n == size - 1 else 1.0
+        conductance[n][n] += 1 / ratio
+        conductance[following][following] += 1 / ratio
+        conductance[n][following] -= sign / ratio
+        conductance[following][n] -= sign / ratio
+    for j in range(4):
+        conductance[4 * j][4 * j] += 1.0
+    weights = [[0.0] * 4 for _ in range(size)]
+    for j in range(4):
+        current = [0.0] * size
+        current[4 * j] = 1.0
+        voltages = solve(conductance, current)
+        for n in range(size):
+            weights[n][j] = voltages[n]
+    return weights
+
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(matrix[i]) + [vector[i]] for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda r: abs(rows[r][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise BadInput("singular system in the parameter fit")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for r in range(size):
+            if r != column:
+                factor = rows[r][column] / rows[column][column]
+                if factor:
+                    rows[r] = [a - factor * b for a, b in zip(rows[r], rows[column])]
+    return [rows[i][size] / rows[i][i] for i in range(size)]
+
+
+def fit_folder(inputs, target, pairs, levels, iterations=40):
+    """Fit gain, width and each pair's offset of gain * sum(sign * tanh((v - tap - offset) / width)).
+
+    Levenberg-Marquardt with a weak pull of every offset towards zero, which holds the pairs
+    whose crossings lie outside the sweep at their taps."""
+    count = len(pairs)
+    swing = max(abs(value) for value in target)
+    parameters = [swing / 2, 0.08] + [0.0] * count
+    damping = 1e-3
+    pull = 1e-4 * len(inputs)
+
+    def residuals(p):
+        gain, width = p[0], p[1]
+        result = []
+        for v, value in zip(inputs, target):
+            total = sum(sign * math.tanh((v - levels[tap] - offset) / width)
+                        for (tap, sign), offset in zip(pairs, p[2:]))
+            result.append(gain * total - value)
+        return result
+
+    def cost(p):
+        return sum(r * r for r in residuals(p)) + pull * sum((o / 0.01) ** 2 for o in p[2:])
+
+    current = cost(parameters)
+    for _ in range(iterations):
+        gain, width = parameters[0], parameters[1]
+        size = 2 + count
+        normal = [[0.0] * size for _ in range(size)]
+        gradient = [0.0] * size
+        for v, value, residual in zip(inputs, target, residuals(parameters)):
+            row = [0.0] * size
+            for index, ((tap, sign), offset) in enumerate(zip(pairs, parameters[2:])):
+                u = (v - levels[tap] - offset) / width
+                t = math.tanh(u)
+                slope = 1 - t * t
+                row[0] += sign * t
+                row[1] += -gain * sign * slope * u / width
+                row[2 + index] = -gain * sign * slope / width
+            for a in range(size):
+                gradient[a] += row[a] * residual
+                for b in range(size):
+                    normal[a][b] += row[a] * row[b]
+        for index in range(count):
+            normal[2 + index][2 + index] += pull / 0.01 ** 2
+            gradient[2 + index] += pull / 0.01 ** 2 * parameters[2 + index]
+        improved = False
+        for _ in range(10):
+            damped = [[normal[a][b] * (1 + damping if a == b else 1) for b in range(size)] for a in range(size)]
+            change = solve(damped, [-g for g in gradient])
+            trial = [p + c for p, c in zip(parameters, change)]
+            if trial[1] > 0 and (trial_cost := cost(trial)) < current:
+                parameters, current = trial, trial_cost
+                damping = max(damping / 3, 1e-9)
+                improved = True
+                break
+            damping *= 10
+        if not improved:
+            break
+    rms = math.sqrt(sum(r * r for r in residuals(parameters)) / len(inputs))
+    return parameters, rms
+
+
+def converter_parameters(folder, words):
+    """Taps, folders, ring weights, delays and noise from the converter deck."""
+    log = run(converter_deck(words), "converter", folder)
+    columns = [f"v({CONVERTER}.{node})" for node in RING] + [f"v({CONVERTER}.{tap_name(tap)})" for tap in TAPS]
+    data = read_table(folder / "sweep.txt", columns + ["i(vload_top)", "i(vsegment_top)"], end=STOP)
+    inputs = data[next(iter(data))]
+    ring = [data[f"v({CONVERTER}.{node})"] for node in RING]
+    signals = [[a - b for a, b in zip(ring[n], ring[n + 16])] for n in range(FOLDS)]
+    levels = {tap: data[f"v({CONVERTER}.{tap_name(tap)})"][0] for tap in TAPS}
+    load_current, segment_current = data["i(vload_top)"][0], data["i(vsegment_top)"][0]
+    if load_current >= 0 or segment_current >= 0:
+        raise BadInput("the sample load or segment carries no current")
+    ratio = load_current / segment_current
+
+    # transistor transitions of the same sweep
+    found, problems = transitions(inputs, signals)
+    for problem in problems:
+        print(f"model: transistor sweep: {problem}")
+    transistor = {k: level for k, (level, _) in found.items()}
+    slopes = {k: slope for k, (_, slope) in found.items()}
+
+    # folder signals behind the ring, then the pairs of each folder
+    weights = ring_weights(ratio)
+    folder_nodes = [[weights[4 * j][k] for k in range(4)] for j in range(4)]
+    behind = [[0.0] * len(inputs) for _ in range(4)]
+    for i in range(len(inputs)):
+        values = solve(folder_nodes, [signals[4 * j][i] for j in range(4)])
+        for j in range(4):
+            behind[j][i] = values[j]
+    fits = []
+    for j in range(4):
+        parameters, rms = fit_folder(inputs, behind[j], folder_taps(j), levels)
+        print(f"model: folder {j} gain {parameters[0] * 1e3:.2f} mV, width {parameters[1] * 1e3:.2f} mV, "
+              f"fit residual {rms * 1e3:.3f} mV RMS", flush=True)
+        fits.append(parameters)
+
+    # delays at 10 MHz and the preamplifier gains
+    input_phase = one_printed(log, "ph(v(vin))", 4)
+    delays = [phase_delay(one_printed(log, f"ph(signal{m})")[0], input_phase[m]) for m in range(4)]
+    coarse_delay = phase_delay(one_printed(log, "ph(coarse_in)")[0], input_phase[0])
+    fine_gain = one_printed(log, "mag(fine_out)")[0] / one_printed(log, "mag(signal0)")[0]
+    coarse_gain = one_printed(log, "mag(coarse_out)")[0] / one_printed(log, "mag(coarse_in)")[0]
+    noise_fine_out, noise_coarse_out = one_printed(log, "onoise_total", 2)
+
+    middle = min(range(len(inputs)), key=lambda i: abs(inputs[i] - ideal(32)))
+    return {
+        "inputs": inputs, "signals": signals, "transistor": transistor, "slopes": slopes, "levels": levels,
+        "ratio": ratio, "weights": weights, "fits": fits,
+        "delays": delays, "coarse_delay": coarse_delay, "fine_gain": fine_gain, "coarse_gain": coarse_gain,
+        "noise_fine": noise_fine_out / fine_gain, "noise_coarse": noise_coarse_out / coarse_gain,
+        "ring_mode": sum(ring[n][middle] for n in range(32)) / 32, "tap_32": levels[32],
+    }
+
+
+def latch_offsets(folder, fine_mode, coarse_mode):
+    log = run(offset_deck(fine_mode, coarse_mode), "offsets", folder)
+    offsets = {}
+    for name in ("fine", "coarse"):
+        value = one_printed(log, f"offset_{name}")[0]
+        if abs(value) >= SEARCH_RANGE * 0.99:
+            raise BadInput(f"the {name} comparator's offset {value} lies at the edge of the search range")
+        offsets[name] = value
+    return offsets
+
+
+def write_parameters(path, converter, offsets, corner):
+    lines = [f"# Generated by benches/model.py at corner {corner}: Trafold model parameters",
+             "# Every value comes from this run's block simulations. The noise is an estimate from .noise",
+             "# with the clock held low, because ngspice has no periodic noise analysis.",
+             "# name index value"]
+    for t, tap in enumerate(TAPS):
+        lines.append(f"tap_level {t} {converter['levels'][tap]:.9f}")
+    offsets_by_tap = {}
+    for j, parameters in enumerate(converter["fits"]):
+        for (tap, _), offset in zip(folder_taps(j), parameters[2:]):
+            offsets_by_tap[tap] = offset
+    for t, tap in enumerate(TAPS):
+        lines.append(f"pair_offset {t} {offsets_by_tap[tap]:.9f}")
+    for j, parameters in enumerate(converter["fits"]):
+        lines.append(f"width {j} {parameters[1]:.9f}")
+    for j, parameters in enumerate(converter["fits"]):
+        lines.append(f"folder_gain {j} {parameters[0]:.9f}")
+    for n in range(FOLDS):
+        for j in range(4):
+            lines.append(f"ring_weight {4 * n + j} {converter['weights'][n][j]:.9f}")
+    for m, delay in enumerate(converter["delays"]):
+        lines.append(f"lag_time {m} {delay:.6e}")
+    lines.append(f"coarse_delay 0 {converter['coarse_delay']:.6e}")
+    for n in range(FOLDS):
+        lines.append(f"latch_offset_fine {n} {offsets['fine']:.9f}")
+    for i in range(3):
+        lines.append(f"latch_offset_coarse {i} {offsets['coarse']:.9f}")
+    lines.append(f"noise_fine 0 {converter['noise_fine']:.6e}")
+    lines.append(f"noise_coarse 0 {converter['noise_coarse']:.6e}")
+    lines.append(f"seed 0 {SEED}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def build_model(folder):
+    """Compile the model and its testbench with Verilator, on one job."""
+    log = folder / "verilator.log"
+    print("model: compiling the model with Verilator", flush=True)
+    with open(log, "w") as stream:
+        done = subprocess.run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint",
+                               "-Wno-style", "--top-module", "trafold_model_tb", "--Mdir", str(folder / "model_build"),
+                               "-o", "trafold_model", *map(str, MODEL_SOURCES)],
+                              cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    binary = folder / "model_build" / "trafold_model"
+    if done.returncode != 0 or not binary.is_file():
+        raise BadInput(f"{log}: Verilator failed with exit {done.returncode}")
+    return binary
+
+
+def run_model(binary, folder, name, arguments):
+    log = folder / f"{name}.log"
+    print(f"model: {name}", flush=True)
+    with open(log, "w") as stream:
+        done = subprocess.run([str(binary), f"+params={folder / 'parameters.txt'}", f"+out={folder / name}.txt",
+                               *arguments], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or "done" not in text:
+        raise BadInput(f"{log}: the model run {name} failed with exit {done.returncode}")
+    return folder / f"{name}.txt"
+
+
+def model_transitions(path):
+    """Transition levels of a static sweep, {k: level}, half-way between the two inputs around each step."""
+    if not path.is_file():
+        raise BadInput(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if line.startswith("#") or not line.strip():
+            continue
+        words = line.split()
+        try:
+            rows.append((float(words[0]), int(words[1])))
+        except (ValueError, IndexError):
+            raise BadInput(f"{path}:{number}: unreadable line {line!r}") from None
+    if len(rows) < 100:
+        raise BadInput(f"{path}: {len(rows)} points, too few for a sweep")
+    levels = {}
+    for (before, low), (after, high) in zip(rows, rows[1:]):
+        if high < low:
+            raise BadInput(f"{path}: the code falls from {low} to {high} at {after:.6f} V")
+        for k in range(low + 1, high + 1):
+            levels[k] = (before + after) / 2
+    return levels
+
+
+def sine_sndr(binary, folder, frequency_name, frequency):
+    cycles = coherent_bin(frequency, RATE, SIZE)
+    exact = cycles * RATE / SIZE
+    path = run_model(binary, folder, f"sine_{frequency_name}", ["+mode=sine", f"+frequency={exact:.9e}",
+                                                                f"+amplitude={AMPLITUDE}", f"+centre={CENTRE}",
+                                                                f"+samples={SIZE}"])
+    codes = read_codes(path, SIZE)
+    return sndr_db(codes, cycles), codes, cycles
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    try:
+        words = frozen_words()
+        converter = converter_parameters(folder, words)
+        offsets = latch_offsets(folder, converter["ring_mode"], converter["tap_32"])
+        write_parameters(folder / "parameters.txt", converter, offsets, corner)
+        binary = build_model(folder)
+
+        # INL of the model's codes against the transistor crossings of the same sweep
+        model = model_transitions(run_model(binary, folder, "sweep", ["+mode=sweep", "+static", f"+start={0.78}",
+                                                                      f"+stop={1.32}", f"+step={SWEEP_STEP:.9e}"]))
+        transistor = converter["transistor"]
+        missing = [k for k in range(1, 64) if k not in model or k not in transistor]
+        if missing:
+            raise BadInput(f"transitions {missing[:8]} are missing from the model or the transistor sweep")
+        difference = {k: (model[k] - transistor[k]) / LSB for k in range(1, 64)}
+        worst = max(difference, key=lambda k: abs(difference[k]))
+
+        sndr_5, codes_5, bin_5 = sine_sndr(binary, folder, "5mhz", 5e6)
+        sndr_20, _, _ = sine_sndr(binary, folder, "20mhz", 20e6)
+    except BadInput as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    # spectrum of the 5 MHz record for the datasheet
+    dbfs = spectrum_dbfs([float(code) for code in codes_5], 32.0)
+    lines = ["# frequency_hz dbfs"] + [f"{k * RATE / SIZE:.1f} {value:.3f}" for k, value in enumerate(dbfs)]
+    (folder / "spectrum_5mhz.txt").write_text("\n".join(lines) + "\n")
+
+    model_figures = figures(model)
+    transistor_figures = figures(transistor)
+    print(f"model: frozen words offset {words[0]}, gain {words[1]}")
+    print(f"model: ring segment over load {converter['ratio']:.4f}")
+    print(f"model: fine path delay at ring nodes 4j to 4j + 3: {' '.join(f'{d * 1e9:.3f}' for d in converter['delays'])} ns")
+    print(f"model: preamplifier gain {converter['fine_gain']:.3f} fine, {converter['coarse_gain']:.3f} coarse")
+    print(f"model: latch offsets {offsets['fine'] * 1e6:.1f} uV fine, {offsets['coarse'] * 1e6:.1f} uV coarse (no mismatch)")
+    print(f"model: worst INL difference at transition {worst}")
+    print(f"model: signal bin {bin_5}")
+    print(f"sndr_5mhz_db = {sndr_5:.4f}")
+    print(f"sndr_20mhz_db = {sndr_20:.4f}")
+    print(f"inl_difference_lsb = {abs(difference[worst]):.4f}")
+    print(f"model_inl_lsb = {model_figures['inl_max_lsb']:.4f}")
+    print(f"model_dnl_lsb = {model_figures['dnl_max_lsb']:.4f}")
+    print(f"transistor_inl_lsb = {transistor_figures['inl_max_lsb']:.4f}")
+    print(f"fine_delay_max_ns = {max(converter['delays']) * 1e9:.4f}")
+    print(f"coarse_delay_ns = {converter['coarse_delay'] * 1e9:.4f}")
+    slope = abs(converter["slopes"][32])
+    print(f"noise_estimate_input_uv = {converter['noise_fine'] / slope * 1e6:.3f}")
+    print("model: noise_estimate_input_uv is an estimate from .noise with the clock held low, because ngspice "
+          "has no periodic noise analysis")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
