@@ -128,3 +128,10 @@ crossings: layout
 		signoff sim $(CROSSINGS_CONFIG) $$bench --corner $(CROSSING_CORNERS) -j 2 $$view \
 			--out build/crossings/$$bench || status=1; \
 	done; exit $$status
+
+# Real-number model at the four corners, two at once, then the encoder bench against it
+MODEL_CORNERS = tt,slow,slow_cold,fast
+.PHONY: model
+model: all
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 2 --out build/model
+	signoff sim $(CONFIG) logic --out build/logic

@@ -220,16 +220,16 @@ def solve(matrix, vector):
     return [rows[i][size] / rows[i][i] for i in range(size)]
 
 
-def fit_folder(inputs, target, pairs, levels, iterations=40):
+def fit_folder(inputs, target, pairs, levels, iterations=200):
     """Fit gain, width and each pair's offset of gain * sum(sign * tanh((v - tap - offset) / width)).
 
     Levenberg-Marquardt with a weak pull of every offset towards zero, which holds the pairs
     whose crossings lie outside the sweep at their taps."""
     count = len(pairs)
     swing = max(abs(value) for value in target)
-    parameters = [swing / 2, 0.08] + [0.0] * count
+    parameters = [swing, 0.08] + [0.0] * count
     damping = 1e-3
-    pull = 1e-4 * len(inputs)
+    pull = 1e-3
 
     def residuals(p):
         gain, width = p[0], p[1]
@@ -241,7 +241,7 @@ def fit_folder(inputs, target, pairs, levels, iterations=40):
         return result
 
     def cost(p):
-        return sum(r * r for r in residuals(p)) + pull * sum((o / 0.01) ** 2 for o in p[2:])
+        return sum(r * r for r in residuals(p)) + pull * sum(o * o for o in p[2:])
 
     current = cost(parameters)
     for _ in range(iterations):
@@ -263,20 +263,21 @@ def fit_folder(inputs, target, pairs, levels, iterations=40):
                 for b in range(size):
                     normal[a][b] += row[a] * row[b]
         for index in range(count):
-            normal[2 + index][2 + index] += pull / 0.01 ** 2
-            gradient[2 + index] += pull / 0.01 ** 2 * parameters[2 + index]
+            normal[2 + index][2 + index] += pull
+            gradient[2 + index] += pull * parameters[2 + index]
         improved = False
         for _ in range(10):
             damped = [[normal[a][b] * (1 + damping if a == b else 1) for b in range(size)] for a in range(size)]
             change = solve(damped, [-g for g in gradient])
             trial = [p + c for p, c in zip(parameters, change)]
             if trial[1] > 0 and (trial_cost := cost(trial)) < current:
+                settled = current - trial_cost < 1e-12 * current
                 parameters, current = trial, trial_cost
                 damping = max(damping / 3, 1e-9)
                 improved = True
                 break
             damping *= 10
-        if not improved:
+        if not improved or settled:
             break
     rms = math.sqrt(sum(r * r for r in residuals(parameters)) / len(inputs))
     return parameters, rms
