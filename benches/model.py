@@ -87,7 +87,7 @@ def converter_deck(words):
     coarse = f"v({CONVERTER}.xcoarse1.outp, {CONVERTER}.xcoarse1.outn)"
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
               f"dc vinput {START} {STOP} {STEP}",
-              f"wrdata sweep.txt {ring} {taps} i(vload_top) i(vsegment_top)"]
+              f"wrdata converter_sweep.txt {ring} {taps} i(vload_top) i(vsegment_top)"]
 
     # AC at the crossings of signals 0 to 3 (transitions 32 to 35), the folder node first. At
     # transition 32 fine comparator 0 and coarse comparator 1 are both at balance.
@@ -223,13 +223,13 @@ def solve(matrix, vector):
 def fit_folder(inputs, target, pairs, levels, iterations=200):
     """Fit gain, width and each pair's offset of gain * sum(sign * tanh((v - tap - offset) / width)).
 
-    Levenberg-Marquardt with a weak pull of every offset towards zero, which holds the pairs
-    whose crossings lie outside the sweep at their taps."""
+    Levenberg-Marquardt. A pair whose tap lies outside the sweep is held at its tap by a
+    strong pull of its offset towards zero, and every other offset by a weak one."""
     count = len(pairs)
     swing = max(abs(value) for value in target)
     parameters = [swing, 0.08] + [0.0] * count
     damping = 1e-3
-    pull = 1e-3
+    pulls = [1e-3 if inputs[0] <= levels[tap] <= inputs[-1] else 1e3 for tap, _ in pairs]
 
     def residuals(p):
         gain, width = p[0], p[1]
@@ -241,7 +241,7 @@ def fit_folder(inputs, target, pairs, levels, iterations=200):
         return result
 
     def cost(p):
-        return sum(r * r for r in residuals(p)) + pull * sum(o * o for o in p[2:])
+        return sum(r * r for r in residuals(p)) + sum(pull * o * o for pull, o in zip(pulls, p[2:]))
 
     current = cost(parameters)
     for _ in range(iterations):
@@ -263,8 +263,8 @@ def fit_folder(inputs, target, pairs, levels, iterations=200):
                 for b in range(size):
                     normal[a][b] += row[a] * row[b]
         for index in range(count):
-            normal[2 + index][2 + index] += pull
-            gradient[2 + index] += pull * parameters[2 + index]
+            normal[2 + index][2 + index] += pulls[index]
+            gradient[2 + index] += pulls[index] * parameters[2 + index]
         improved = False
         for _ in range(10):
             damped = [[normal[a][b] * (1 + damping if a == b else 1) for b in range(size)] for a in range(size)]
@@ -287,7 +287,7 @@ def converter_parameters(folder, words):
     """Taps, folders, ring weights, delays and noise from the converter deck."""
     log = run(converter_deck(words), "converter", folder)
     columns = [f"v({CONVERTER}.{node})" for node in RING] + [f"v({CONVERTER}.{tap_name(tap)})" for tap in TAPS]
-    data = read_table(folder / "sweep.txt", columns + ["i(vload_top)", "i(vsegment_top)"], end=STOP)
+    data = read_table(folder / "converter_sweep.txt", columns + ["i(vload_top)", "i(vsegment_top)"], end=STOP)
     inputs = data[next(iter(data))]
     ring = [data[f"v({CONVERTER}.{node})"] for node in RING]
     signals = [[a - b for a, b in zip(ring[n], ring[n + 16])] for n in range(FOLDS)]
@@ -453,7 +453,7 @@ def main():
         binary = build_model(folder)
 
         # INL of the model's codes against the transistor crossings of the same sweep
-        model = model_transitions(run_model(binary, folder, "sweep", ["+mode=sweep", "+static", f"+start={0.78}",
+        model = model_transitions(run_model(binary, folder, "model_sweep", ["+mode=sweep", "+static", f"+start={0.78}",
                                                                       f"+stop={1.32}", f"+step={SWEEP_STEP:.9e}"]))
         transistor = converter["transistor"]
         missing = [k for k in range(1, 64) if k not in model or k not in transistor]
