@@ -409,7 +409,10 @@ def run_model(binary, folder, name, arguments):
 
 
 def model_transitions(path):
-    """Transition levels of a static sweep, {k: level}, half-way between the two inputs around each step."""
+    """Transition levels of a static sweep and the number of steps where the code falls.
+
+    Transition k lies half-way between the two inputs where the code first reaches k, so a
+    code that falls back and rises again later does not move it."""
     if not path.is_file():
         raise BadInput(f"{path}: no such file")
     rows = []
@@ -418,18 +421,20 @@ def model_transitions(path):
             continue
         words = line.split()
         try:
+            if len(words) != 2:
+                raise ValueError
             rows.append((float(words[0]), int(words[1])))
-        except (ValueError, IndexError):
+        except ValueError:
             raise BadInput(f"{path}:{number}: unreadable line {line!r}") from None
     if len(rows) < 100:
         raise BadInput(f"{path}: {len(rows)} points, too few for a sweep")
-    levels = {}
+    levels, falls, reached = {}, 0, rows[0][1]
     for (before, low), (after, high) in zip(rows, rows[1:]):
-        if high < low:
-            raise BadInput(f"{path}: the code falls from {low} to {high} at {after:.6f} V")
-        for k in range(low + 1, high + 1):
+        falls += high < low
+        for k in range(reached + 1, high + 1):
             levels[k] = (before + after) / 2
-    return levels
+        reached = max(reached, high)
+    return levels, falls
 
 
 def sine_sndr(binary, folder, frequency_name, frequency):
@@ -453,8 +458,11 @@ def main():
         binary = build_model(folder)
 
         # INL of the model's codes against the transistor crossings of the same sweep
-        model = model_transitions(run_model(binary, folder, "model_sweep", ["+mode=sweep", "+static", f"+start={0.78}",
-                                                                      f"+stop={1.32}", f"+step={SWEEP_STEP:.9e}"]))
+        model, falls = model_transitions(run_model(binary, folder, "model_sweep",
+                                                   ["+mode=sweep", "+static", "+start=0.78", "+stop=1.32",
+                                                    f"+step={SWEEP_STEP:.9e}"]))
+        if falls:
+            print(f"model: the model's code falls back at {falls} steps of its static sweep", flush=True)
         transistor = converter["transistor"]
         missing = [k for k in range(1, 64) if k not in model or k not in transistor]
         if missing:

@@ -90,14 +90,21 @@ def test_folder_taps_alternate():
 
 def test_model_transitions():
     print("transitions half-way between the sweep points around each code step")
-    levels = model_transitions(CASES / "model_sweep_good.txt")
+    levels, falls = model_transitions(CASES / "model_sweep_good.txt")
     assert levels == {1: pytest.approx(0.8085), 2: pytest.approx(0.8165), 3: pytest.approx(0.8165)}
+    assert falls == 0
+
+
+def test_falling_code_keeps_first_crossing():
+    print("a code that falls from 3 to 2 keeps the first crossings and counts one fall")
+    levels, falls = model_transitions(CASES / "model_sweep_falling.txt")
+    assert levels == {1: pytest.approx(0.8085), 2: pytest.approx(0.8085), 3: pytest.approx(0.8085)}
+    assert falls == 1
 
 
 def test_bad_sweeps_fail():
-    print("missing, short, garbled and falling sweeps fail")
-    for name in ("model_sweep_absent.txt", "model_sweep_short.txt", "model_sweep_garbled.txt",
-                 "model_sweep_falling.txt"):
+    print("missing, short and garbled sweeps fail")
+    for name in ("model_sweep_absent.txt", "model_sweep_short.txt", "model_sweep_garbled.txt"):
         with pytest.raises(BadInput):
             model_transitions(CASES / name)
 
