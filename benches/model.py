@@ -23,7 +23,8 @@ RING = [f"r{n}" for n in range(32)]
 CONVERTER = "xconverter"
 RATE, SIZE = 100e6, 4096
 CENTRE, AMPLITUDE = 1.05, 0.25
-SWEEP_STEP = 0.02 * LSB
+# The model's static sweep covers the window that the encoder decodes, -14 to 78 LSB
+SWEEP_START, SWEEP_STOP, SWEEP_STEP = 0.80 - 13.5 * LSB, 0.80 + 77.5 * LSB, 0.02 * LSB
 # Phase delays are read at 10 MHz, where every pole of the fine and coarse paths is still
 # far off, so the phase over the angular frequency is the sum of their time constants.
 DELAY_FREQUENCY = 10e6
@@ -411,8 +412,8 @@ def run_model(binary, folder, name, arguments):
 def model_transitions(path):
     """Transition levels of a static sweep and the number of steps where the code falls.
 
-    Transition k lies half-way between the two inputs where the code first reaches k, so a
-    code that falls back and rises again later does not move it."""
+    Transition k lies half-way between the two inputs of the last step where the code rises
+    from below k to k or above, which is the only such step where the code does not fall back."""
     if not path.is_file():
         raise BadInput(f"{path}: no such file")
     rows = []
@@ -428,12 +429,11 @@ def model_transitions(path):
             raise BadInput(f"{path}:{number}: unreadable line {line!r}") from None
     if len(rows) < 100:
         raise BadInput(f"{path}: {len(rows)} points, too few for a sweep")
-    levels, falls, reached = {}, 0, rows[0][1]
+    levels, falls = {}, 0
     for (before, low), (after, high) in zip(rows, rows[1:]):
         falls += high < low
-        for k in range(reached + 1, high + 1):
+        for k in range(low + 1, high + 1):
             levels[k] = (before + after) / 2
-        reached = max(reached, high)
     return levels, falls
 
 
@@ -456,22 +456,11 @@ def main():
         offsets = latch_offsets(folder, converter["ring_mode"], converter["tap_32"])
         write_parameters(folder / "parameters.txt", converter, offsets, corner)
         binary = build_model(folder)
-
-        # INL of the model's codes against the transistor crossings of the same sweep
-        model, falls = model_transitions(run_model(binary, folder, "model_sweep",
-                                                   ["+mode=sweep", "+static", "+start=0.78", "+stop=1.32",
-                                                    f"+step={SWEEP_STEP:.9e}"]))
-        if falls:
-            print(f"model: the model's code falls back at {falls} steps of its static sweep", flush=True)
-        transistor = converter["transistor"]
-        missing = [k for k in range(1, 64) if k not in model or k not in transistor]
-        if missing:
-            raise BadInput(f"transitions {missing[:8]} are missing from the model or the transistor sweep")
-        difference = {k: (model[k] - transistor[k]) / LSB for k in range(1, 64)}
-        worst = max(difference, key=lambda k: abs(difference[k]))
-
         sndr_5, codes_5, bin_5 = sine_sndr(binary, folder, "5mhz", 5e6)
         sndr_20, _, _ = sine_sndr(binary, folder, "20mhz", 20e6)
+        model, falls = model_transitions(run_model(binary, folder, "model_sweep",
+                                                   ["+mode=sweep", "+static", f"+start={SWEEP_START}",
+                                                    f"+stop={SWEEP_STOP}", f"+step={SWEEP_STEP:.9e}"]))
     except BadInput as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -481,27 +470,37 @@ def main():
     lines = ["# frequency_hz dbfs"] + [f"{k * RATE / SIZE:.1f} {value:.3f}" for k, value in enumerate(dbfs)]
     (folder / "spectrum_5mhz.txt").write_text("\n".join(lines) + "\n")
 
-    model_figures = figures(model)
-    transistor_figures = figures(transistor)
     print(f"model: frozen words offset {words[0]}, gain {words[1]}")
     print(f"model: ring segment over load {converter['ratio']:.4f}")
     print(f"model: fine path delay at ring nodes 4j to 4j + 3: {' '.join(f'{d * 1e9:.3f}' for d in converter['delays'])} ns")
     print(f"model: preamplifier gain {converter['fine_gain']:.3f} fine, {converter['coarse_gain']:.3f} coarse")
     print(f"model: latch offsets {offsets['fine'] * 1e6:.1f} uV fine, {offsets['coarse'] * 1e6:.1f} uV coarse (no mismatch)")
-    print(f"model: worst INL difference at transition {worst}")
     print(f"model: signal bin {bin_5}")
     print(f"sndr_5mhz_db = {sndr_5:.4f}")
     print(f"sndr_20mhz_db = {sndr_20:.4f}")
-    print(f"inl_difference_lsb = {abs(difference[worst]):.4f}")
-    print(f"model_inl_lsb = {model_figures['inl_max_lsb']:.4f}")
-    print(f"model_dnl_lsb = {model_figures['dnl_max_lsb']:.4f}")
-    print(f"transistor_inl_lsb = {transistor_figures['inl_max_lsb']:.4f}")
     print(f"fine_delay_max_ns = {max(converter['delays']) * 1e9:.4f}")
     print(f"coarse_delay_ns = {converter['coarse_delay'] * 1e9:.4f}")
     slope = abs(converter["slopes"][32])
     print(f"noise_estimate_input_uv = {converter['noise_fine'] / slope * 1e6:.3f}")
     print("model: noise_estimate_input_uv is an estimate from .noise with the clock held low, because ngspice "
           "has no periodic noise analysis")
+
+    # INL of the model's codes against the transistor crossings of the same .dc sweep
+    if falls:
+        print(f"model: the model's code falls back at {falls} steps of its static sweep")
+    transistor = converter["transistor"]
+    missing = [k for k in range(1, 64) if k not in model or k not in transistor]
+    if missing:
+        print(f"model: transitions {missing[:8]} are missing from the model or the transistor sweep, "
+              "so the INL difference cannot be made", file=sys.stderr)
+        return 1
+    difference = {k: (model[k] - transistor[k]) / LSB for k in range(1, 64)}
+    worst = max(difference, key=lambda k: abs(difference[k]))
+    print(f"model: worst INL difference at transition {worst}")
+    print(f"inl_difference_lsb = {abs(difference[worst]):.4f}")
+    print(f"model_inl_lsb = {figures(model)['inl_max_lsb']:.4f}")
+    print(f"model_dnl_lsb = {figures(model)['dnl_max_lsb']:.4f}")
+    print(f"transistor_inl_lsb = {figures(transistor)['inl_max_lsb']:.4f}")
     return 0
 
 

@@ -95,10 +95,10 @@ def test_model_transitions():
     assert falls == 0
 
 
-def test_falling_code_keeps_first_crossing():
-    print("a code that falls from 3 to 2 keeps the first crossings and counts one fall")
+def test_falling_code_keeps_last_rise():
+    print("a code that rises to 3, falls to 1 and rises to 2 again counts one fall")
     levels, falls = model_transitions(CASES / "model_sweep_falling.txt")
-    assert levels == {1: pytest.approx(0.8085), 2: pytest.approx(0.8085), 3: pytest.approx(0.8085)}
+    assert levels == {1: pytest.approx(0.8085), 2: pytest.approx(0.8605), 3: pytest.approx(0.8085)}
     assert falls == 1
 
 
