@@ -5,6 +5,7 @@ module trafold_model_tb;
 
     localparam real PERIOD = 10000.0;  // ps
     localparam real INPUT_STEP = 250.0;
+    localparam real INPUT_OFFSET = 100.0;
     localparam int  WARMUP = 8;
 
     logic       clk = 1'b0;
@@ -44,8 +45,8 @@ module trafold_model_tb;
         $finish;
     end
 
-    // Sine from the start of time, updated 100 ps after each input step so that no update
-    // falls on a clock edge or a model step; one code a cycle after the warm-up
+    // Update the sine every input step, 100 ps off the grid of clock edges and model steps
+    // so that no update races the latch, and write one code a cycle after the warm-up
     task automatic record_sine();
         int written;
         if (!($value$plusargs("frequency=%f", frequency) && $value$plusargs("amplitude=%f", amplitude)
@@ -53,9 +54,12 @@ module trafold_model_tb;
             $fatal(1, "trafold_model_tb: a sine needs +frequency, +amplitude, +centre and +samples");
         $fdisplay(file, "# code");
         fork
-            forever begin
-                vin = centre + amplitude * $sin(2.0 * 3.141592653589793 * frequency * $realtime * 1e-12);
-                #(INPUT_STEP);
+            begin
+                #(INPUT_OFFSET);
+                forever begin
+                    vin = centre + amplitude * $sin(2.0 * 3.141592653589793 * frequency * $realtime * 1e-12);
+                    #(INPUT_STEP);
+                end
             end
         join_none
         written = 0;
