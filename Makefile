@@ -133,3 +133,10 @@ crossings: layout
 .PHONY: flow
 flow:
 	$(PYTHON) flow/run_flow.py
+
+# Real-number model at the four corners, two at once, then the encoder bench against it
+MODEL_CORNERS = tt,slow,slow_cold,fast
+.PHONY: model
+model: all
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 2 --out build/model
+	signoff sim $(CONFIG) logic --out build/logic
