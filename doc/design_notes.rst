@@ -1280,3 +1280,98 @@ with the parallel fingers of each device merged into as many devices as the sche
 there, and keeps every capacitor. The sign-off configurations simulate that netlist, which
 they check against the schematic. A linearity run on it takes about 1.35 times as long as
 on the schematic.
+
+
+Encoder
+-------
+
+A bubble on the bit that picks the half
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first encoder counted the ones of the fine code and picked the half of the circle of
+32 states by ``fine_q[0]`` alone, so one flipped comparator 0 moved the code by up to
+15 LSB (``tests/encoder_tb.sv`` with every single bubble: 102 failed checks; the ``logic``
+bench against the ideal model: 76 failures, every one a bubble on fine 0). Two counts a
+quarter period apart, each read where it is steep, met the rule but made a decode about 14
+gate levels deep, which missed setup by 0.38 ns at the slow corner after routing. Each fine
+bit now takes the majority of itself and its two neighbours on the circle of the fine code
+and its inverse, and the top of the run of ones is encoded as the position. A single bubble
+moves the code by one LSB at most (2960 checks of ``make test``, and ``logic``), and the
+synthesised area fell from 3854 to 3117 um2. Two bubbles can still move the code by up to
+16 LSB, as they could before.
+
+The flow's report gives setup only
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stock flow's final report prints only the worst setup slack, with two digits, over the
+corners of the session. ``flow/corner_slack.tcl`` runs after the final report and writes
+setup and hold slack of each corner to ``6_corner_slack.rpt``, which the flow script reads.
+Detailed routing began with 63 violations and ended with none after four iterations.
+
+Real-number model
+-----------------
+
+The model takes every parameter from two decks at the corner: the whole analog part with the
+clock held low (``.dc`` for taps, folder fits and the transistor transitions, ``.ac`` at
+10 MHz for the delay of each ring position and of the coarse copy, ``.noise`` at a fine and
+a coarse preamplifier), and an offset search of one fine and one coarse comparator. The
+noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis.
+
+Icarus too slow for a sine record
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One 4096-sample record took 44 CPU-seconds in Icarus, against about 3 CPU-minutes for the
+whole model run. The ``model`` bench builds the model with Verilator (0.34 s a record, the
+same codes as Icarus on the same parameters), and the ``logic`` bench stays in Icarus.
+
+Folder fit drifted
+~~~~~~~~~~~~~~~~~~
+
+With every pair offset free, the fit at tt reached widths of 132 mV and gains of 1.4 V,
+with -40 mV on TM40, whose pair lies outside the sweep. The pairs outside the sweep are now
+held at their taps, the others have a weak pull to their taps, and the fit stops when it
+converges rather than after a fixed 40 iterations, which had left a 2 mV offset at 2.3 mV.
+
+Preamplifier gain read off balance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The preamplifier gain was first read at transition 35, where comparator 0 is not at balance
+(3.60 instead of 4.29). It is read at transition 32.
+
+A broken circuit left no figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Under the planted latch fault the model's code fell back and transitions 1 to 4 lay below
+the first sweep's start at 0.78 V, so the bench stopped with no figure. The static sweep now
+runs from -13.5 to 77.5 LSB and takes each transition as the last rise through its code,
+and the SNDR is printed before the INL comparison.
+
+Sine input raced the latch
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sine was updated on the clock edges, so the latch could read either sample. It is
+updated 100 ps off that grid, which moved the SNDR by about 0.002 dB.
+
+The 20 MHz stretch row
+~~~~~~~~~~~~~~~~~~~~~~
+
+``sndr_20mhz`` reads 23.6 to 25.2 dB at the four corners (``signoff sim signoff/trafold.toml
+model``, model) against 36. The fine path is the cause. With no lag the model gives 37.7 dB
+at 20 MHz with the tt parameters, a longer coarse delay makes it worse (18.6 dB at 3.5 ns),
+and a full-scale 20 MHz input folds into content up to about 125 MHz, far above a fine path
+whose ring positions lag by 3.5 to 4.4 ns at tt. It is the limit that holds ``settling``
+open. At 5 MHz most of the loss from the ideal 37.7 dB comes from the unequal lags of the
+folder and interpolated positions: with equal lags of 4 ns the slow_cold parameters give
+37.4 dB.
+
+CPU time of the sign-off
+------------------------
+
+A mismatch sample took about 2 CPU-minutes. Half of its core sweep is spent expanding and
+parsing the netlist split as drawn (35 s of 72 s in one probe under load), so a coarser
+sweep saves little. The sample now sweeps in 4 mV steps (transition levels within 0.0001
+LSB of a 2 mV sweep, ``signoff sim signoff/trafold.toml mismatch --samples 2``), searches
+each comparator's offset in six halvings of 8 mV (0.125 mV, under 0.01 LSB at the input),
+and takes the class shares in sample 1 only. Samples 1 and 2 read 0.1613 and 0.1843 LSB,
+against 0.1610 and 0.1847 LSB before. The latch fault is aimed at ``model_agreement``,
+which runs at tt only, so that it reruns one model run rather than four.

@@ -41,14 +41,17 @@ covers it.
      - Folder taps at 2 + 4j + 16i read every code 2 low.
      - moderate
      - Taps at 4j + 16i, so the fine position is x mod 32.
-     - ``ramp`` (ramp_codes_typical); ``tests/encoder_tb.sv``
+     - ``ramp`` (ramp_codes_typical); ``tests/encoder_tb.sv``; the ``logic`` bench
+       (row ``logic_bench``) checks every code from -14 to 78 LSB against the ideal model
    * - 5
      - A 2-bit fold wraps out-of-range inputs, so 0.78 V reads 61 to 63.
      - serious
      - The encoder takes a 32 LSB window from the coarse region and saturates to
        0 or 63; valid from 0.69 to 1.41 V for coarse errors under 6 LSB.
      - ``ramp`` runs from 0.78 to 1.32 V; ``tests/encoder_tb.sv`` sweeps -14 to 78 LSB
-       with coarse errors up to 5 LSB
+       with coarse errors up to 5 LSB; the ``logic`` bench drives the encoder from the
+       model's comparators with every combination of the three coarse errors from -5 to
+       +5 LSB; the planted fault ``window_boundary`` must fail it
    * - 6
      - Bisecting offset on t6 and gain on t58 in turn does not converge.
      - serious
@@ -73,7 +76,8 @@ covers it.
      - CPU time of the sign-off run can pass 100 minutes on 2 cores.
      - moderate
      - Budget of 150 CPU-minutes; faults aim at one-corner rows.
-     - CI wall time, recorded in the README
+     - CI wall time and CPU time, recorded in the README; ``ci_time`` in
+       ``signoff/pending`` while it is over the aim
    * - 10
      - With the encoder in co-simulation the power deck leaves out the logic.
      - moderate
@@ -173,6 +177,6 @@ the ring, with no circuit simulation. Each finding below is fixed in the second 
        outer crossings move 1 to 2 LSB inward.
      - moderate
      - The window is stated in LSB (-14 to 78), and headroom is checked at 1.4094 V.
-     - ``tests/encoder_tb.sv`` across -14 to 78 LSB with coarse errors up to 5 LSB; the
-       window measured at each corner comes with the datasheet and stands in
-       ``signoff/pending`` until then
+     - ``tests/encoder_tb.sv`` and the ``logic`` bench across -14 to 78 LSB with coarse
+       errors up to 5 LSB; the ``window`` bench (``make window``) measures the window at
+       each corner on transistors, decoded by the encoder itself, and the datasheet gives it
