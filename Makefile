@@ -128,3 +128,28 @@ crossings: layout
 		signoff sim $(CROSSINGS_CONFIG) $$bench --corner $(CROSSING_CORNERS) -j 2 $$view \
 			--out build/crossings/$$bench || status=1; \
 	done; exit $$status
+
+# Input window that reads 0 and 63, one corner at a time; the run's command and commit go
+# beside it for the datasheet
+WINDOW_CORNERS = tt,slow,slow_cold,fast
+WINDOW_RUN = build/window
+.PHONY: window
+window: layout
+	signoff sim $(CONFIG) window --corner $(WINDOW_CORNERS) -j 1 --out $(WINDOW_RUN)
+	printf '%s\n%s\n' "signoff sim $(CONFIG) window --corner $(WINDOW_CORNERS) -j 1 --out $(WINDOW_RUN)" \
+		"$$(git describe --always --dirty --abbrev=12)" > $(WINDOW_RUN)/datasheet_run.txt
+	@for corner in $$(echo $(WINDOW_CORNERS) | tr , ' '); do \
+		echo "window $$corner: $$(grep '^window_' $(WINDOW_RUN)/spec/window/$$corner/command.log | tr '\n' ' ')"; \
+	done
+
+# Datasheet plots and tables. By default the generator first runs linearity at tt, settling at
+# slow and the model at tt into build/datasheet, one at a time. To plot from a whole sign-off
+# run instead, give DATASHEET_PLOTS="--linearity build/signoff/trafold --settling
+# build/signoff/trafold --model build/signoff/trafold".
+DATASHEET_RUN ?= build/signoff/trafold
+DATASHEET_PLOTS ?= --simulate
+DATASHEET_COMMIT ?=
+.PHONY: datasheet
+datasheet: layout
+	$(PYTHON) doc/datasheet.py $(DATASHEET_PLOTS) --rows $(DATASHEET_RUN) --window $(WINDOW_RUN) \
+		$(if $(DATASHEET_COMMIT),--rows-commit $(DATASHEET_COMMIT))

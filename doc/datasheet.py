@@ -1,0 +1,530 @@
+#!/usr/bin/env python3
+"""Datasheet plots and tables"""
+
+import argparse
+import csv
+import io
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import CODES, FIRST_LEVEL, LSB  # noqa: E402
+from measure.linearity import figures, ideal, transitions  # noqa: E402
+from measure.table import NUMBER, BadInput, read_table  # noqa: E402
+
+DOC = ROOT / "doc"
+CONFIG = ROOT / "signoff" / "trafold.toml"
+CORNERS = ("tt", "slow", "slow_cold", "fast")
+RING = [f"v(r{n})" for n in range(32)]
+SETTLING_RING = [f"v(xconverter.r{n})" for n in range(32)]
+STEPS = [(5.1e-9, 55e-9, "rising"), (55.1e-9, 105e-9, "falling")]
+SETTLING_LIMIT = 6e-9
+WINDOW_FIGURES = ("window_low_v", "window_high_v", "window_low_lsb", "window_high_lsb")
+NOT_RUN = "not yet run"
+
+# Views of the benches that simulate no transistors
+OWN_VIEWS = {"model": "model", "logic": "RTL, Icarus", "flow": "gates, OpenROAD flow"}
+
+
+class Source:
+    """One signoff output folder, with the command that made it and the commit it ran at."""
+
+    def __init__(self, folder, command=None, commit=None):
+        self.folder = Path(folder)
+        record = self.folder / "datasheet_run.txt"
+        if record.is_file():
+            lines = record.read_text().splitlines()
+            command = command or (lines[0] if lines else None)
+            commit = commit or (lines[1] if len(lines) > 1 else None)
+        self.command = command or "command not recorded"
+        self.commit = commit or "commit not recorded"
+
+    def run(self, bench, corner):
+        return self.folder / "spec" / bench / corner
+
+    def text(self):
+        return f"``{self.command}`` (commit {self.commit})"
+
+
+def git_commit():
+    done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=12"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BadInput(f"git describe failed: {done.stderr.strip()}")
+    return done.stdout.strip()
+
+
+def simulate(bench, corner, folder):
+    """Run one bench at one corner through signoff sim, and record its command and commit."""
+    command = ["signoff", "sim", "signoff/trafold.toml", bench, "--corner", corner, "--out", str(folder)]
+    text = " ".join(command)
+    commit = git_commit()
+    print(f"datasheet: {text}", flush=True)
+    done = subprocess.run(command, cwd=ROOT)
+    if done.returncode != 0:
+        raise BadInput(f"{text} exited with {done.returncode}")
+    (ROOT / folder / "datasheet_run.txt").write_text(f"{text}\n{commit}\n")
+    return Source(ROOT / folder)
+
+
+# Figures from the run folders
+
+def ring_signals(path, columns=RING):
+    data = read_table(path, columns)
+    scale = data[next(iter(data))]
+    ring = [data[name] for name in columns]
+    return scale, [[a - b for a, b in zip(ring[n], ring[n + 16])] for n in range(16)]
+
+
+def transfer(path):
+    """Transition levels {k: volts}, their figures and the folding signals of a linearity table."""
+    inputs, signals = ring_signals(path)
+    found, problems = transitions(inputs, signals)
+    if problems:
+        raise BadInput(f"{path}: {problems[0]}")
+    levels = {k: level for k, (level, _) in found.items()}
+    if sorted(levels) != list(range(1, CODES)):
+        raise BadInput(f"{path}: {CODES - 1 - len(levels)} transitions are missing")
+    return levels, figures(levels), inputs, signals
+
+
+def dnl_inl(levels):
+    dnl = {k: (levels[k + 1] - levels[k]) / LSB - 1 for k in range(1, CODES - 1)}
+    inl = {k: (levels[k] - ideal(k)) / LSB for k in range(1, CODES)}
+    return dnl, inl
+
+
+def read_spectrum(path):
+    """(frequencies in Hz, dBFS) of a spectrum file whose first line is '# frequency_hz dbfs'."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadInput(f"{path}: no such file; run the model bench at tt first")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or lines[0].split() != ["#", "frequency_hz", "dbfs"]:
+        raise BadInput(f"{path}: the first line is not '# frequency_hz dbfs'")
+    if len(lines) < 9:
+        raise BadInput(f"{path}: {len(lines) - 1} bins, too few for a spectrum")
+    frequencies, levels = [], []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != 2 or not all(NUMBER.match(word) and math.isfinite(float(word)) for word in words):
+            raise BadInput(f"{path}:{number}: not two finite numbers")
+        frequencies.append(float(words[0]))
+        levels.append(float(words[1]))
+    if any(after <= before for before, after in zip(frequencies, frequencies[1:])):
+        raise BadInput(f"{path}: the frequencies do not rise")
+    return frequencies, levels
+
+
+def read_figures(log, names):
+    """{name: value} of the 'name = number' lines that a bench printed into its command.log."""
+    log = Path(log)
+    if not log.is_file():
+        raise BadInput(f"{log}: no such file")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        name, equals, value = line.partition("=")
+        if equals and name.strip() in names:
+            word = value.strip()
+            if not NUMBER.match(word):
+                raise BadInput(f"{log}: {name.strip()} is {word!r}, not a number")
+            found[name.strip()] = float(word)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BadInput(f"{log}: no line '{missing[0]} = number'")
+    return found
+
+
+# Rows of the specification
+
+def spec_rows(config=CONFIG):
+    """The [[spec]] rows of the configuration and its includes, in order."""
+    config = Path(config)
+    data = tomllib.loads(config.read_text())
+    rows = []
+    for name in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+        rows += spec_rows(ROOT / name)
+    return rows + data.get("spec", [])
+
+
+def bench_views(config=CONFIG):
+    """{bench: view}: model and logic benches by name, and transistor benches by the cells that they hold."""
+    data = tomllib.loads(Path(config).read_text())
+    drawn = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    views = {}
+    for bench in data.get("bench", []):
+        name = bench["name"]
+        if name in OWN_VIEWS:
+            views[name] = OWN_VIEWS[name]
+            continue
+        if "deck" in bench:
+            deck = (ROOT / bench["deck"]).read_text()
+            cells = {line.split("/")[-1].removesuffix(".spice") for line in deck.splitlines()
+                     if line.lower().startswith(".include") and "cells/" in line}
+        else:
+            cells = set(bench.get("cell", []))
+        held = sorted(cells & drawn)
+        views[name] = f"extracted {', '.join(held).replace('trafold_', '')}, other blocks schematic" if held else "schematic"
+    return views
+
+
+def read_values(path):
+    """{(row, corner): [values]} of a signoff values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadInput(f"{path}: no such file")
+    with open(path, newline="") as stream:
+        reader = csv.reader(stream)
+        header = next(reader, None)
+        if header != ["row", "where", "value", "unit", "netlist"]:
+            raise BadInput(f"{path}: the header is {header}, not row,where,value,unit,netlist")
+        values = {}
+        for number, fields in enumerate(reader, start=2):
+            if len(fields) != 5:
+                raise BadInput(f"{path}:{number}: {len(fields)} fields, not 5")
+            row, where, value = fields[:3]
+            if not where.split() or not NUMBER.match(value) or not math.isfinite(float(value)):
+                raise BadInput(f"{path}:{number}: {value!r} at {where!r} is not a finite value at a corner")
+            values.setdefault((row, where.split()[0]), []).append(float(value))
+    if not values:
+        raise BadInput(f"{path}: no values")
+    return values
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row and "max" in row:
+        parts.append(f"{row['min']:g} to {row['max']:g}")
+    elif "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    elif "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    else:
+        return "reported only"
+    return " ".join(parts + [row.get("unit", "")]).strip()
+
+
+def within(row, value):
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
+def cell_text(row, values):
+    if len(values) == 1:
+        return f"{values[0]:.4g}"
+    outside = sum(not within(row, value) for value in values)
+    return f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples, {outside} outside)"
+
+
+def read_statuses(path):
+    """{row description: status} of a signoff table.md, as signoff judged each row."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadInput(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or not lines[0].startswith("| Row |") or not lines[0].rstrip().endswith("| Status |"):
+        raise BadInput(f"{path}: the first line is not the header of a signoff table")
+    statuses = {}
+    for number, line in enumerate(lines[2:], start=3):
+        fields = [field.strip().replace(r"\|", "|") for field in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
+        if len(fields) != 8:
+            raise BadInput(f"{path}:{number}: {len(fields)} fields, not 8")
+        statuses[fields[0]] = fields[7]
+    return statuses
+
+
+def row_status(row, found, statuses):
+    """The status that signoff gave the row, or not yet run where it has no value."""
+    if not found:
+        return NOT_RUN
+    about = row.get("about", row["name"])
+    if about not in statuses:
+        raise BadInput(f"the row {row['name']} has values but no status in the signoff table")
+    return statuses[about].replace(" on the schematic", "")
+
+
+def rows_table(rows, values, statuses, views, source, corners=CORNERS):
+    """The reStructuredText list-table of every row at every corner."""
+    lines = [".. Generated by doc/datasheet.py (make datasheet); do not edit.",
+             f".. Values of {source.text()}.", "",
+             ".. list-table::", "   :header-rows: 1", "   :widths: 34 11 9 9 9 9 19", "",
+             "   * - Row", "     - Limit", *[f"     - {corner}" for corner in corners], "     - Status"]
+    for row in rows:
+        name = row["name"]
+        wanted = ["tt"] if row.get("samples") else row.get("corners", list(corners))
+        found = {corner: values.get((name, corner), []) for corner in corners if (name, corner) in values}
+        bench = row["figure"].split(".")[0]
+        about = row.get("about", name).replace("*", r"\*").replace("|", r"\|")
+        view = views.get(bench, "bench not built")
+        lines.append(f"   * - {about} (``{name}``, {view})")
+        lines.append(f"     - {limit_text(row)}")
+        for corner in corners:
+            if corner in found:
+                lines.append(f"     - {cell_text(row, found[corner])}")
+            else:
+                lines.append(f"     - {NOT_RUN if corner in wanted else ''}")
+        lines.append(f"     - {row_status(row, found, statuses)}")
+    return "\n".join(lines) + "\n"
+
+
+def window_table(results):
+    """The measured window at each corner, from {corner: (figures, source)}."""
+    lines = [".. Generated by doc/datasheet.py (make datasheet); do not edit.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Corner", "     - Reads 0 from", "     - Reads 63 up to", "     - Run"]
+    for corner, (found, source) in results.items():
+        if found is None:
+            lines += [f"   * - {corner}", f"     - {NOT_RUN}", f"     - {NOT_RUN}", "     -"]
+            continue
+        lines += [f"   * - {corner}",
+                  f"     - {found['window_low_v']:.4f} V ({found['window_low_lsb']:+.1f} LSB)",
+                  f"     - {found['window_high_v']:.4f} V ({found['window_high_lsb']:+.1f} LSB)",
+                  f"     - {source.text()}, extracted core, other blocks schematic"]
+    return "\n".join(lines) + "\n"
+
+
+# Plots
+
+def pyplot():
+    try:
+        import matplotlib
+    except ImportError:
+        raise BadInput("matplotlib is not installed (python3 -m pip install --user matplotlib)") from None
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.rcParams.update({"font.size": 8, "axes.grid": True, "grid.alpha": 0.3, "savefig.dpi": 110})
+    return plt
+
+
+def save(figure, name):
+    from PIL import Image
+
+    # Store the plot with a palette of 64 colours, which keeps it near a third of its RGB size
+    path = DOC / name
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True, pnginfo=png_text())
+    size = path.stat().st_size
+    if size > 150_000:
+        raise BadInput(f"{path} is {size} bytes, over 150 KB")
+    print(f"datasheet: wrote {path.relative_to(ROOT)} ({size // 1024} KB)", flush=True)
+
+
+def plot_transfer(plt, levels, name):
+    dnl, inl = dnl_inl(levels)
+    figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(6.4, 6.4), sharex=False,
+                                                  gridspec_kw={"height_ratios": [2, 1, 1]})
+    edges = [FIRST_LEVEL - 2 * LSB] + [levels[k] for k in range(1, CODES)] + [FIRST_LEVEL + 66 * LSB]
+    upper.step(edges, [0, *range(CODES)], where="post", label="extracted core, trimmed")
+    ideal_edges = [FIRST_LEVEL - 2 * LSB] + [ideal(k) for k in range(1, CODES)] + [FIRST_LEVEL + 66 * LSB]
+    upper.step(ideal_edges, [0, *range(CODES)], where="post", linestyle=":", color="grey", label="ideal")
+    upper.set_xlabel("VIN (V)")
+    upper.set_ylabel("code")
+    upper.legend(loc="upper left")
+    middle.bar(list(dnl), list(dnl.values()), width=0.7)
+    middle.set_ylabel("DNL (LSB)")
+    lower.plot(list(inl), list(inl.values()), marker=".")
+    lower.set_ylabel("INL (LSB)")
+    lower.set_xlabel("code")
+    for axes in (middle, lower):
+        axes.set_xlim(0, CODES)
+        axes.axhline(0, color="black", linewidth=0.5)
+    figure.tight_layout()
+    save(figure, name)
+    plt.close(figure)
+
+
+def plot_folding(plt, inputs, signals, name):
+    figure, axes = plt.subplots(figsize=(6.4, 3.4))
+    colours = plt.get_cmap("viridis")
+    for n, signal in enumerate(signals):
+        axes.plot(inputs, [1e3 * value for value in signal], linewidth=0.7, color=colours(n / 15))
+    axes.axvspan(0.80, 1.30, color="grey", alpha=0.08)
+    axes.set_xlabel("VIN (V)")
+    axes.set_ylabel("R(n) - R(n+16) (mV)")
+    figure.tight_layout()
+    save(figure, name)
+    plt.close(figure)
+
+
+def plot_steps(plt, times, signals, name):
+    figure, panels = plt.subplots(1, 2, figsize=(6.4, 3.2), sharey=True)
+    colours = plt.get_cmap("viridis")
+    for axes, (start, stop, direction) in zip(panels, STEPS):
+        chosen = [i for i, t in enumerate(times) if start - 2e-9 <= t <= start + 30e-9]
+        if not chosen:
+            raise BadInput(f"the step table holds no point after the {direction} step")
+        for n, signal in enumerate(signals):
+            axes.plot([(times[i] - start) * 1e9 for i in chosen], [1e3 * signal[i] for i in chosen],
+                      linewidth=0.7, color=colours(n / 15))
+        axes.axvline(SETTLING_LIMIT * 1e9, color="red", linestyle="--", linewidth=0.8)
+        axes.set_title(f"{direction} step, 0.80 to 1.30 V" if direction == "rising" else f"{direction} step, 1.30 to 0.80 V")
+        axes.set_xlabel("time after the step (ns)")
+    panels[0].set_ylabel("R(n) - R(n+16) (mV)")
+    figure.tight_layout()
+    save(figure, name)
+    plt.close(figure)
+
+
+def plot_spectrum(plt, frequencies, levels, name):
+    figure, axes = plt.subplots(figsize=(6.4, 3.2))
+    axes.plot([f / 1e6 for f in frequencies], levels, linewidth=0.7)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("dBFS")
+    axes.set_xlim(0, frequencies[-1] / 1e6)
+    figure.tight_layout()
+    save(figure, name)
+    plt.close(figure)
+
+
+def png_text():
+    from PIL.PngImagePlugin import PngInfo
+
+    info = PngInfo()
+    info.add_text("Software", "doc/datasheet.py (make datasheet)")
+    return info
+
+
+def figure_block(image, caption):
+    return "\n".join([".. Generated by doc/datasheet.py (make datasheet); do not edit.", "",
+                      f".. figure:: {image}", "   :width: 100%", "", f"   {caption}", ""])
+
+
+def write(name, text):
+    (DOC / name).write_text(text)
+    print(f"datasheet: wrote doc/{name}", flush=True)
+
+
+# Main
+
+def arguments():
+    parser = argparse.ArgumentParser(description="Make the datasheet's plots and tables from named runs.")
+    parser.add_argument("--rows", type=Path, help="folder of a signoff run whose spec/values.csv fills the rows table")
+    parser.add_argument("--rows-commit", help="commit at which the rows' run was made")
+    parser.add_argument("--simulate", action="store_true",
+                        help="first run linearity at tt, settling at slow and model at tt into build/datasheet")
+    parser.add_argument("--linearity", type=Path, default=Path("build/datasheet/linearity"))
+    parser.add_argument("--settling", type=Path, default=Path("build/datasheet/settling"))
+    parser.add_argument("--model", type=Path, default=Path("build/datasheet/model"))
+    parser.add_argument("--window", type=Path, default=Path("build/window"))
+    return parser.parse_args()
+
+
+def main():
+    options = arguments()
+    failures = []
+
+    def attempt(what, step):
+        try:
+            step()
+        except BadInput as error:
+            print(f"datasheet: {what}: {error}", file=sys.stderr, flush=True)
+            failures.append(what)
+
+    try:
+        plt = pyplot()
+    except BadInput as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+
+    # Run the benches of the plots
+    sources = {}
+    for key, bench, corner in (("linearity", "linearity", "tt"), ("settling", "settling", "slow"), ("model", "model", "tt")):
+        folder = getattr(options, key)
+        if options.simulate:
+            if bench not in bench_views():
+                print(f"datasheet: the {bench} bench is not in signoff/trafold.toml, so it is not run", file=sys.stderr)
+                sources[key] = Source(folder)
+                continue
+            try:
+                sources[key] = simulate(bench, corner, folder)
+            except BadInput as error:
+                print(f"datasheet: {error}", file=sys.stderr, flush=True)
+                failures.append(f"{bench} run")
+                sources[key] = Source(folder)
+        else:
+            sources[key] = Source(folder)
+
+    # Plot the transfer and the folding signals
+    def linearity():
+        source = sources["linearity"]
+        levels, found, inputs, signals = transfer(source.run("linearity", "tt") / "trimmed.txt")
+        where = f"{source.text()}, tt, extracted core with the ladder, level shifters and bias as schematics, words frozen"
+        plot_transfer(plt, levels, "datasheet_transfer.png")
+        write("datasheet_transfer.rst", figure_block(
+            "datasheet_transfer.png",
+            f"Transfer, DNL and INL after trim from the .dc transitions of {where}. Largest DNL "
+            f"{found['dnl_max_lsb']:.3f} LSB, largest INL {found['inl_max_lsb']:.3f} LSB, offset "
+            f"{found['offset_error_lsb']:+.3f} LSB, gain {found['gain_error_lsb']:+.3f} LSB."))
+        plot_folding(plt, inputs, signals, "datasheet_folding.png")
+        write("datasheet_folding.rst", figure_block(
+            "datasheet_folding.png",
+            f"The 16 folding signals against VIN after trim, {where}. The shaded band is the "
+            "input range of 0.80 to 1.30 V."))
+
+    # Plot the step response
+    def settling():
+        source = sources["settling"]
+        times, signals = ring_signals(source.run("settling", "slow") / "steps.txt", SETTLING_RING)
+        found = read_figures(source.run("settling", "slow") / "post.log", ["settle_ns"])
+        plot_steps(plt, times, signals, "datasheet_settling.png")
+        figure = f" The slowest signal settles in {found['settle_ns']:.1f} ns."
+        write("datasheet_settling.rst", figure_block(
+            "datasheet_settling.png",
+            f"The 16 folding signals after full-scale steps through 50 ohm, {source.text()}, slow, whole "
+            f"converter with the extracted core and the other blocks as schematics. The dashed line is the "
+            f"6 ns limit.{figure}"))
+
+    # Plot the model's spectrum
+    def spectrum():
+        source = sources["model"]
+        try:
+            frequencies, levels = read_spectrum(source.run("model", "tt") / "spectrum_5mhz.txt")
+        except BadInput:
+            write("datasheet_spectrum.rst", ".. Generated by doc/datasheet.py (make datasheet); do not edit.\n\n"
+                  f"The model's 5 MHz spectrum is {NOT_RUN}.\n")
+            raise
+        plot_spectrum(plt, frequencies, levels, "datasheet_spectrum.png")
+        write("datasheet_spectrum.rst", figure_block(
+            "datasheet_spectrum.png",
+            f"Spectrum of a 5 MHz full-scale input, 4096 points, {source.text()}, tt, model."))
+
+    # Tabulate the window at each corner
+    def window():
+        results = {}
+        for corner in CORNERS:
+            log = options.window / "spec" / "window" / corner / "command.log"
+            results[corner] = (read_figures(log, WINDOW_FIGURES), Source(options.window)) if log.is_file() else (None, None)
+        write("datasheet_window.rst", window_table(results))
+        if any(found is None for found, _ in results.values()):
+            raise BadInput(f"{options.window} lacks the window at some corner; run make window")
+
+    # Tabulate the rows
+    def rows():
+        if options.rows is None:
+            raise BadInput("no signoff run is given with --rows")
+        source = Source(options.rows, command=f"signoff run signoff/trafold.toml, folder {options.rows}",
+                        commit=options.rows_commit)
+        values = read_values(options.rows / "spec" / "values.csv")
+        statuses = read_statuses(options.rows / "spec" / "table.md")
+        write("datasheet_rows.rst", rows_table(spec_rows(), values, statuses, bench_views(), source))
+
+    attempt("linearity plots", linearity)
+    attempt("settling plot", settling)
+    attempt("window table", window)
+    attempt("rows table", rows)
+    attempt("spectrum plot", spectrum)
+    if failures:
+        print(f"datasheet: FAILED: {', '.join(failures)}", file=sys.stderr)
+        return 1
+    print("datasheet: every plot and table is made")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
