@@ -1,0 +1,272 @@
+Trafold datasheet
+=================
+
+Trafold is a 6-bit, 100 MS/s folding and interpolating ADC hard macro on IHP SG13G2. It
+digitizes a processor's core rail from 0.80 to 1.30 V (1 LSB = 7.8125 mV) for adaptive
+clocking, with one clock cycle of latency. Four hv PMOS folding amplifiers with a folding
+factor of 4 drive a closed resistive interpolation ring that makes 16 folding signals.
+Sixteen fine comparators read the ring and three coarse comparators on the input pick the
+fold. The encoder places the fine position in a window of 32 LSB chosen by the coarse code,
+so a coarse error of up to 6 LSB leaves the code right. The ring averages the zero-crossing
+errors of the folding pairs, so no offset compensation is used. You trim offset and gain
+once, with two 4-bit words on the reference ladder.
+
+Every analog block is a SPICE subcircuit on the kit's devices, and the encoder is
+synthesisable SystemVerilog. The core (folders, tails, cascodes, sinks, loads and ring) is
+drawn, passes DRC and LVS, and is simulated from its extraction. The ladder, level shifters,
+bias, comparators and clock driver are simulated from their schematics. Every figure below
+says which of these it comes from.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+    VREFP --- reference ladder (rppd, taps -40..100 LSB, offset and gain trim legs) --- VREFN
+                | 36 folder taps, coarse taps 12, 32, 52
+    VIN ------> core: 4 folders x 9 hv PMOS pairs -> 8 summing nodes -> 8 output cascodes
+                |     -> rppd loads and common-mode sinks -> closed 32-segment ring
+                |     -> 16 folding signals R(n) - R(n+16)
+    IBIAS ----> bias (cascoded PMOS mirror) -> VBP, VBPC to the tails; VBCAS, VBN to the core
+    CLK ------> clock driver -> 19 comparators (hv PMOS preamplifier, lv StrongARM, NAND SR latch)
+    TRIM_* ---> level shifters -> ladder trim switches
+    16 fine + 3 coarse decisions -> encoder (falling-edge capture, decode, window, saturate,
+                                    rising-edge output register) -> DOUT[5:0]
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 10 56
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function and range
+   * - VIN
+     - input
+     - analog
+     - input, 0.80 to 1.30 V for codes 0 to 63, driven from a 50 ohm source
+   * - VREFP, VREFN
+     - input
+     - analog
+     - ladder references, 1.6127 V and 0.3857 V, which put tap 0 at 0.80 V and tap 64 at
+       1.30 V with both trim words at 8
+   * - IBIAS
+     - input
+     - analog
+     - bias current of 20 uA, sunk from the diode-connected PMOS of the bias cell
+   * - CLK
+     - input
+     - VDDD
+     - sample clock, 100 MHz, 50 % duty cycle
+   * - RST_N
+     - input
+     - VDDD
+     - asynchronous reset of the encoder, active low; DOUT reads 0 while it is asserted
+   * - TRIM_OFFSET[3:0], TRIM_GAIN[3:0]
+     - input
+     - VDDD
+     - static trim words, offset binary, 8 is no correction
+   * - DOUT[5:0]
+     - output
+     - VDDD
+     - output code, registered on the rising edge of CLK
+   * - VDDA
+     - supply
+     -
+     - 3.3 V +- 10 %, for the ladder switches, level shifters, bias, core and preamplifiers
+   * - VDDD
+     - supply
+     -
+     - 1.2 V +- 10 %, for the clock driver, latches and encoder
+   * - VSS
+     - ground
+     -
+     - common ground of both domains
+
+Operating conditions
+--------------------
+
+The macro works from 0 to 110 C at both supplies within 10 % of nominal. It is verified at
+four corners, with the trim words found at tt frozen for the other three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - VDDA (V)
+     - VDDD (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 3.3
+     - 1.2
+     - 27
+     - typical
+   * - slow
+     - ss
+     - 2.97
+     - 1.08
+     - 110
+     - wcs
+   * - slow_cold
+     - ss
+     - 2.97
+     - 1.08
+     - 0
+     - wcs
+   * - fast
+     - ff
+     - 3.63
+     - 1.32
+     - 0
+     - bcs
+
+Transfer
+--------
+
+Code k covers the inputs from 0.80 V + k LSB to 0.80 V + (k + 1) LSB, so the ideal
+transition k (k = 1 to 63) lies at 0.80 V + k LSB. Transition k is where folding signal
+k mod 16 crosses zero. The transition levels below are the .dc zero crossings of the
+extracted core's folding signals, referred to VIN, without comparator offset.
+
+.. include:: datasheet_transfer.rst
+
+.. include:: datasheet_folding.rst
+
+Input window
+~~~~~~~~~~~~
+
+Below 0.80 V the code reads 0, and above 1.30 V it reads 63, within a window that the
+encoder's decode sets. With ideal decisions the window runs from -14 LSB (0.6906 V) to
+78 LSB (1.4094 V). Beyond it the fine code is placed in the wrong fold and the output wraps
+to a code inside the range, so you must keep VIN inside the window at every corner.
+
+The window is measured by the ``window`` bench (``make window``). A .dc sweep of the
+ladder, level shifters, bias and extracted core from 0.60 to 1.50 V in 1 mV steps, with the
+trim words frozen, gives the signs of the 16 fine ring differences and of VIN against the
+coarse taps T12, T32 and T52. The RTL encoder decodes every point in Icarus. The table
+gives the lowest and the highest input between which every point below the first transition
+reads 0 and every point above the last reads 63, so each edge is known to within the
+1 mV step (0.13 LSB).
+
+.. include:: datasheet_window.rst
+
+At tt, slow_cold and fast the measured window is the designed one to within the step. At
+slow it is about half an LSB wider at both ends, since the fine transitions at -14 and
+78 LSB, which set its edges, lie further out there. You can rely on 0.691 to 1.409 V at every corner. The sweep leaves out the
+comparators' offsets, which move each edge by their offset over the local folding gain.
+
+Trim
+----
+
+A step of TRIM_OFFSET moves every tap by 0.5 LSB, and a step of TRIM_GAIN changes the span
+of taps 0 to 64 by 0.5 LSB. You trim once, at 27 C and typical supplies, and keep the
+words for every condition. ``make trim`` runs the trim search on ladder, level shifters, bias
+and core at tt:
+
+1. TRIM_GAIN is set on the spacing of the transitions nearest 1.25 V and 0.85 V (t58 - t6),
+   bit by bit from the top, with TRIM_OFFSET at 8.
+2. TRIM_OFFSET is then set on t6 the same way.
+3. The words are written to ``trim/words.spice``, which every bench at every corner reads.
+
+The search stops with an error when the error lies beyond the trim range. The words found
+for the macro as drawn are 8 and 8 (``signoff sim signoff/trafold.toml trim --corner tt``,
+extracted core, other blocks schematic), and the search also finds the words that a 2 LSB
+shift of the references calls for, in both directions for offset and for gain.
+
+Timing
+------
+
+The latches evaluate on the rising edge of CLK and reset while CLK is low. Their SR latches
+hold each decision through the reset, the encoder captures them on the falling edge, and
+DOUT is registered on the next rising edge. A sample taken on one rising edge therefore
+appears on DOUT one cycle later, after the register's clock-to-output delay.
+
+.. list-table:: Timing budget at the slow corners
+   :header-rows: 1
+
+   * - Item
+     - Budget
+   * - CLK pin to latch clock
+     - 150 ps, skew between latches 10 ps
+   * - Latch and SR latch, 1 mV at the preamplifier input
+     - 1.5 ns
+   * - Setup margin at the falling-edge capture
+     - 2 ns
+   * - Encoder and output register
+     - 4 ns, positive slack with 5 % derate at slow and fast
+
+A 1 mV decision takes 0.71 ns at most at every crossing of supply, temperature and process
+(``make crossings``, ``comparator`` bench, schematic). The encoder's own slack comes from
+the OpenROAD flow rows (``flow_setup`` and ``flow_hold``) in the table below.
+
+Settling
+~~~~~~~~
+
+After a full-scale step the folding signals must settle to within 0.5 LSB, referred to the
+input, in 6 ns. The converter misses this row, as the figure shows. The common sources of
+the crossing pairs slew for about 3.4 ns and the ring's slowest mode adds a tail of about
+1.8 ns. There is no track-and-hold, so a sample taken within that time after a full-scale
+step can read a wrong code.
+
+.. include:: datasheet_settling.rst
+
+Spectrum
+~~~~~~~~
+
+The dynamic rows come from the real-number model at each corner's parameters, with the
+zero crossings, gains, bandwidths and latch offsets of block simulations at that corner.
+
+.. include:: datasheet_spectrum.rst
+
+Performance
+-----------
+
+The table lists every row of the specification at every corner, with the view that its
+bench simulates. A stretch row is printed and gates nothing. A row whose bench has not run
+reads "not yet run", and an empty cell is a corner that the row does not cover.
+
+.. include:: datasheet_rows.rst
+
+Two binding rows are missed, and both stand as open items of the project:
+
+- The untrimmed transition error sigma is 0.130 to 0.265 LSB over the 30 mismatch samples
+  against 0.2 LSB, with 7 samples outside (``.ci/run`` at commit 4cceacd, tt, extracted
+  core). The comparators' offsets of 1.8 to 3.0 mV RMS a sample, divided by a folding gain
+  of 2.2, are its largest term. The DNL and INL rows are simulated without mismatch, so the
+  DNL and INL of a part also carry this error.
+- Settling takes 15.7 ns at slow and 13.1 ns at slow_cold against 6 ns (same run, whole
+  converter, extracted core).
+
+Layout
+------
+
+.. figure:: trafold_core_layout.png
+   :width: 100%
+
+   The drawn core, 1.35 mm by 0.49 mm (0.67 mm2), from ``make layout-plot``. Each folder is
+   one band of nine pair slots with its two interleaved sinks below and its two output
+   cascodes at the right end. The loads and the four rows of the ring sit on the right.
+
+Making this datasheet
+---------------------
+
+The plots and the generated tables come from ``doc/datasheet.py``, which ``make datasheet``
+runs. It needs matplotlib (``python3 -m pip install --user matplotlib``). By default it
+first runs ``linearity`` at tt, ``settling`` at slow and ``model`` at tt into
+``build/datasheet``, one at a time, and then reads the rows from the ``signoff run`` folder
+in ``DATASHEET_RUN`` (``build/signoff/trafold`` unless you give another) and the window from
+``make window``. Each caption and table names the run and the commit that made it. The
+generator writes every plot and table that it can, and exits with an error that names each
+one whose run is missing.
+
+.. code-block:: sh
+
+    signoff run signoff/trafold.toml
+    make window
+    make datasheet DATASHEET_COMMIT=$(git rev-parse --short HEAD)
