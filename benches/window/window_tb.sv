@@ -3,6 +3,8 @@
 
 module window_tb;
 
+    localparam int HOLD = 3;
+
     logic        clk = 1'b1;
     logic        rst_n = 1'b0;
     logic [15:0] fine = '0;
@@ -33,15 +35,17 @@ module window_tb;
         #2 rst_n = 1'b1;
         #3;
 
-        // Capture each point on a falling edge and read it after the next rising edge
+        // Hold each point for three cycles, so that the code does not depend on the encoder's latency
         while (!$feof(decisions)) begin
             fields = $fscanf(decisions, "%b %b\n", fine, coarse);
             if (fields != 2) begin
                 $display("window_tb: ERROR line %0d of %s is not two binary words", count + 1, decisions_name);
                 $finish;
             end
-            #5 clk = 1'b0;
-            #5 clk = 1'b1;
+            repeat (HOLD) begin
+                #5 clk = 1'b0;
+                #5 clk = 1'b1;
+            end
             #1 $fdisplay(codes, "%0d", dout);
             count++;
         end
