@@ -170,6 +170,10 @@ def bench_views(config=CONFIG):
             cells = set(bench.get("cell", []))
         held = sorted(cells & drawn)
         views[name] = f"extracted {', '.join(held).replace('trafold_', '')}, other blocks schematic" if held else "schematic"
+        if "deck" in bench and "trafold_encoder_gates" in deck:
+            views[name] += ", encoder as gates"
+        elif "deck" in bench and "d_cosim" in deck:
+            views[name] += ", encoder in co-simulation"
     return views
 
 

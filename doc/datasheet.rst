@@ -158,8 +158,9 @@ reads 0 and every point above the last reads 63, so each edge is known to within
 
 At tt, slow_cold and fast the measured window is the designed one to within the step. At
 slow it is about half an LSB wider at both ends, since the fine transitions at -14 and
-78 LSB, which set its edges, lie further out there. You can rely on 0.691 to 1.409 V at every corner. The sweep leaves out the
-comparators' offsets, which move each edge by their offset over the local folding gain.
+78 LSB, which set its edges, lie further out there. You can rely on 0.691 to 1.409 V at
+every corner. The sweep leaves out the comparators' offsets, which move each edge by their
+offset over the local folding gain.
 
 Trim
 ----

@@ -215,7 +215,8 @@ def test_window_table():
 def test_views_of_the_benches():
     views = datasheet.bench_views()
     assert views["linearity"] == "extracted core, other blocks schematic"
-    assert views["ramp"] == "extracted core, other blocks schematic"
+    assert views["ramp"] == "extracted core, other blocks schematic, encoder in co-simulation"
+    assert views["power"] == "extracted core, other blocks schematic, encoder as gates"
     assert views["comparator"] == "schematic"
 
 
