@@ -175,10 +175,11 @@ and core at tt:
 2. TRIM_OFFSET is then set on t6 the same way.
 3. The words are written to ``trim/words.spice``, which every bench at every corner reads.
 
-The search stops with an error when the error lies beyond the trim range. The words found
-for the macro as drawn are 8 and 8 (``signoff sim signoff/trafold.toml trim --corner tt``,
-extracted core, other blocks schematic), and the search also finds the words that a 2 LSB
-shift of the references calls for, in both directions for offset and for gain.
+The search stops with an error when the error lies beyond the trim range. For the macro as
+drawn it finds 8 and 8, with residues of 0.007 LSB in offset and 0.004 LSB in gain, and
+with the references shifted by 2 LSB it finds the words that each shift calls for, both
+ways for offset and for gain (the ``trim`` bench at tt in the run of the performance table,
+extracted core, other blocks schematic).
 
 Timing
 ------

@@ -204,10 +204,9 @@ def test_figures_of_a_log(tmp_path):
 
 def test_window_table():
     found = {"window_low_v": 0.6906, "window_high_v": 1.4094, "window_low_lsb": -14.0, "window_high_lsb": 78.0}
-    text = datasheet.window_table({"tt": (found, datasheet.Source("build/window", "make window", "abc123")),
-                                   "slow": (None, None)})
-    assert "0.6906 V (-14.0 LSB)" in text
-    assert "1.4094 V (+78.0 LSB)" in text
+    text = datasheet.window_table({"tt": found, "slow": None}, datasheet.Source("build/window", "make window", "abc123"))
+    assert "0.6906 V (-14.00 LSB)" in text
+    assert "1.4094 V (+78.00 LSB)" in text
     assert "commit abc123" in text
     assert text.count("not yet run") == 2
 
