@@ -1,6 +1,5 @@
 """Unit tests of the input window bench"""
 
-import shutil
 from pathlib import Path
 
 import pytest
@@ -11,8 +10,6 @@ from measure.table import BadInput, read_table
 
 CASES = Path(__file__).parent / "cases"
 STEP_LSB = 0.1
-tools = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
-                           reason="Icarus Verilog is not installed")
 
 
 def ideal_points(first=-30.0, last=100.0, step=STEP_LSB):
@@ -33,7 +30,6 @@ def lsb(volts):
     return (volts - FIRST_LEVEL) / LSB
 
 
-@tools
 def test_ideal_decisions_give_the_designed_window(tmp_path):
     print("ideal decisions through the encoder")
     inputs, points = ideal_points()
@@ -45,11 +41,15 @@ def test_ideal_decisions_give_the_designed_window(tmp_path):
     assert codes[inputs.index(min(inputs, key=lambda v: abs(lsb(v) - 30.5)))] == 30
 
 
-@tools
 def test_encoder_codes_in_range(tmp_path):
     print("codes of ideal decisions from 0 to 63")
     inputs, points = ideal_points(first=0.5, last=63.5, step=1.0)
     assert decode(points, tmp_path) == list(range(64))
+
+
+def test_decode_fails_without_points(tmp_path):
+    with pytest.raises(BadInput, match="no points"):
+        decode([], tmp_path)
 
 
 def test_window_walks_out_from_the_middle():
@@ -108,3 +108,12 @@ def test_bad_code_files(tmp_path):
     path.write_text("1\n64\n3\n")
     with pytest.raises(BadInput, match="not a code"):
         read_codes(path, 3)
+
+
+def test_bench_fails_outside_signoff(tmp_path, monkeypatch, capsys):
+    import benches.window as bench
+
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main() == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
