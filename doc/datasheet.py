@@ -14,6 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.linearity import STOP as LINEARITY_STOP  # noqa: E402
 from measure import CODES, FIRST_LEVEL, LSB  # noqa: E402
 from measure.linearity import figures, ideal, transitions  # noqa: E402
 from measure.table import NUMBER, BadInput, read_table  # noqa: E402
@@ -66,16 +67,21 @@ def simulate(bench, corner, folder):
     commit = git_commit()
     print(f"datasheet: {text}", flush=True)
     done = subprocess.run(command, cwd=ROOT)
+
+    # Keep the run when signoff sim exits 1: a missed row (settling) does that too, and each
+    # plot reads its files strictly, so a run that crashed still fails there
     if done.returncode != 0:
-        raise BadInput(f"{text} exited with {done.returncode}")
+        print(f"datasheet: {text} exited with {done.returncode}", file=sys.stderr, flush=True)
+    if not (ROOT / folder / "spec" / bench / corner).is_dir():
+        raise BadInput(f"{text} left no run folder")
     (ROOT / folder / "datasheet_run.txt").write_text(f"{text}\n{commit}\n")
     return Source(ROOT / folder)
 
 
 # Figures from the run folders
 
-def ring_signals(path, columns=RING):
-    data = read_table(path, columns)
+def ring_signals(path, columns=RING, end=None):
+    data = read_table(path, columns, end=end)
     scale = data[next(iter(data))]
     ring = [data[name] for name in columns]
     return scale, [[a - b for a, b in zip(ring[n], ring[n + 16])] for n in range(16)]
@@ -83,7 +89,7 @@ def ring_signals(path, columns=RING):
 
 def transfer(path):
     """Transition levels {k: volts}, their figures and the folding signals of a linearity table."""
-    inputs, signals = ring_signals(path)
+    inputs, signals = ring_signals(path, end=LINEARITY_STOP)
     found, problems = transitions(inputs, signals)
     if problems:
         raise BadInput(f"{path}: {problems[0]}")
@@ -492,7 +498,7 @@ def main():
     # Plot the step response
     def settling():
         source = sources["settling"]
-        times, signals = ring_signals(source.run("settling", "slow") / "steps.txt", SETTLING_RING)
+        times, signals = ring_signals(source.run("settling", "slow") / "steps.txt", SETTLING_RING, end=STEPS[-1][1])
         found = read_figures(source.run("settling", "slow") / "post.log", ["settle_ns"])
         plot_steps(plt, times, signals, "datasheet_settling.png")
         figure = f" The slowest signal settles in {found['settle_ns']:.1f} ns."

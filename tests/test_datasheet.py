@@ -66,6 +66,9 @@ def test_transfer_fails_on_missing_transitions(tmp_path):
         datasheet.transfer(path)
     with pytest.raises(BadInput, match="no such file"):
         datasheet.transfer(tmp_path / "absent.txt")
+    path = ring_table(tmp_path / "short.txt", {}, stop=1.30, step=0.0005)
+    with pytest.raises(BadInput, match="cut short"):
+        datasheet.transfer(path)
 
 
 def test_values_grouped_by_corner():
