@@ -237,13 +237,18 @@ reads "not yet run", and an empty cell is a corner that the row does not cover.
 
 Two binding rows are missed, and both stand as open items of the project:
 
-- The untrimmed transition error sigma is 0.130 to 0.265 LSB over the 30 mismatch samples
-  against 0.2 LSB, with 7 samples outside (``.ci/run`` at commit 4cceacd, tt, extracted
-  core). The comparators' offsets of 1.8 to 3.0 mV RMS a sample, divided by a folding gain
-  of 2.2, are its largest term. The DNL and INL rows are simulated without mismatch, so the
-  DNL and INL of a part also carry this error.
-- Settling takes 15.7 ns at slow and 13.1 ns at slow_cold against 6 ns (same run, whole
-  converter, extracted core).
+- The untrimmed RMS transition error is 0.130 to 0.265 LSB over the 30 mismatch samples
+  against 0.2 LSB, with 7 samples outside (``mismatch`` at tt in the runs above, extracted
+  core, other blocks schematic). The comparators' offsets of 1.8 to 3.0 mV RMS a sample,
+  divided by a folding gain of about 2.2, add 0.10 to 0.17 LSB a sample and are its largest
+  term. The DNL and INL rows are simulated without mismatch, so the DNL and INL of a part
+  also carry this error.
+- Settling takes 15.7 ns at slow and 13.1 ns at slow_cold against 6 ns (``settling`` in the
+  runs above, whole converter, extracted core, other blocks schematic).
+
+The whole-converter ramp of the runs above covers tt only. The sign-off run on a clean
+clone at commit 4cceacd (``.ci/run``, extracted core) gave 64 codes in order at all four
+corners.
 
 Layout
 ------
