@@ -277,3 +277,19 @@ one whose run is missing.
     signoff run signoff/trafold.toml
     make window
     make datasheet DATASHEET_COMMIT=$(git rev-parse --short HEAD)
+
+You can also give ``--rows`` more than once, for runs that each hold other rows. The tables
+in this copy were made that way, since no whole sign-off run was made for it:
+
+.. code-block:: sh
+
+    make window
+    make datasheet DATASHEET_RUN=build/datasheet/rows
+    python3 doc/datasheet.py --rows build/datasheet/rows --rows build/datasheet/rows_ramp \
+        --rows build/datasheet/rows_mismatch --window build/window
+
+Here ``build/datasheet/rows``, ``rows_ramp`` and ``rows_mismatch`` hold the ``signoff sim``
+runs named at the top of the performance table.
+
+The model bench has not run in this copy, so the spectrum is missing and the generator
+exits with an error for it.
