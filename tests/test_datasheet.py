@@ -224,7 +224,6 @@ def test_views_of_the_benches():
 
 
 def test_spectrum_plot(tmp_path, monkeypatch):
-    pytest.importorskip("matplotlib")
     monkeypatch.setattr(datasheet, "DOC", tmp_path)
     monkeypatch.setattr(datasheet, "ROOT", tmp_path)
     frequencies, levels = datasheet.read_spectrum(CASES / "datasheet_spectrum.txt")
