@@ -204,8 +204,13 @@ appears on DOUT one cycle later, after the register's clock-to-output delay.
      - 4 ns, positive slack with 5 % derate at slow and fast
 
 A 1 mV decision takes 0.71 ns at most at every crossing of supply, temperature and process
-(``make crossings``, ``comparator`` bench, schematic). The encoder's own slack comes from
-the OpenROAD flow rows (``flow_setup`` and ``flow_hold``) in the table below.
+(``make crossings``, ``comparator`` bench, schematic). The encoder goes through the kit's
+OpenROAD flow on sg13g2_stdcell (``make flow``) with both Liberty corners and a 5 % derate.
+Its constraints take the decisions 3.65 ns after the rising edge (latch clock, latch and the
+2 ns margin), give the decode 4 ns from the falling-edge capture to the output register, and
+ask DOUT to be valid 4 ns after its rising edge. The routed encoder has no violation, a
+worst setup slack of 1.17 ns and a worst hold slack of 0.23 ns (``flow_setup`` and
+``flow_hold`` in the table below). It is 137 um square with 266 cells.
 
 Settling
 ~~~~~~~~
@@ -226,6 +231,13 @@ zero crossings, gains, bandwidths and latch offsets of block simulations at that
 
 .. include:: datasheet_spectrum.rst
 
+The SNDR at 5 MHz is 36.1 to 36.5 dB over the four corners against 35 dB, and the model's
+INL lies within 0.022 LSB of the transistor INL at tt (rows ``sndr_5mhz`` and
+``model_agreement``). Most of the loss from an ideal 6-bit converter's 37.9 dB comes from the
+unequal lags of the folder and interpolated ring positions. The model adds an input-referred
+noise of 161 uV RMS at tt, an estimate from ``.noise`` of the core and a preamplifier,
+because ngspice has no periodic noise analysis.
+
 Performance
 -----------
 
@@ -237,18 +249,19 @@ reads "not yet run", and an empty cell is a corner that the row does not cover.
 
 Two binding rows are missed, and both stand as open items of the project:
 
-- The untrimmed RMS transition error is 0.130 to 0.265 LSB over the 30 mismatch samples
-  against 0.2 LSB, with 7 samples outside (``mismatch`` at tt in the runs above, extracted
+- The untrimmed RMS transition error is 0.130 to 0.267 LSB over the 30 mismatch samples
+  against 0.2 LSB, with 7 samples outside (``mismatch`` at tt in the run above, extracted
   core, other blocks schematic). The comparators' offsets of 1.8 to 3.0 mV RMS a sample,
   divided by a folding gain of about 2.2, add 0.10 to 0.17 LSB a sample and are its largest
   term. The DNL and INL rows are simulated without mismatch, so the DNL and INL of a part
   also carry this error.
 - Settling takes 15.7 ns at slow and 13.1 ns at slow_cold against 6 ns (``settling`` in the
-  runs above, whole converter, extracted core, other blocks schematic).
+  run above, whole converter, extracted core, other blocks schematic).
 
-The whole-converter ramp of the runs above covers tt only. The sign-off run on a clean
-clone at commit 4cceacd (``.ci/run``, extracted core) gave 64 codes in order at all four
-corners.
+The stretch row at 20 MHz is missed as well, at 23.5 to 25.2 dB against 36 dB (model). A
+full-scale 20 MHz input folds into content up to about 125 MHz, and the ring positions lag
+the input by 3.3 to 4.6 ns, so the fine code trails the coarse code. The model reaches
+37.7 dB at 20 MHz when that lag is removed.
 
 Layout
 ------
@@ -278,18 +291,13 @@ one whose run is missing.
     make window
     make datasheet DATASHEET_COMMIT=$(git rev-parse --short HEAD)
 
-You can also give ``--rows`` more than once, for runs that each hold other rows. The tables
-in this copy were made that way, since no whole sign-off run was made for it:
+You can also give ``--rows`` more than once, for runs that each hold other rows, and
+``--linearity``, ``--settling`` and ``--model`` to plot from a whole sign-off run. The tables
+and plots in this copy were made from one ``signoff run`` (``make check``) and ``make window``:
 
 .. code-block:: sh
 
+    make check
     make window
-    make datasheet DATASHEET_RUN=build/datasheet/rows
-    python3 doc/datasheet.py --rows build/datasheet/rows --rows build/datasheet/rows_ramp \
-        --rows build/datasheet/rows_mismatch --window build/window
-
-Here ``build/datasheet/rows``, ``rows_ramp`` and ``rows_mismatch`` hold the ``signoff sim``
-runs named at the top of the performance table.
-
-The model bench has not run in this copy, so the spectrum is missing and the generator
-exits with an error for it.
+    make datasheet DATASHEET_PLOTS="--linearity build/signoff/trafold \
+        --settling build/signoff/trafold --model build/signoff/trafold" DATASHEET_COMMIT=1c9b2d3
