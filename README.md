@@ -24,8 +24,9 @@ compensation is used. Two 4-bit words on the reference ladder trim offset and ga
 
 ## Status
 
-This is the second cut. Every analog block is a hand-written SPICE subcircuit on the kit's
-devices, and the encoder is synthesisable SystemVerilog. The core (folders, tails,
+This is the second cut, with its real-number model, the encoder through the kit's OpenROAD
+flow, and the datasheet (`doc/datasheet.rst`). Every analog block is a hand-written SPICE
+subcircuit on the kit's devices, and the encoder is synthesisable SystemVerilog. The core (folders, tails,
 cascodes, sinks, loads and ring) is drawn by `layout/trafold_core.py`, passes DRC and LVS in
 `signoff/trafold_core.toml`, and every bench that holds the core simulates its extraction.
 The other blocks are simulated from their schematics. What is not met or not built is
@@ -40,12 +41,12 @@ interleaved sinks below and its two output cascodes at the right end. The loads 
 ring's four rows of eight segments, each row with a dummy segment at both ends, sit on the
 right.
 
-Every figure in this table comes from the `signoff run signoff/trafold.toml` of one `.ci/run`
-on a clean clone (commit 4cceacd), with the core extracted and the other blocks as
-schematics. The corners are tt (3.3 V,
-1.2 V, 27 C), slow (ss, 2.97 V, 1.08 V, 110 C, resistors and capacitors wcs), slow_cold (as
-slow at 0 C) and fast (ff, 3.63 V, 1.32 V, 0 C, bcs). The trim words found at tt are 8 and
-8, which `trim/words.spice` holds frozen for every corner.
+Every figure in this table comes from one `signoff run signoff/trafold.toml` (`make check`
+at commit 1c9b2d3), with the core extracted and the other blocks as schematics, except the
+model rows, which come from the real-number model at each corner's parameters. The corners
+are tt (3.3 V, 1.2 V, 27 C), slow (ss, 2.97 V, 1.08 V, 110 C, resistors and capacitors wcs),
+slow_cold (as slow at 0 C) and fast (ff, 3.63 V, 1.32 V, 0 C, bcs). The trim words found at
+tt are 8 and 8, which `trim/words.spice` holds frozen for every corner.
 
 | Row | Limit | tt | slow | slow_cold | fast | Status |
 |---|---|---|---|---|---|---|
@@ -55,16 +56,27 @@ slow at 0 C) and fast (ff, 3.63 V, 1.32 V, 0 C, bcs). The trim words found at tt
 | Largest INL against the ideal levels | 0.75 LSB | 0.051 | 0.127 | 0.044 | 0.072 | met |
 | Offset error, words frozen | 1 LSB | -0.033 | 0.052 | -0.044 | -0.045 | met |
 | Gain error, words frozen | 1 LSB | 0.084 | -0.039 | 0.083 | 0.117 | met |
-| Untrimmed transition error, RMS, 30 samples | 0.2 LSB | 0.130 to 0.265 | | | | missed (7 of 30) |
+| Untrimmed transition error, RMS, 30 samples | 0.2 LSB | 0.130 to 0.267 | | | | missed (7 of 30) |
 | Settling of the 16 folding signals | 6 ns | | 15.7 | 13.1 | | missed |
 | Total power at 100 MS/s, full-scale 5 MHz input, encoder as gates | 20 mW | 15.9 | | | | met |
+| SNDR at 5 MHz, model | 35 dB | 36.4 | 36.1 | 36.2 | 36.5 | met |
+| SNDR at 20 MHz, model (stretch) | 36 dB | 24.3 | 23.7 | 23.5 | 25.2 | missed, gates nothing |
+| Model INL against transistor INL | 0.25 LSB | 0.022 | | | | met |
+| Encoder bench against the model, failed checks | 0 | 0 | | | | met |
+| Output bits unknown after reset (Icarus) | 0 | 0 | | | | met |
+| Routing violations of the encoder (OpenROAD) | 0 | 0 | | | | met |
+| Worst setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns | 1.17, 0.23 | | | | met |
 | Peak latch input gate (project row) | 1.32 V | 1.050 | 1.097 | 1.096 | 0.980 | met |
 | Wrong comparator decisions in six cycles (project row) | 0 | 0 | 0 | 0 | 0 | met |
 | Trim words differing from the frozen ones (project row) | 0 | 0 | | | | met |
 | Shifted-reference trim cases that miss their words (project row) | 0 | 0 | | | | met |
-| SNDR at 5 MHz, model | 35 dB | | | | | not built |
-| Model against transistor INL | 0.25 LSB | | | | | not built |
-| Encoder bench, reset test, flow | | | | | | not built |
+
+Four planted faults are caught: `ring_without_inversion` (the ring closes onto the wrong
+folder output; missing codes in `linearity`), `latch_pair_width` (one latch input device of
+every comparator at a tenth of its width; the model's INL moves 28.8 LSB from the
+transistor INL), `window_boundary` (the encoder's first window closed one position late;
+1338 failed checks of the `logic` bench) and, in the core's own configuration,
+`narrow_ring_segment` (refused by LVS).
 
 The drawn core's own configuration (`signoff run signoff/trafold_core.toml`) has no DRC
 error, matches its schematic in LVS, and holds the project row `interpolation`: no
@@ -76,16 +88,16 @@ area is 0.67 mm2.
 The linearity bench also prints the folding gain at the crossings: 2.22 on average at tt
 (2.13 at its lowest), 1.20 at slow, 2.77 at slow_cold and 2.52 at fast. The ring common
 mode is 0.948 V at tt, 1.059 V at slow, 1.038 V at slow_cold and 0.850 V at fast. The
-mismatch bench prints each device class's share of the untrimmed error in samples 1 to 3:
+mismatch bench prints each device class's share of the untrimmed error in sample 1:
 
-| Class | Share, samples 1 to 3 (LSB RMS) |
+| Class | Share, sample 1 (LSB RMS) |
 |---|---|
-| comparators (offset over the local folding gain) | 0.153, 0.121, 0.159 |
-| pairs | 0.080, 0.085, 0.080 |
-| tails and bias | 0.057, 0.082, 0.072 |
-| loads and ring | 0.023, 0.045, 0.054 |
-| ladder | 0.023, 0.027, 0.023 |
-| sinks and output cascodes | 0.015, 0.020, 0.015 |
+| comparators (offset over the local folding gain) | 0.153 |
+| pairs | 0.080 |
+| tails and bias | 0.057 |
+| loads and ring | 0.023 |
+| ladder | 0.023 |
+| sinks and output cascodes | 0.015 |
 | systematic (no mismatch) | 0.030 |
 
 Each class's share comes from a run of its own with the other classes' mismatch off, so it
@@ -94,18 +106,29 @@ comparators' offsets, 1.8 to 3.0 mV RMS a sample, are the largest term, and they
 mismatch row open. Settling is held open by the slew of the crossing pairs'
 common sources and the ring's tail. The design notes record the attempts on both rows.
 
+The real-number model takes its zero crossings, folder gains, ring weights, per-position
+lags, latch offsets and a noise estimate from block simulations at each corner, and decodes
+with the encoder itself. It misses the 20 MHz stretch row because a full-scale 20 MHz input
+folds into content far above the fine path's bandwidth, the limit that also holds settling
+open. The encoder is 137 um square with 266 cells after the stock flow.
+
+Inputs from 0.691 V to 0.80 V read code 0 and inputs from 1.30 V to 1.409 V read code 63 at
+every corner (slow: 0.688 V and 1.414 V), measured by `make window` on the extracted core
+and decoded by the encoder. The datasheet gives the window at each corner.
+
 CPU time: one ramp takes about 20 CPU-minutes at tt, against the 15 that the plan allows,
-and one mismatch sample about 2 CPU-minutes. The whole of `.ci/run` on a clean clone with an
-empty HOME took 42 minutes 40 seconds of wall time on 8 cores and 222 CPU-minutes, over the
-30 minutes that CI aims at. On a 2-core machine it would need about two hours, at the
-limit of what CI allows, so the project lists it as open (`ci_time`).
+and one mismatch sample about 2 CPU-minutes. `make check` at 1c9b2d3 took 37 minutes
+33 seconds of wall time on 8 cores and 214 CPU-minutes, over the 30 minutes that CI aims
+at. On a 2-core machine it would need about 110 minutes, close to the limit of what CI
+allows, so the project lists it as open (`ci_time`).
 
 ## Tools
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and
-the Icarus co-simulation library, Icarus Verilog, Yosys with `read_slang`, KLayout with the
+the Icarus co-simulation library, Icarus Verilog, Verilator (for the model's sine records),
+Yosys with `read_slang`, the OpenROAD flow under `$FLOW_HOME` with OpenROAD, KLayout with the
 kit's PCells, Magic and Netgen (which the sign-off command uses for the extraction), Python 3
-with pytest, and `signoff`, the sign-off command that judges the project. Its last line is the
+with pytest and matplotlib, and `signoff`, the sign-off command that judges the project. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure
 stands in `signoff/pending`.
 
@@ -129,6 +152,10 @@ Run the tests and the whole sign-off, as CI does, with:
 | `make blocks` | runs the block benches of `benches/blocks/` (see its index) |
 | `make crossings` | runs the shortest bench of each block at the crossing corners of `benches/crossings.toml` |
 | `make layout-plot` | draws `doc/trafold_core_layout.png` from the GDS |
+| `make flow` | takes the encoder through the stock OpenROAD flow in `build/flow` and prints its violations and slacks |
+| `make model` | runs the real-number model at the four corners, then the encoder bench against it |
+| `make window` | measures the input window that reads 0 and 63 at the four corners |
+| `make datasheet` | makes the datasheet's plots and tables from named runs (see the datasheet's last section) |
 
 ## Interface
 
@@ -147,7 +174,7 @@ Run the tests and the whole sign-off, as CI does, with:
 
 Inputs from -14 LSB (0.6906 V) to 0.80 V read code 0 and inputs from 1.30 V to 78 LSB
 (1.4094 V) read code 63, as the encoder's windows are designed. Beyond that window the code
-is not defined. The window measured at each corner is not published yet.
+is not defined. The datasheet gives the window measured at each corner.
 
 ## Repository
 
@@ -155,11 +182,12 @@ is not defined. The window measured at each corner is not published yet.
 |---|---|
 | cells/ | one SPICE subcircuit per block, and trafold_analog for the top-level wiring |
 | rtl/ | trafold_encoder.sv |
+| model/ | the real-number model of the converter and its sine and sweep testbench |
 | benches/ | ngspice decks and the command benches that run decks and measure; blocks/ holds block-level decks |
 | measure/ | transitions, DNL, INL, offset, gain, codes, settling, and the strict ngspice table and log reader |
 | trim/ | the trim search and the frozen trim words |
 | layout/ | the klayout.db script of the core, the finger merge of its extraction, and its picture |
-| flow/ | the gate-netlist converter for the power bench |
+| flow/ | config.mk, the SDC and the script that take the encoder through the OpenROAD flow, its report reader, and the gate-netlist converter for the power bench |
 | signoff/ | trafold.toml (the converter), trafold_core.toml (the drawn core), the locked limits and the pending list |
 | tests/ | unit tests, the encoder test, cases/ and faults/ |
-| doc/ | design_review.rst, design_notes.rst and the layout picture |
+| doc/ | datasheet.rst with its generator, plots and tables, design_review.rst, design_notes.rst and the layout picture |
