@@ -117,9 +117,12 @@ every corner (slow: 0.688 V and 1.414 V), measured by `make window` on the extra
 and decoded by the encoder. The datasheet gives the window at each corner.
 
 CPU time: one ramp takes about 20 CPU-minutes at tt, against the 15 that the plan allows,
-and one mismatch sample about 2 CPU-minutes. `make check` at 1c9b2d3 took 37 minutes
-33 seconds of wall time on 8 cores and 214 CPU-minutes, over the 30 minutes that CI aims
-at. On a 2-core machine it would need about 110 minutes, close to the limit of what CI
+and one mismatch sample about 2 CPU-minutes. The whole of `.ci/run` on a clean clone with an
+empty HOME (commit b794923, which differs from 1c9b2d3 only in documents) took 39 minutes
+26 seconds of wall time on 8 cores and 215 CPU-minutes, with the same figures as above,
+`SIGNOFF OPEN` for `signoff/trafold.toml` (every failure on the pending list) and
+`SIGNOFF PASS` for `signoff/trafold_core.toml`. That is over the 30 minutes that CI aims at,
+and on a 2-core machine it would need about 110 minutes, close to the limit of what CI
 allows, so the project lists it as open (`ci_time`).
 
 ## Tools
