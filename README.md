@@ -118,7 +118,7 @@ and decoded by the encoder. The datasheet gives the window at each corner.
 
 CPU time: one ramp takes about 20 CPU-minutes at tt, against the 15 that the plan allows,
 and one mismatch sample about 2 CPU-minutes. The whole of `.ci/run` on a clean clone with an
-empty HOME (commit b794923, which differs from 1c9b2d3 only in documents and the reasons of the pending list) took 39 minutes
+empty HOME (commit b794923, which differs from 1c9b2d3 only in documents and the pending list) took 39 minutes
 26 seconds of wall time on 8 cores and 215 CPU-minutes, with the same figures as above,
 `SIGNOFF OPEN` for `signoff/trafold.toml` (every failure on the pending list) and
 `SIGNOFF PASS` for `signoff/trafold_core.toml`. That is over the 30 minutes that CI aims at,
