@@ -15,6 +15,7 @@ from measure.table import BadInput  # noqa: E402
 
 ENCODER = ROOT / "rtl" / "trafold_encoder.sv"
 MODEL = ROOT / "model" / "trafold_model.sv"
+CLOCK = ROOT / "model" / "trafold_sample_clock.sv"
 ENCODER_BENCH = ROOT / "benches" / "logic" / "encoder_tb.sv"
 RESET_BENCH = ROOT / "benches" / "logic" / "reset_tb.sv"
 # An ideal pair's width, about the fitted width at tt, and a folder swing of the same order
@@ -82,7 +83,7 @@ def main():
     try:
         parameters = folder / "ideal_parameters.txt"
         parameters.write_text(ideal_parameters())
-        text = simulate("encoder_tb", [MODEL, ENCODER, ENCODER_BENCH], [f"+params={parameters}", "+static"], folder)
+        text = simulate("encoder_tb", [MODEL, CLOCK, ENCODER, ENCODER_BENCH], [f"+params={parameters}", "+static"], folder)
         if not re.search(r"(?m)^encoder_tb: done\s*$", text):
             raise BadInput("the encoder bench stopped before its end")
         for line in text.splitlines():

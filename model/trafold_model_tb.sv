@@ -8,7 +8,7 @@ module trafold_model_tb;
     localparam real INPUT_OFFSET = 100.0;
     localparam int  WARMUP = 8;
 
-    logic       clk = 1'b0;
+    logic       clk;
     logic       rst_n = 1'b0;
     real        vin = 1.05;
     logic [5:0] dout;
@@ -19,16 +19,7 @@ module trafold_model_tb;
 
     trafold_model model (.clk(clk), .rst_n(rst_n), .vin(vin), .dout(dout));
 
-    // Clock with its first rising edge at 5 ns
-    initial begin
-        #(PERIOD / 2);
-        forever begin
-            clk = 1'b1;
-            #(PERIOD / 2);
-            clk = 1'b0;
-            #(PERIOD / 2);
-        end
-    end
+    trafold_sample_clock #(.PERIOD(PERIOD)) clock (.clk(clk));
 
     initial begin
         if (!$value$plusargs("mode=%s", mode)) $fatal(1, "trafold_model_tb: no +mode=sine or +mode=sweep");

@@ -10,7 +10,7 @@ module encoder_tb;
     localparam int  ERROR_LSB = 5;
     localparam int  REPORTED = 20;
 
-    logic       clk = 1'b0;
+    logic       clk;
     logic       rst_n = 1'b0;
     real        vin = 1.05;
     logic [5:0] dout;
@@ -26,16 +26,7 @@ module encoder_tb;
 
     trafold_model model (.clk(clk), .rst_n(rst_n), .vin(vin), .dout(dout));
 
-    // Clock with its first rising edge at 5 ns
-    initial begin
-        #(PERIOD / 2);
-        forever begin
-            clk = 1'b1;
-            #(PERIOD / 2);
-            clk = 1'b0;
-            #(PERIOD / 2);
-        end
-    end
+    trafold_sample_clock #(.PERIOD(PERIOD)) clock (.clk(clk));
 
     function automatic int saturated(int x);
         return (x < 0) ? 0 : (x > 63) ? 63 : x;
