@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.wiring import DONE, RING, front_end, header_lines, run  # noqa: E402
+from benches.wiring import DONE, RING, front_end, header_lines, offset_search_deck, run  # noqa: E402
 from measure import LSB  # noqa: E402
 from measure.linearity import FOLDS, ideal, rms_error, transitions  # noqa: E402
 from measure.table import BadInput, read_table  # noqa: E402
@@ -38,8 +38,6 @@ GATE_CLASSES = [
 # Six halvings of the 8 mV range leave 0.125 mV, under 0.01 LSB at the input.
 SEARCH_RANGE = 8e-3
 CYCLES = 6
-PERIOD = 10e-9
-FIRST_EDGE = 5e-9
 
 
 def drawn_header(folder, name="drawn", keep=None):
@@ -167,37 +165,6 @@ def class_errors(folder):
     return result
 
 
-def offset_deck(common_mode):
-    """Sixteen comparators, each driven by a successive-approximation search of its own offset.
-
-    After each decision a bench integrator moves that comparator's differential input against
-    the decision by a halving step, so the input converges on the offset."""
-    stop = FIRST_EDGE + CYCLES * PERIOD
-    lines = ["* Trafold mismatch sample, comparator offsets", *header_lines(), ".param trim_offset_word=8", ".param trim_gain_word=8"]
-    lines += ["xbias IBIAS VBP VBPC VBCAS VBN VDDA 0 trafold_bias", "xclock CLK CLKL VDDD 0 trafold_clock_driver",
-              "cwire_clock CLKL 0 570f",
-              f"vwindow WINDOW 0 pulse(0 1 {FIRST_EDGE + 3e-9} 10p 10p 1.99n {PERIOD})"]
-    step = f"{SEARCH_RANGE / 2e-9}"
-    for n in range(FOLDS):
-        lines += [
-            f"bsearch{n} 0 SEARCH{n} i={step}*pow(2, -1-floor((time-{FIRST_EDGE})/{PERIOD}))*(v(Q{n}) > 0.5*v(VDDD) ? -1 : 1)*v(WINDOW)",
-            f"csearch{n} SEARCH{n} 0 1",
-            f"rsearch{n} SEARCH{n} 0 1T",
-            f"bplus{n} DRIVEP{n} 0 v={common_mode}+v(SEARCH{n})/2",
-            f"bminus{n} DRIVEN{n} 0 v={common_mode}-v(SEARCH{n})/2",
-            f"rplus{n} DRIVEP{n} INP{n} 1.5k",
-            f"rminus{n} DRIVEN{n} INN{n} 1.5k",
-            f"xcomparator{n} INP{n} INN{n} CLKL Q{n} VBP VBPC VDDA VDDD 0 trafold_comparator",
-            f"cload{n} Q{n} 0 3f",
-        ]
-    lines += [".option method=gear reltol=1e-4", ".control", f"save {' '.join(f'SEARCH{n}' for n in range(FOLDS))}",
-              f"tran 100p {stop}"]
-    readout = stop - 1e-9
-    lines += [f"meas tran offset_{n} find v(SEARCH{n}) at={readout}" for n in range(FOLDS)]
-    lines += [f'echo "{DONE}"', ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 def offsets_from(log):
     found = {}
     for line in log.splitlines():
@@ -224,7 +191,9 @@ def main():
             print(f"mismatch: {problem}")
         middle = min(range(len(inputs)), key=lambda i: abs(inputs[i] - 1.05))
         common_mode = sum(ring[n][middle] for n in range(32)) / 32
-        offsets = offsets_from(run(offset_deck(f"{common_mode:.4f}"), "offsets", folder))
+        deck = offset_search_deck("Trafold mismatch sample, comparator offsets", {n: common_mode for n in range(FOLDS)},
+                                  SEARCH_RANGE, CYCLES)
+        offsets = offsets_from(run(deck, "offsets", folder))
         shares = class_errors(folder) if int(os.environ.get("SIGNOFF_SEED", "0")) in SHARE_SEEDS else {}
     except BadInput as error:
         print(f"mismatch: {error}", file=sys.stderr)

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.wiring import DONE, frozen_words, header_lines, run  # noqa: E402
+from benches.wiring import DONE, frozen_words, header_lines, offset_search_deck, run  # noqa: E402
 from measure import LSB  # noqa: E402
 from measure.linearity import FOLDS, figures, ideal, transitions  # noqa: E402
 from measure.spectrum import coherent_bin, read_codes, sndr_db, spectrum_dbfs  # noqa: E402
@@ -30,10 +30,9 @@ SWEEP_START, SWEEP_STOP, SWEEP_STEP = 0.80 - 13.5 * LSB, 0.80 + 77.5 * LSB, 0.02
 DELAY_FREQUENCY = 10e6
 SEARCH_RANGE = 0.256
 SEARCH_CYCLES = 13
-PERIOD, FIRST_EDGE = 10e-9, 5e-9
 SEED = 1
 MODEL_SOURCES = [ROOT / "model" / "trafold_model.sv", ROOT / "model" / "trafold_model_tb.sv",
-                 ROOT / "rtl" / "trafold_encoder.sv"]
+                 ROOT / "model" / "trafold_sample_clock.sv", ROOT / "rtl" / "trafold_encoder.sv"]
 
 
 def tap_name(tap):
@@ -107,41 +106,6 @@ def converter_deck(words):
               "print onoise_total",
               f"noise {coarse} vinput dec 20 1e3 1e11",
               "print onoise_total",
-              f'echo "{DONE}"', ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def offset_deck(fine_mode, coarse_mode):
-    """A fine and a coarse comparator, each driven by a successive-approximation search of its
-    own offset at its own input common mode.
-
-    After each decision a bench integrator moves the differential input against the decision
-    by a halving step, so the input converges on the offset."""
-    stop = FIRST_EDGE + SEARCH_CYCLES * PERIOD
-    lines = ["* Trafold model parameters, latch offsets", *header_lines(),
-             ".param trim_offset_word=8", ".param trim_gain_word=8",
-             "xbias IBIAS VBP VBPC VBCAS VBN VDDA 0 trafold_bias", "xclock CLK CLKL VDDD 0 trafold_clock_driver",
-             "cwire_clock CLKL 0 570f",
-             f"vwindow WINDOW 0 pulse(0 1 {FIRST_EDGE + 3e-9} 10p 10p 1.99n {PERIOD})"]
-    step = f"{SEARCH_RANGE / 2e-9}"
-    for name, mode in (("fine", fine_mode), ("coarse", coarse_mode)):
-        lines += [
-            f"bsearch_{name} 0 search_{name} i={step}*pow(2, -1-floor((time-{FIRST_EDGE})/{PERIOD}))"
-            f"*(v(q_{name}) > 0.5*v(VDDD) ? -1 : 1)*v(WINDOW)",
-            f"csearch_{name} search_{name} 0 1",
-            f"rsearch_{name} search_{name} 0 1T",
-            f"bplus_{name} drivep_{name} 0 v={mode:.4f}+v(search_{name})/2",
-            f"bminus_{name} driven_{name} 0 v={mode:.4f}-v(search_{name})/2",
-            f"rplus_{name} drivep_{name} inp_{name} 1.5k",
-            f"rminus_{name} driven_{name} inn_{name} 1.5k",
-            f"x{name} inp_{name} inn_{name} CLKL q_{name} VBP VBPC VDDA VDDD 0 trafold_comparator",
-            f"cload_{name} q_{name} 0 3f",
-        ]
-    readout = stop - 1e-9
-    lines += [".option method=gear reltol=1e-4", ".control", "save search_fine search_coarse",
-              f"tran 100p {stop}",
-              f"meas tran offset_fine find v(search_fine) at={readout}",
-              f"meas tran offset_coarse find v(search_coarse) at={readout}",
               f'echo "{DONE}"', ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -339,7 +303,9 @@ def converter_parameters(folder, words):
 
 
 def latch_offsets(folder, fine_mode, coarse_mode):
-    log = run(offset_deck(fine_mode, coarse_mode), "offsets", folder)
+    deck = offset_search_deck("Trafold model parameters, latch offsets", {"fine": fine_mode, "coarse": coarse_mode},
+                              SEARCH_RANGE, SEARCH_CYCLES)
+    log = run(deck, "offsets", folder)
     offsets = {}
     for name in ("fine", "coarse"):
         value = one_printed(log, f"offset_{name}")[0]

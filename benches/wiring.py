@@ -140,3 +140,41 @@ def ring_transitions(path, end):
     signals = [[a - b for a, b in zip(ring[n], ring[n + 16])] for n in range(FOLDS)]
     found, problems = transitions(inputs, signals)
     return inputs, ring, found, problems
+
+
+# Comparator offset search: rising clock edges from 5 ns, one decision every 10 ns
+SEARCH_PERIOD, SEARCH_FIRST_EDGE = 10e-9, 5e-9
+
+
+def offset_search_deck(title, common_modes, search_range, cycles):
+    """Comparators on the real bias and clock driver, each driven by a successive-approximation
+    search of its own offset at its own input common mode.
+
+    After each decision a bench integrator moves that comparator's differential input against
+    the decision by a halving step, so search_NAME converges on the offset of comparator NAME,
+    which the deck prints as offset_NAME."""
+    stop = SEARCH_FIRST_EDGE + cycles * SEARCH_PERIOD
+    lines = [f"* {title}", *header_lines(), ".param trim_offset_word=8", ".param trim_gain_word=8",
+             "xbias IBIAS VBP VBPC VBCAS VBN VDDA 0 trafold_bias", "xclock CLK CLKL VDDD 0 trafold_clock_driver",
+             "cwire_clock CLKL 0 570f",
+             f"vwindow WINDOW 0 pulse(0 1 {SEARCH_FIRST_EDGE + 3e-9} 10p 10p 1.99n {SEARCH_PERIOD})"]
+    step = f"{search_range / 2e-9}"
+    for name, mode in common_modes.items():
+        lines += [
+            f"bsearch_{name} 0 search_{name} i={step}*pow(2, -1-floor((time-{SEARCH_FIRST_EDGE})/{SEARCH_PERIOD}))"
+            f"*(v(q_{name}) > 0.5*v(VDDD) ? -1 : 1)*v(WINDOW)",
+            f"csearch_{name} search_{name} 0 1",
+            f"rsearch_{name} search_{name} 0 1T",
+            f"bplus_{name} drivep_{name} 0 v={mode:.4f}+v(search_{name})/2",
+            f"bminus_{name} driven_{name} 0 v={mode:.4f}-v(search_{name})/2",
+            f"rplus_{name} drivep_{name} inp_{name} 1.5k",
+            f"rminus_{name} driven_{name} inn_{name} 1.5k",
+            f"xcomparator_{name} inp_{name} inn_{name} CLKL q_{name} VBP VBPC VDDA VDDD 0 trafold_comparator",
+            f"cload_{name} q_{name} 0 3f",
+        ]
+    readout = stop - 1e-9
+    lines += [".option method=gear reltol=1e-4", ".control", "save " + " ".join(f"search_{name}" for name in common_modes),
+              f"tran 100p {stop}"]
+    lines += [f"meas tran offset_{name} find v(search_{name}) at={readout}" for name in common_modes]
+    lines += [f'echo "{DONE}"', ".endc", ".end", ""]
+    return "\n".join(lines)
