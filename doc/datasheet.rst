@@ -210,7 +210,8 @@ Its constraints take the decisions 3.65 ns after the rising edge (latch clock, l
 2 ns margin), give the decode 4 ns from the falling-edge capture to the output register, and
 ask DOUT to be valid 4 ns after its rising edge. The routed encoder has no violation, a
 worst setup slack of 1.17 ns and a worst hold slack of 0.23 ns (``flow_setup`` and
-``flow_hold`` in the table below). It is 137 um square with 266 cells.
+``flow_hold`` in the table below). It is 137 um square with 266 cells (``flow`` bench of the
+run of the performance table).
 
 Settling
 ~~~~~~~~

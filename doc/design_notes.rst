@@ -1364,6 +1364,30 @@ open. At 5 MHz most of the loss from the ideal 37.7 dB comes from the unequal la
 folder and interpolated positions: with equal lags of 4 ns the slow_cold parameters give
 37.4 dB.
 
+Datasheet and window
+--------------------
+
+A missed row looked like a crash
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim`` exits 1 when a row is missed, as ``settling`` is, so the first datasheet
+generator discarded a good run together with its record. It now keeps the run and reads its
+tables strictly to their last point, so a truncated run still fails.
+
+Encoder latency in the window testbench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The window testbench first read the code one cycle after the capture, so an encoder with
+one more cycle of latency would have shifted every code by one sweep point. Each point is
+now held for three cycles, which the old and the new decode both pass (``make window``:
+0.691 to 1.409 V at tt with either).
+
+Folding plot over its size
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 16 antialiased curves of the folding plot made a 202 KB picture. The generator saves
+every plot through a 64-colour palette, which brings it to 46 KB.
+
 CPU time of the sign-off
 ------------------------
 

@@ -110,7 +110,8 @@ The real-number model takes its zero crossings, folder gains, ring weights, per-
 lags, latch offsets and a noise estimate from block simulations at each corner, and decodes
 with the encoder itself. It misses the 20 MHz stretch row because a full-scale 20 MHz input
 folds into content far above the fine path's bandwidth, the limit that also holds settling
-open. The encoder is 137 um square with 266 cells after the stock flow.
+open. The encoder is 137 um square with 266 cells and 3426 um2 of cells after the stock flow
+(`flow` bench of the same run).
 
 Inputs from 0.691 V to 0.80 V read code 0 and inputs from 1.30 V to 1.409 V read code 63 at
 every corner (slow: 0.688 V and 1.414 V), measured by `make window` on the extracted core
@@ -118,8 +119,9 @@ and decoded by the encoder. The datasheet gives the window at each corner.
 
 CPU time: one ramp takes about 20 CPU-minutes at tt, against the 15 that the plan allows,
 and one mismatch sample about 2 CPU-minutes. The whole of `.ci/run` on a clean clone with an
-empty HOME (commit b794923, which differs from 1c9b2d3 only in documents and the pending list) took 39 minutes
-26 seconds of wall time on 8 cores and 215 CPU-minutes, with the same figures as above,
+empty HOME (commit b794923, which differs from 1c9b2d3 only in documents and the pending
+list) took 39 minutes 26 seconds of wall time on 8 cores and 215 CPU-minutes, with the same
+figures as above,
 `SIGNOFF OPEN` for `signoff/trafold.toml` (every failure on the pending list) and
 `SIGNOFF PASS` for `signoff/trafold_core.toml`. That is over the 30 minutes that CI aims at,
 and on a 2-core machine it would need about 110 minutes, close to the limit of what CI
