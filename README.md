@@ -119,13 +119,12 @@ and decoded by the encoder. The datasheet gives the window at each corner.
 
 CPU time: one ramp takes about 20 CPU-minutes at tt, against the 15 that the plan allows,
 and one mismatch sample about 2 CPU-minutes. The whole of `.ci/run` on a clean clone with an
-empty HOME (commit b794923, which differs from 1c9b2d3 only in documents and the pending
-list) took 39 minutes 26 seconds of wall time on 8 cores and 215 CPU-minutes, with the same
-figures as above,
-`SIGNOFF OPEN` for `signoff/trafold.toml` (every failure on the pending list) and
-`SIGNOFF PASS` for `signoff/trafold_core.toml`. That is over the 30 minutes that CI aims at,
-and on a 2-core machine it would need about 110 minutes, close to the limit of what CI
-allows, so the project lists it as open (`ci_time`).
+empty HOME (commit 637d4e4) took 34 minutes 50 seconds of wall time on 8 cores and 190
+CPU-minutes, with the same figures as above, `SIGNOFF OPEN` for `signoff/trafold.toml`
+(every failure on the pending list) and `SIGNOFF PASS` for `signoff/trafold_core.toml`. An
+earlier clean-clone run at b794923 took 39 minutes 26 seconds and 215 CPU-minutes. That is
+over the 30 minutes that CI aims at, and on a 2-core machine it would need about 100 to 110
+minutes, close to the limit of what CI allows, so the project lists it as open (`ci_time`).
 
 ## Tools
 
