@@ -13,8 +13,12 @@
 * KLU solves the whole converter in about two thirds of the default solver's time
 .option klu
 
-* input ramp from 0.78 V to 1.32 V over 221 samples, 3.2 a code, through 50 ohm
-vinput vin_src 0 pwl(0 0.78 10n 0.78 2220n 1.32 2350n 1.32)
+* input ramp through 50 ohm, 0.8 LSB a clock cycle
+* Every code stays at least 0.87 LSB wide at this slope (0.95 static, less the front end's
+* lag between ring positions), so a sample lands in each code at any phase of the ramp.
+* The 84 decisions from 5 ns to 835 ns see 0.795 V to 1.314 V, which leaves about 2 LSB
+* below transition 1 and, after the lag of up to 0.7 LSB, above transition 63.
+vinput vin_src 0 pwl(0 0.795 5n 0.795 837n 1.315)
 rinput vin_src VIN 50
 
 * reset released before the first clock edge
@@ -55,8 +59,10 @@ cload_coarse0 COARSE0 0 3f
 cload_coarse1 COARSE1 0 3f
 cload_coarse2 COARSE2 0 3f
 
-.tran 0.5n 2250n
-.save v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) v(VIN)
+* Steps of up to 0.5 ns between clock edges. A limit of 1 or 2 ns saves only 4 % of the
+* iterations and moves some DOUT edges by up to 26 ps.
+.tran 0.5n 851n
+.save v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
 
 .control
 set wr_singlescale

@@ -12,7 +12,8 @@ from measure.table import BadInput, check_log, read_table  # noqa: E402
 
 PERIOD = 10e-9
 FIRST_FALLING_EDGE = 10e-9
-STOP = 2250e-9
+SAMPLES = 84
+STOP = 851e-9
 BITS = [f"v(dout{bit})" for bit in range(5, -1, -1)]
 
 
@@ -22,7 +23,8 @@ def main():
         check_log(folder / "run.log", "trafold bench done")
         data = read_table(folder / "ramp_codes.txt", BITS, end=STOP)
         times = data[next(iter(data))]
-        instants = [FIRST_FALLING_EDGE + k * PERIOD for k in range(1, int((STOP - FIRST_FALLING_EDGE) / PERIOD))]
+        # Read DOUT at the falling edges, 15 ns after the decision it shows
+        instants = [FIRST_FALLING_EDGE + k * PERIOD for k in range(1, SAMPLES + 1)]
         codes = sample_codes(times, [data[bit] for bit in BITS], instants, 1.2)
     except BadInput as error:
         print(f"ramp_codes: {error}", file=sys.stderr)

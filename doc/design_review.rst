@@ -48,7 +48,7 @@ covers it.
      - serious
      - The encoder takes a 32 LSB window from the coarse region and saturates to
        0 or 63; valid from 0.69 to 1.41 V for coarse errors under 6 LSB.
-     - ``ramp`` runs from 0.78 to 1.32 V; ``tests/encoder_tb.sv`` sweeps -14 to 78 LSB
+     - ``ramp`` runs from 0.795 to 1.315 V; ``tests/encoder_tb.sv`` sweeps -14 to 78 LSB
        with coarse errors up to 5 LSB; the ``logic`` bench drives the encoder from the
        model's comparators with every combination of the three coarse errors from -5 to
        +5 LSB; the planted fault ``window_boundary`` must fail it
