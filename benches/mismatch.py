@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Untrimmed transition error of one mismatch sample"""
 
+import argparse
 import math
 import os
 import re
@@ -14,11 +15,10 @@ from measure import LSB  # noqa: E402
 from measure.linearity import FOLDS, ideal, rms_error, transitions  # noqa: E402
 from measure.table import BadInput, read_table  # noqa: E402
 
-# A 4 mV step moves no transition by more than 0.001 LSB against a 2 mV one.
-START, STOP, STEP = 0.76, 1.34, 0.004
-# Each class needs a run of its own, which costs as much as the sample, so the shares are
-# taken in the first sample only.
-SHARE_SEEDS = {1}
+# An 8 mV step moves no folder crossing by more than 0.001 LSB against a 4 mV one, and no
+# transition by more than 0.002 LSB, because a comparator offset is taken over the slope between
+# two points. The sweep ends on its grid.
+START, STOP, STEP = 0.76, 1.336, 0.008
 DEVICES = {"sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_lv_nmos", "rppd"}
 
 # mismatch classes, by cell and by the nets a device touches, so that an extraction sorts alike
@@ -38,6 +38,12 @@ GATE_CLASSES = [
 # Six halvings of the 8 mV range leave 0.125 mV, under 0.01 LSB at the input.
 SEARCH_RANGE = 8e-3
 CYCLES = 6
+# A comparator whose offset lies near a search threshold decides as the converged run does (gear,
+# 50 ps, reltol=1e-5) only with short steps. The trapezoidal rule at 200 ps matched that run on
+# every comparator tried, while gear at 100 ps, either rule at 500 ps or more, and reltol=3e-4 or
+# looser each moved some offset by one last step (0.25 mV).
+SEARCH_SOLVER = ".option method=trap reltol=1e-4"
+SEARCH_STEP = "200p"
 
 
 def drawn_header(folder, name="drawn", keep=None):
@@ -182,22 +188,31 @@ def offsets_from(log):
     return found
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        run(sweep_deck(drawn_header(folder)), "sweep", folder)
-        found, problems, inputs, ring = levels_of(folder, "ring.txt")
-        for problem in problems:
-            print(f"mismatch: {problem}")
-        middle = min(range(len(inputs)), key=lambda i: abs(inputs[i] - 1.05))
-        common_mode = sum(ring[n][middle] for n in range(32)) / 32
-        deck = offset_search_deck("Trafold mismatch sample, comparator offsets", {n: common_mode for n in range(FOLDS)},
-                                  SEARCH_RANGE, CYCLES)
-        offsets = offsets_from(run(deck, "offsets", folder))
-        shares = class_errors(folder) if int(os.environ.get("SIGNOFF_SEED", "0")) in SHARE_SEEDS else {}
-    except BadInput as error:
-        print(f"mismatch: {error}", file=sys.stderr)
-        return 1
+def arguments(argv):
+    parser = argparse.ArgumentParser(description=__doc__, allow_abbrev=False)
+    parser.add_argument("--shares", action="store_true",
+                        help="print only the transition error that each device class adds alone (six more sweeps)")
+    return parser.parse_args(argv)
+
+
+def sample_seed():
+    text = os.environ.get("SIGNOFF_SEED", "")
+    if not text.isdigit() or int(text) < 1:
+        raise BadInput(f"SIGNOFF_SEED is {text!r}, not a mismatch sample; run the shares with --samples N")
+    return int(text)
+
+
+def sample_figures(folder):
+    run(sweep_deck(drawn_header(folder)), "sweep", folder)
+    found, problems, inputs, ring = levels_of(folder, "ring.txt")
+    for problem in problems:
+        print(f"mismatch: {problem}")
+    middle = min(range(len(inputs)), key=lambda i: abs(inputs[i] - 1.05))
+    common_mode = sum(ring[n][middle] for n in range(32)) / 32
+    deck = offset_search_deck("Trafold mismatch sample, comparator offsets", {n: common_mode for n in range(FOLDS)},
+                              SEARCH_RANGE, CYCLES, SEARCH_SOLVER, SEARCH_STEP, early=True)
+    offsets = offsets_from(run(deck, "offsets", folder))
+
     folder_only = {k: level for k, (level, _) in found.items()}
     levels = {k: level + offsets[k % FOLDS] / slope for k, (level, slope) in found.items()}
     spread = math.sqrt(sum(value * value for value in offsets.values()) / FOLDS)
@@ -211,9 +226,26 @@ def main():
     print(f"comparator_offset_rms_mv = {spread * 1e3:.6g}")
     comparator = {k: ideal(k) + offsets[k % FOLDS] / slope for k, (_, slope) in found.items()}
     print(f"share_comparators_lsb = {rms_error(comparator):.6g}")
+
+
+def class_shares(folder):
+    print(f"mismatch: class shares of sample {sample_seed()}")
+    shares = class_errors(folder)
     for name in [*CLASSES, "systematic"]:
-        if name in shares:
-            print(f"share_{name}_lsb = {shares[name]:.6g}")
+        print(f"share_{name}_lsb = {shares[name]:.6g}")
+
+
+def main(argv=None):
+    options = arguments(sys.argv[1:] if argv is None else argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        if options.shares:
+            class_shares(folder)
+        else:
+            sample_figures(folder)
+    except BadInput as error:
+        print(f"mismatch: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -142,17 +142,21 @@ def ring_transitions(path, end):
     return inputs, ring, found, problems
 
 
-# Comparator offset search: rising clock edges from 5 ns, one decision every 10 ns
+# Comparator offset search: rising clock edges from 5 ns, one decision every 10 ns, and the
+# integrator window from 3 to 5 ns after each edge
 SEARCH_PERIOD, SEARCH_FIRST_EDGE = 10e-9, 5e-9
+SEARCH_SOLVER = ".option method=gear reltol=1e-4"
 
 
-def offset_search_deck(title, common_modes, search_range, cycles):
+def offset_search_deck(title, common_modes, search_range, cycles, solver=SEARCH_SOLVER, time_step="100p", early=False):
     """Comparators on the real bias and clock driver, each driven by a successive-approximation
     search of its own offset at its own input common mode.
 
     After each decision a bench integrator moves that comparator's differential input against
     the decision by a halving step, so search_NAME converges on the offset of comparator NAME,
-    which the deck prints as offset_NAME."""
+    which the deck prints as offset_NAME. The transient runs with solver and time_step, which is
+    also its largest step. With early, it reads the offsets and stops as the last window closes,
+    before the reset that follows."""
     stop = SEARCH_FIRST_EDGE + cycles * SEARCH_PERIOD
     lines = [f"* {title}", *header_lines(), ".param trim_offset_word=8", ".param trim_gain_word=8",
              "xbias IBIAS VBP VBPC VBCAS VBN VDDA 0 trafold_bias", "xclock CLK CLKL VDDD 0 trafold_clock_driver",
@@ -173,8 +177,11 @@ def offset_search_deck(title, common_modes, search_range, cycles):
             f"cload_{name} q_{name} 0 3f",
         ]
     readout = stop - 1e-9
-    lines += [".option method=gear reltol=1e-4", ".control", "save " + " ".join(f"search_{name}" for name in common_modes),
-              f"tran 100p {stop}"]
+    if early:
+        # The last window closes 5.01 ns after its edge, while the clock falls.
+        readout = stop - SEARCH_PERIOD + 5.02e-9
+        stop = readout + 3e-11
+    lines += [solver, ".control", "save " + " ".join(f"search_{name}" for name in common_modes), f"tran {time_step} {stop}"]
     lines += [f"meas tran offset_{name} find v(search_{name}) at={readout}" for name in common_modes]
     lines += [f'echo "{DONE}"', ".endc", ".end", ""]
     return "\n".join(lines)

@@ -1,8 +1,8 @@
-"""Unit tests of the mismatch bench's device classes"""
+"""Unit tests of the mismatch bench's device classes and arguments"""
 
 import pytest
 
-from benches.mismatch import device_class, netlist_with_one_class, split_as_drawn
+from benches.mismatch import arguments, device_class, main, netlist_with_one_class, sample_seed, split_as_drawn
 from measure.table import BadInput
 
 SCHEMATIC = """* cells
@@ -89,9 +89,34 @@ def test_extracted_devices_split_as_drawn():
     assert all("w=4e-05" in line and "ng=2" in line for line in widths)
 
 
-
 def test_odd_fingers_split_one_a_finger():
     print("a sink of 13 fingers")
     lines = split_as_drawn(EXTRACTED).splitlines()
     sinks = [line for line in lines if line.startswith("X2_")]
     assert len(sinks) == 13 and all("ng=1" in line for line in sinks)
+
+
+def test_shares_only_when_asked():
+    print("no flag, --shares, and a shortened flag")
+    assert not arguments([]).shares
+    assert arguments(["--shares"]).shares
+    with pytest.raises(SystemExit) as stopped:
+        arguments(["--share"])
+    assert stopped.value.code != 0
+
+
+@pytest.mark.parametrize("seed", ["", "0", "x", "-1"])
+def test_shares_refuse_a_run_without_mismatch(seed, monkeypatch, tmp_path):
+    print(f"SIGNOFF_SEED={seed!r}")
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(BadInput):
+        sample_seed()
+    assert main(["--shares"]) == 1
+    assert not list(tmp_path.iterdir())
+
+
+def test_sample_seed(monkeypatch):
+    print("SIGNOFF_SEED=3")
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    assert sample_seed() == 3
