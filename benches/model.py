@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.wiring import DONE, frozen_words, header_lines, offset_search_deck, run  # noqa: E402
+from benches.wiring import DONE, front_end, frozen_words, header_lines, offset_search_deck, run  # noqa: E402
 from measure import LSB  # noqa: E402
 from measure.linearity import FOLDS, figures, ideal, transitions  # noqa: E402
 from measure.spectrum import coherent_bin, read_codes, sndr_db, spectrum_dbfs  # noqa: E402
@@ -28,6 +28,7 @@ SWEEP_START, SWEEP_STOP, SWEEP_STEP = 0.80 - 13.5 * LSB, 0.80 + 77.5 * LSB, 0.02
 # Phase delays are read at 10 MHz, where every pole of the fine and coarse paths is still
 # far off, so the phase over the angular frequency is the sum of their time constants.
 DELAY_FREQUENCY = 10e6
+RESULTS = "converter_results.txt"
 SEARCH_RANGE = 0.256
 SEARCH_CYCLES = 13
 SEED = 1
@@ -57,15 +58,39 @@ def cell_device(cell, name):
     raise BadInput(f"{path}: no device {name} with w and l")
 
 
-def converter_deck(words):
-    """Whole analog converter with the clock held low, for the DC sweep, the AC runs and the noise.
+def sweep_deck(words):
+    """Ladder, level shifters, bias and core alone, for the DC sweep.
 
-    The comparators stay on the ring and the coarse inputs, so that the AC runs see their
-    load. KLU is left out, because ngspice's .noise gives wrong results with it."""
+    The comparators are left out. Their inputs are gates, so they draw no DC current, and the
+    sweep is the same to 1 nV without them in a sixth of the time."""
     load_w, load_l = cell_device("trafold_core", "xload0")
     segment_w, segment_l = cell_device("trafold_core", "xring0")
+    lines = ["* Trafold model parameters, front end at DC", *header_lines(), *front_end(words),
+             "vinput vin_src 0 dc 1.05", "rinput vin_src VIN 50"]
+
+    # one load and one ring segment alone, 100 mV across each near the ring common mode
+    lines += ["vload_top load_top 0 1.0", "vload_bottom load_bottom 0 0.9",
+              f"xsample_load load_top load_bottom 0 rppd w={load_w} l={load_l} b=0",
+              "vsegment_top segment_top 0 1.0", "vsegment_bottom segment_bottom 0 0.9",
+              f"xsample_segment segment_top segment_bottom 0 rppd w={segment_w} l={segment_l} b=0"]
+
+    ring = " ".join(f"v({node})" for node in RING)
+    taps = " ".join(f"v({tap_name(tap)})" for tap in TAPS)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              f"dc vinput {START} {STOP} {STEP}",
+              f"wrdata converter_sweep.txt {ring} {taps} i(vload_top) i(vsegment_top)",
+              f'echo "{DONE}"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def converter_deck(words):
+    """Whole analog converter with the clock held low, for the AC runs and the noise.
+
+    The comparators stay on the ring and the coarse inputs, so that the AC runs see their load.
+    The results go to their own file, because ngspice's notes on stderr can land in the middle
+    of a line of the log."""
     base = header_lines()
-    lines = ["* Trafold model parameters, converter at DC, AC and noise", *base[:3], ".option reltol=1e-5",
+    lines = ["* Trafold model parameters, converter at AC and noise", *base[:3], ".option reltol=1e-5 klu",
              f'.include "{ROOT}/cells/trafold_analog.spice"',
              f".param trim_offset_word={words[0]}", f".param trim_gain_word={words[1]}",
              "vinput vin_src 0 dc 1.05 ac 1", "rinput vin_src VIN 50",
@@ -75,37 +100,32 @@ def converter_deck(words):
     lines += [f"cload_fine{n} FINE{n} 0 3f" for n in range(16)]
     lines += [f"cload_coarse{n} COARSE{n} 0 3f" for n in range(3)]
 
-    # one load and one ring segment alone, 100 mV across each near the ring common mode
-    lines += ["vload_top load_top 0 1.0", "vload_bottom load_bottom 0 0.9",
-              f"xsample_load load_top load_bottom 0 rppd w={load_w} l={load_l} b=0",
-              "vsegment_top segment_top 0 1.0", "vsegment_bottom segment_bottom 0 0.9",
-              f"xsample_segment segment_top segment_bottom 0 rppd w={segment_w} l={segment_l} b=0"]
-
-    ring = " ".join(f"v({CONVERTER}.{node})" for node in RING)
-    taps = " ".join(f"v({CONVERTER}.{tap_name(tap)})" for tap in TAPS)
     fine = f"v({CONVERTER}.xfine0.outp, {CONVERTER}.xfine0.outn)"
     coarse = f"v({CONVERTER}.xcoarse1.outp, {CONVERTER}.xcoarse1.outn)"
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              f"dc vinput {START} {STOP} {STEP}",
-              f"wrdata converter_sweep.txt {ring} {taps} i(vload_top) i(vsegment_top)"]
+    ac = f"ac lin 1 {DELAY_FREQUENCY:g} {DELAY_FREQUENCY:g}"
+    signals = [f"let signal{m} = v({CONVERTER}.r{m}) - v({CONVERTER}.r{m + 16})" for m in range(4)]
+    lines += [".control", "option numdgt=10"]
 
-    # AC at the crossings of signals 0 to 3 (transitions 32 to 35), the folder node first. At
-    # transition 32 fine comparator 0 and coarse comparator 1 are both at balance.
-    for m in range(4):
-        lines += [f"alter vinput dc = {ideal(32 + m):.6f}",
-                  f"ac lin 1 {DELAY_FREQUENCY:g} {DELAY_FREQUENCY:g}",
-                  f"let signal{m} = v({CONVERTER}.r{m}) - v({CONVERTER}.r{m + 16})",
-                  f"print mag(v(vin)) ph(v(vin)) mag(signal{m}) ph(signal{m})"]
-        if m == 0:
-            lines += [f"let fine_out = {fine}", f"let coarse_in = v({CONVERTER}.vinc1)", f"let coarse_out = {coarse}",
-                      "print mag(fine_out) mag(coarse_in) ph(coarse_in) mag(coarse_out)"]
-    lines += [
-              # noise at a fine and a coarse preamplifier output, both at balance
-              f"alter vinput dc = {ideal(32):.6f}",
-              f"noise {fine} vinput dec 20 1e3 1e11",
-              "print onoise_total",
-              f"noise {coarse} vinput dec 20 1e3 1e11",
-              "print onoise_total",
+    # AC at the crossing of signal 0 (transition 32), where fine comparator 0 and coarse comparator 1
+    # are both at balance
+    lines += [f"alter vinput dc = {ideal(32):.6f}", ac, signals[0],
+              f"print mag(v(vin)) ph(v(vin)) mag(signal0) ph(signal0) > {RESULTS}",
+              f"let fine_out = {fine}", f"let coarse_in = v({CONVERTER}.vinc1)", f"let coarse_out = {coarse}",
+              f"print mag(fine_out) mag(coarse_in) ph(coarse_in) mag(coarse_out) >> {RESULTS}"]
+
+    # AC for signals 1 to 3 at one operating point halfway between their crossings
+    # Every analysis solves its operating point from scratch, in about 830 Newton iterations, so the
+    # three share one. Their delays come out within 0.2 % of those at their own crossings, which
+    # moves the SNDR by less than 0.02 dB.
+    lines += [f"alter vinput dc = {(ideal(33) + ideal(34)) / 2:.6f}", ac, *signals[1:],
+              f"print mag(v(vin)) ph(v(vin)) mag(signal1) ph(signal1) mag(signal2) ph(signal2) mag(signal3) ph(signal3)"
+              f" >> {RESULTS}"]
+
+    # noise at a fine and a coarse preamplifier output, both at balance
+    # KLU gives wrong .noise results, so the noise runs go back to Sparse.
+    lines += ["option sparse", f"alter vinput dc = {ideal(32):.6f}",
+              f"noise {fine} vinput dec 20 1e3 1e11", f"print onoise_total >> {RESULTS}",
+              f"noise {coarse} vinput dec 20 1e3 1e11", f"print onoise_total >> {RESULTS}",
               f'echo "{DONE}"', ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -249,14 +269,14 @@ def fit_folder(inputs, target, pairs, levels, iterations=200):
 
 
 def converter_parameters(folder, words):
-    """Taps, folders, ring weights, delays and noise from the converter deck."""
-    log = run(converter_deck(words), "converter", folder)
-    columns = [f"v({CONVERTER}.{node})" for node in RING] + [f"v({CONVERTER}.{tap_name(tap)})" for tap in TAPS]
+    """Taps, folders, ring weights, delays and noise from the sweep and converter decks."""
+    run(sweep_deck(words), "sweep", folder)
+    columns = [f"v({node})" for node in RING] + [f"v({tap_name(tap)})" for tap in TAPS]
     data = read_table(folder / "converter_sweep.txt", columns + ["i(vload_top)", "i(vsegment_top)"], end=STOP)
     inputs = data[next(iter(data))]
-    ring = [data[f"v({CONVERTER}.{node})"] for node in RING]
+    ring = [data[f"v({node})"] for node in RING]
     signals = [[a - b for a, b in zip(ring[n], ring[n + 16])] for n in range(FOLDS)]
-    levels = {tap: data[f"v({CONVERTER}.{tap_name(tap)})"][0] for tap in TAPS}
+    levels = {tap: data[f"v({tap_name(tap)})"][0] for tap in TAPS}
     load_current, segment_current = data["i(vload_top)"][0], data["i(vsegment_top)"][0]
     if load_current >= 0 or segment_current >= 0:
         raise BadInput("the sample load or segment carries no current")
@@ -285,12 +305,17 @@ def converter_parameters(folder, words):
         fits.append(parameters)
 
     # delays at 10 MHz and the preamplifier gains
-    input_phase = one_printed(log, "ph(v(vin))", 4)
-    delays = [phase_delay(one_printed(log, f"ph(signal{m})")[0], input_phase[m]) for m in range(4)]
-    coarse_delay = phase_delay(one_printed(log, "ph(coarse_in)")[0], input_phase[0])
-    fine_gain = one_printed(log, "mag(fine_out)")[0] / one_printed(log, "mag(signal0)")[0]
-    coarse_gain = one_printed(log, "mag(coarse_out)")[0] / one_printed(log, "mag(coarse_in)")[0]
-    noise_fine_out, noise_coarse_out = one_printed(log, "onoise_total", 2)
+    run(converter_deck(words), "converter", folder)
+    path = folder / RESULTS
+    if not path.is_file():
+        raise BadInput(f"{path}: no such file")
+    results = path.read_text()
+    input_phase = one_printed(results, "ph(v(vin))", 2)
+    delays = [phase_delay(one_printed(results, f"ph(signal{m})")[0], input_phase[0 if m == 0 else 1]) for m in range(4)]
+    coarse_delay = phase_delay(one_printed(results, "ph(coarse_in)")[0], input_phase[0])
+    fine_gain = one_printed(results, "mag(fine_out)")[0] / one_printed(results, "mag(signal0)")[0]
+    coarse_gain = one_printed(results, "mag(coarse_out)")[0] / one_printed(results, "mag(coarse_in)")[0]
+    noise_fine_out, noise_coarse_out = one_printed(results, "onoise_total", 2)
 
     middle = min(range(len(inputs)), key=lambda i: abs(inputs[i] - ideal(32)))
     return {
@@ -348,16 +373,39 @@ def write_parameters(path, converter, offsets, corner):
     path.write_text("\n".join(lines) + "\n")
 
 
+def runtime_sources(classes):
+    """Verilator runtime files that a model needs, from its generated _classes.mk."""
+    text = classes.replace("\\\n", " ")
+    names = []
+    for kind in ("VM_GLOBAL_FAST", "VM_GLOBAL_SLOW"):
+        for found in re.finditer(rf"^{kind}\s*\+=(.*)$", text, re.M):
+            names += found.group(1).split()
+    if "verilated" not in names:
+        raise BadInput("the Verilator class list names no runtime library")
+    return names
+
+
 def build_model(folder):
-    """Compile the model and its testbench with Verilator, on one job."""
+    """Compile the model and its testbench with Verilator, on one job.
+
+    The runtime library is compiled as one file without optimisation. That cuts the build from
+    about 26 to 15 CPU seconds and leaves every code the model writes the same."""
+    build = folder / "model_build"
     log = folder / "verilator.log"
     print("model: compiling the model with Verilator", flush=True)
     with open(log, "w") as stream:
-        done = subprocess.run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint",
-                               "-Wno-style", "--top-module", "trafold_model_tb", "--Mdir", str(folder / "model_build"),
+        done = subprocess.run(["verilator", "--cc", "--exe", "--main", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint",
+                               "-Wno-style", "--top-module", "trafold_model_tb", "--Mdir", str(build),
                                "-o", "trafold_model", *map(str, MODEL_SOURCES)],
                               cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    binary = folder / "model_build" / "trafold_model"
+        classes = build / "Vtrafold_model_tb_classes.mk"
+        if done.returncode == 0 and classes.is_file():
+            runtime = runtime_sources(classes.read_text())
+            (build / "verilated_runtime.cpp").write_text("".join(f'#include "{name}.cpp"\n' for name in runtime))
+            done = subprocess.run(["make", "-C", str(build), "-f", "Vtrafold_model_tb.mk", "-j", "1", "OPT_GLOBAL=-O0",
+                                   "VM_GLOBAL_FAST=verilated_runtime", "VM_GLOBAL_SLOW="],
+                                  stdout=stream, stderr=subprocess.STDOUT)
+    binary = build / "trafold_model"
     if done.returncode != 0 or not binary.is_file():
         raise BadInput(f"{log}: Verilator failed with exit {done.returncode}")
     return binary

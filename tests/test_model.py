@@ -8,8 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.model import (DELAY_FREQUENCY, fit_folder, folder_taps, model_transitions, one_printed,  # noqa: E402
-                           phase_delay, ring_weights)
+from benches.model import (DELAY_FREQUENCY, converter_deck, fit_folder, folder_taps, model_transitions,  # noqa: E402
+                           one_printed, phase_delay, ring_weights, runtime_sources, sweep_deck)
 from measure import LSB  # noqa: E402
 from measure.table import BadInput  # noqa: E402
 
@@ -120,3 +120,52 @@ def test_printed_values():
         one_printed(log, "onoise_total")
     with pytest.raises(BadInput):
         one_printed("onoise_total = nan\n", "onoise_total")
+
+
+@pytest.fixture
+def signoff_files(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+
+
+def control_lines(deck):
+    return deck.split(".control\n")[1].splitlines()
+
+
+def test_sweep_deck_leaves_the_comparators_out(signoff_files):
+    print("the DC sweep runs the front end alone and writes the ring, the taps and the sample currents")
+    deck = sweep_deck((8, 8))
+    assert "trafold_comparator" not in deck and "trafold_analog" not in deck
+    assert "xcore VIN " in deck and "xladder VREFP VREFN " in deck
+    assert "dc vinput 0.68 1.42 0.002" in deck
+    table = next(line for line in control_lines(deck) if line.startswith("wrdata"))
+    assert "v(r0)" in table and "v(r31)" in table and "v(tm40)" in table and "v(t100)" in table
+    assert table.endswith("i(vload_top) i(vsegment_top)")
+
+
+def test_converter_deck_keeps_klu_away_from_noise(signoff_files):
+    print("both AC runs come first on KLU, then the deck goes back to Sparse for both noise runs")
+    deck = converter_deck((8, 8))
+    assert ".option reltol=1e-5 klu" in deck
+    lines = control_lines(deck)
+    sparse = lines.index("option sparse")
+    analyses = [(i, line.split()[0]) for i, line in enumerate(lines) if line.split()[:1] in (["ac"], ["noise"], ["op"])]
+    assert [kind for _, kind in analyses] == ["ac", "ac", "noise", "noise"]
+    assert all(i < sparse for i, kind in analyses if kind == "ac")
+    assert all(i > sparse for i, kind in analyses if kind == "noise")
+
+
+def test_converter_deck_operating_points(signoff_files):
+    print("signal 0 and the noise at transition 32, signals 1 to 3 halfway between transitions 33 and 34")
+    levels = [float(line.split("=")[1]) for line in control_lines(converter_deck((8, 8))) if line.startswith("alter vinput")]
+    assert levels == [pytest.approx(0.80 + 32 * LSB, abs=1e-6), pytest.approx(0.80 + 33.5 * LSB, abs=1e-6),
+                      pytest.approx(0.80 + 32 * LSB, abs=1e-6)]
+
+
+def test_runtime_sources():
+    print("the runtime files come from both global lists of the class makefile; a list without the library fails")
+    classes = ("VM_CLASSES_FAST += \\\n  Vtop \\\n\nVM_GLOBAL_FAST += \\\n  verilated \\\n  verilated_timing \\\n\n"
+               "VM_GLOBAL_SLOW += \\\n  verilated_threads \\\n\n")
+    assert runtime_sources(classes) == ["verilated", "verilated_timing", "verilated_threads"]
+    with pytest.raises(BadInput):
+        runtime_sources("VM_GLOBAL_FAST += \\\n\nVM_GLOBAL_SLOW += \\\n\n")
