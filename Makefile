@@ -60,6 +60,7 @@ test: build/test/encoder_tb.vvp
 
 # Main job: the whole converter's ramp at the typical corner
 ramp: all
+	@echo "ramp: extracting the core, then the ramp at tt (about 15 minutes on one core, quiet until done)"
 	signoff sim $(CONFIG) ramp --corner tt
 
 # Block benches while designing: each at tt, the core's step also at both slow corners, and
@@ -74,6 +75,13 @@ blocks: all
 	signoff sim $(CONFIG) core_step --corner slow --schematic
 	signoff sim $(CONFIG) core_step --corner slow_cold --schematic
 	signoff sim $(CONFIG) comparator_offset --corner tt --samples 8
+
+# Share of each device class in the untrimmed transition error, samples 1 to 3 (the same draws
+# as the mismatch row's first three samples)
+SHARE_SAMPLES = 3
+.PHONY: mismatch-shares
+mismatch-shares: all
+	signoff sim $(CONFIG) mismatch_shares --samples $(SHARE_SAMPLES) -j 2 --out build/mismatch_shares
 
 # Every check over every corner
 signoff: all

@@ -1311,11 +1311,12 @@ Detailed routing began with 63 violations and ended with none after four iterati
 Real-number model
 -----------------
 
-The model takes every parameter from two decks at the corner: the whole analog part with the
-clock held low (``.dc`` for taps, folder fits and the transistor transitions, ``.ac`` at
-10 MHz for the delay of each ring position and of the coarse copy, ``.noise`` at a fine and
-a coarse preamplifier), and an offset search of one fine and one coarse comparator. The
-noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis.
+The model takes every parameter from three decks at the corner: the ladder, level shifters,
+bias and core alone (``.dc`` for taps, folder fits and the transistor transitions), the whole
+analog part with the clock held low (``.ac`` at 10 MHz for the delay of each ring position
+and of the coarse copy, ``.noise`` at a fine and a coarse preamplifier), and an offset search
+of one fine and one coarse comparator. The noise is an estimate from ``.noise``, because
+ngspice has no periodic noise analysis.
 
 Icarus too slow for a sine record
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1399,3 +1400,55 @@ each comparator's offset in six halvings of 8 mV (0.125 mV, under 0.01 LSB at th
 and takes the class shares in sample 1 only. Samples 1 and 2 read 0.1613 and 0.1843 LSB,
 against 0.1610 and 0.1847 LSB before. The latch fault is aimed at ``model_agreement``,
 which runs at tt only, so that it reruns one model run rather than four.
+
+Sign-off over the 2-core budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone ``.ci/run`` needed 113.8 minutes and 221 CPU-minutes on two cores, six
+minutes inside the 120 that CI allows. Four ramps of about 20 CPU-minutes and 30 mismatch
+samples of about 2.3 were most of it, and every run that simulates the core extracts it
+with Magic first (about 4 CPU-minutes for its 462,000 contacts). The benches were cut as
+follows, each checked against its figures before the change (extracted core, other blocks
+schematic, runs under ``build/`` with the deck copied and one setting changed at a time).
+
+Ramp. The input now rises 0.8 LSB a clock cycle instead of 0.31, over 84 decisions from
+0.795 to 1.314 V. The narrowest code at that slope is 0.87 LSB at slow (0.90 at tt), because
+the interpolated ring positions lag about 0.7 ns more than the folder taps, so a sample
+still lands in every code at any phase. A step of 0.9 LSB would miss codes. One ramp takes
+7 to 8 CPU-minutes at every corner instead of 19 to 22, and reads 64 codes in order at all
+four (``signoff sim signoff/trafold.toml ramp --corner tt,slow,slow_cold,fast``). Against
+the old deck each sample reads the same code once both are corrected for the front end's
+6.2 ns delay, and latch decisions far from a threshold keep their delay within 1 ps. A
+largest step of 1 or 2 ns saved only 4 % of the iterations and moved DOUT edges by up to
+26 ps, so the 0.5 ns step stays.
+
+Mismatch sample. The offset search runs with the trapezoidal rule and 200 ps steps and
+stops as the last window closes, and the core sweep takes 8 mV steps (no folder crossing
+moves by more than 0.001 LSB, no transition by more than 0.002 LSB). A converged reference
+search (gear, 50 ps, reltol=1e-5) and the new settings agree on all 64 comparators of seeds
+1, 2, 3 and 8, while the old gear search at 100 ps missed it by one last step (0.25 mV) on
+comparator 15 of seed 2. Seeds 1 to 3 read 0.1618, 0.1848 and 0.2117 LSB against 0.1614,
+0.1843 and 0.2113 LSB with the old bench. Looser settings (gear at 100 ps with reltol=1e-3,
+either rule at 500 ps or more, or reltol=3e-4) each moved some offset by one last step. A
+sample costs about 85 CPU-seconds instead of 120 to 140, of which about 27 s is the
+expansion of the netlist split as drawn and two operating points. The class shares no
+longer run in a sample of the row; ``make mismatch-shares`` runs them for samples 1 to 3.
+
+Model. The ``.dc`` sweep runs on the front end alone with KLU (the comparators' inputs are
+gates, and the sweep agrees with the whole converter's to 1 nV), the ``.ac`` runs use KLU
+and the ``.noise`` runs go back to the sparse solver, and signals 1 to 3 share one operating
+point halfway between transitions 33 and 34, because each analysis solves its operating
+point from scratch in about 830 iterations. Their delays come out within 0.2 % of those at
+their own crossings. The runtime of Verilator's model is compiled as one file without
+optimisation, which leaves every code the same. One corner takes 80 to 125 CPU-seconds
+instead of 150 to 240, and the SNDR moves by at most 0.012 dB (tt 36.3710 dB against
+36.3768, slow 36.1173 against 36.1213, ``signoff sim signoff/trafold.toml model --corner
+tt,slow``).
+
+Power. The transient's largest step is 1 ns instead of the 100 ps print step, which saves
+a quarter of its 6 CPU-minutes and moves the total by 0.0001 mW (15.8832 against 15.8831).
+
+The comparator bench was tried with a largest step of 100 and 250 ps and with reltol=1e-3
+and 3e-4. None was faster by more than 15 %, because its time points follow the latches'
+own edges, so it is unchanged.
+
