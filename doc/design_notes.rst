@@ -1452,3 +1452,14 @@ The comparator bench was tried with a largest step of 100 and 250 ps and with re
 and 3e-4. None was faster by more than 15 %, because its time points follow the latches'
 own edges, so it is unchanged.
 
+The clean-clone ``.ci/run`` at 4689db9 then took 26 minutes 22 seconds on 8 cores and 121.6
+CPU-minutes, against 34 minutes 50 seconds and 190 CPU-minutes before. Every row's worst
+figure is the same to three decimals but the model's SNDR, which moved by at most 0.012 dB.
+That is still over the 100 CPU-minutes that CI
+aims at. About 28 CPU-minutes are the sign-off's own layout checks, which no bench setting
+reaches: seven Magic extractions of the core at 3 to 4 CPU-minutes each (the build, each of
+the two configurations, the ring fault's build and run, the latch fault's run and the layout
+fault's run) and the core's DRC. The ramps take about 30 and the mismatch samples about 43.
+Held to two cores (``taskset -c 0,1``) the same run took 66 minutes 8 seconds and 126.6
+CPU-minutes, inside the 120 minutes that CI allows.
+

@@ -41,9 +41,10 @@ interleaved sinks below and its two output cascodes at the right end. The loads 
 ring's four rows of eight segments, each row with a dummy segment at both ends, sit on the
 right.
 
-Every figure in this table comes from one `signoff run signoff/trafold.toml` (`make check`
-at commit 1c9b2d3), with the core extracted and the other blocks as schematics, except the
-model rows, which come from the real-number model at each corner's parameters. The corners
+Every figure in this table comes from one `signoff run signoff/trafold.toml` (`.ci/run` on
+a clean clone at commit 4689db9), with the core extracted and the other blocks as
+schematics, except the model rows, which come from the real-number model at each corner's
+parameters. The corners
 are tt (3.3 V, 1.2 V, 27 C), slow (ss, 2.97 V, 1.08 V, 110 C, resistors and capacitors wcs),
 slow_cold (as slow at 0 C) and fast (ff, 3.63 V, 1.32 V, 0 C, bcs). The trim words found at
 tt are 8 and 8, which `trim/words.spice` holds frozen for every corner.
@@ -87,18 +88,22 @@ area is 0.67 mm2.
 
 The linearity bench also prints the folding gain at the crossings: 2.22 on average at tt
 (2.13 at its lowest), 1.20 at slow, 2.77 at slow_cold and 2.52 at fast. The ring common
-mode is 0.948 V at tt, 1.059 V at slow, 1.038 V at slow_cold and 0.850 V at fast. The
-mismatch bench prints each device class's share of the untrimmed error in sample 1:
+mode is 0.948 V at tt, 1.059 V at slow, 1.038 V at slow_cold and 0.850 V at fast.
+Each sample of the mismatch row prints the comparators' share of its untrimmed error, and
+`make mismatch-shares` prints the share of every other device class for samples 1 to 3:
 
-| Class | Share, sample 1 (LSB RMS) |
-|---|---|
-| comparators (offset over the local folding gain) | 0.153 |
-| pairs | 0.080 |
-| tails and bias | 0.057 |
-| loads and ring | 0.023 |
-| ladder | 0.023 |
-| sinks and output cascodes | 0.015 |
-| systematic (no mismatch) | 0.030 |
+| Class | Sample 1 | Sample 2 | Sample 3 (LSB RMS) |
+|---|---|---|---|
+| comparators (offset over the local folding gain) | 0.153 | 0.122 | 0.159 |
+| pairs | 0.080 | 0.085 | 0.081 |
+| tails and bias | 0.057 | 0.083 | 0.072 |
+| loads and ring | 0.023 | 0.045 | 0.055 |
+| ladder | 0.023 | 0.027 | 0.023 |
+| sinks and output cascodes | 0.015 | 0.020 | 0.015 |
+| systematic (no mismatch) | 0.030 | 0.030 | 0.030 |
+
+The comparators' shares come from the `.ci/run` above, and the other classes' from
+`make mismatch-shares` at the same commit.
 
 Each class's share comes from a run of its own with the other classes' mismatch off, so it
 is that class's spread at the sample's seed, not its exact part of the sample. The
@@ -117,14 +122,18 @@ Inputs from 0.691 V to 0.80 V read code 0 and inputs from 1.30 V to 1.409 V read
 every corner (slow: 0.688 V and 1.414 V), measured by `make window` on the extracted core
 and decoded by the encoder. The datasheet gives the window at each corner.
 
-CPU time: one ramp takes about 20 CPU-minutes at tt, against the 15 that the plan allows,
-and one mismatch sample about 2 CPU-minutes. The whole of `.ci/run` on a clean clone with an
-empty HOME (commit 637d4e4) took 34 minutes 50 seconds of wall time on 8 cores and 190
-CPU-minutes, with the same figures as above, `SIGNOFF OPEN` for `signoff/trafold.toml`
-(every failure on the pending list) and `SIGNOFF PASS` for `signoff/trafold_core.toml`. An
-earlier clean-clone run at b794923 took 39 minutes 26 seconds and 215 CPU-minutes. That is
-over the 30 minutes that CI aims at, and on a 2-core machine it would need about 100 to 110
-minutes, close to the limit of what CI allows, so the project lists it as open (`ci_time`).
+CPU time: one ramp takes 7 to 8 CPU-minutes at each corner, and one mismatch sample about
+85 CPU-seconds (design notes, Sign-off over the 2-core budget). The whole of `.ci/run` on a
+clean clone with an empty HOME and the shared folder beside it (commit 4689db9) took
+26 minutes 22 seconds of wall time on 8 cores and 121.6 CPU-minutes, with the figures above,
+`SIGNOFF OPEN` for `signoff/trafold.toml` (every failure on the pending list) and
+`SIGNOFF PASS` for `signoff/trafold_core.toml`. Held to two cores (`taskset -c 0,1`), another
+clean clone of the same commit with an empty HOME took 66 minutes 8 seconds and 126.6
+CPU-minutes, with the same verdicts. During its first 14 minutes `make ramp` and
+`make mismatch-shares` ran on other cores of the machine. Before these changes the 8-core
+run took 34 minutes 50 seconds and 190 CPU-minutes (commit 637d4e4). The wall time on 8
+cores is inside the 30 minutes that CI aims at, but the CPU time is over the 100
+CPU-minutes, so the project lists it as open (`ci_time`).
 
 ## Tools
 
@@ -143,6 +152,12 @@ corner, with:
 
     make ramp
 
+From a fresh clone this took 13 minutes 39 seconds at commit 4689db9: about 3 minutes to
+build (mostly the extraction of the drawn core), 3 minutes while `signoff` extracts the core
+again for its own run, and 7 minutes of ramp. `signoff` prints nothing until the ramp is
+done, and then `codes_in_order=64` with its verdict on the two ramp rows. The code read at
+each sample is in `post.log` of the run folder that it names.
+
 Run the tests and the whole sign-off, as CI does, with:
 
     .ci/run
@@ -159,6 +174,7 @@ Run the tests and the whole sign-off, as CI does, with:
 | `make flow` | takes the encoder through the stock OpenROAD flow in `build/flow` and prints its violations and slacks |
 | `make model` | runs the real-number model at the four corners, then the encoder bench against it |
 | `make window` | measures the input window that reads 0 and 63 at the four corners |
+| `make mismatch-shares` | prints each device class's share of the untrimmed transition error for mismatch samples 1 to 3 |
 | `make datasheet` | makes the datasheet's plots and tables from named runs (see the datasheet's last section) |
 
 ## Interface
