@@ -1404,12 +1404,13 @@ which runs at tt only, so that it reruns one model run rather than four.
 Sign-off over the 2-core budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The clean-clone ``.ci/run`` needed 113.8 minutes and 221 CPU-minutes on two cores, six
-minutes inside the 120 that CI allows. Four ramps of about 20 CPU-minutes and 30 mismatch
-samples of about 2.3 were most of it, and every run that simulates the core extracts it
-with Magic first (about 4 CPU-minutes for its 462,000 contacts). The benches were cut as
-follows, each checked against its figures before the change (extracted core, other blocks
-schematic, runs under ``build/`` with the deck copied and one setting changed at a time).
+Held to two cores, the clean-clone ``.ci/run`` before these changes needed 113.8 minutes and
+221 CPU-minutes (design review, third review), six minutes inside the 120 that CI allows.
+Four ramps of about 20 CPU-minutes and 30 mismatch samples of about 2.3 were most of it, and
+every run that simulates the core extracts it with Magic first (about 4 CPU-minutes for its
+462,000 contacts). The benches were cut as follows, each checked against its figures before
+the change (extracted core, other blocks schematic, runs under ``build/`` with the deck
+copied and one setting changed at a time).
 
 Ramp. The input now rises 0.8 LSB a clock cycle instead of 0.31, over 84 decisions from
 0.795 to 1.314 V. The narrowest code at that slope is 0.87 LSB at slow (0.90 at tt), because
@@ -1455,11 +1456,10 @@ own edges, so it is unchanged.
 The clean-clone ``.ci/run`` at 4689db9 then took 26 minutes 22 seconds on 8 cores and 121.6
 CPU-minutes, against 34 minutes 50 seconds and 190 CPU-minutes before. Every row's worst
 figure is the same to three decimals but the model's SNDR, which moved by at most 0.012 dB.
-That is still over the 100 CPU-minutes that CI
-aims at. About 28 CPU-minutes are the sign-off's own layout checks, which no bench setting
+That is still over the 100 CPU-minutes that CI aims at. About 28 CPU-minutes are the sign-off's own layout checks, which no bench setting
 reaches: seven Magic extractions of the core at 3 to 4 CPU-minutes each (the build, each of
 the two configurations, the ring fault's build and run, the latch fault's run and the layout
 fault's run) and the core's DRC. The ramps take about 30 and the mismatch samples about 43.
-Held to two cores (``taskset -c 0,1``) the same run took 66 minutes 8 seconds and 126.6
-CPU-minutes, inside the 120 minutes that CI allows.
+Held to two cores (``taskset -c 0,1``), another clean clone of the same commit took
+66 minutes 8 seconds and 126.6 CPU-minutes, inside the 120 minutes that CI allows.
 
