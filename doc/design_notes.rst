@@ -1461,5 +1461,7 @@ reaches: seven Magic extractions of the core at 3 to 4 CPU-minutes each (the bui
 the two configurations, the ring fault's build and run, the latch fault's run and the layout
 fault's run) and the core's DRC. The ramps take about 30 and the mismatch samples about 43.
 Held to two cores (``taskset -c 0,1``), another clean clone of the same commit took
-66 minutes 8 seconds and 126.6 CPU-minutes, inside the 120 minutes that CI allows.
+66 minutes 8 seconds and 126.6 CPU-minutes, inside the 120 minutes that CI allows. A
+second 8-core run of a later commit that changed only documents took 29 minutes 35 seconds
+and 138.9 CPU-minutes, so one run's CPU time varies by about a seventh.
 

@@ -131,9 +131,12 @@ clean clone with an empty HOME and the shared folder beside it (commit 4689db9) 
 clean clone of the same commit with an empty HOME took 66 minutes 8 seconds and 126.6
 CPU-minutes, with the same verdicts. During its first 14 minutes `make ramp` and
 `make mismatch-shares` ran on other cores of the machine. Before these changes the 8-core
-run took 34 minutes 50 seconds and 190 CPU-minutes (commit 637d4e4). The wall time on 8
-cores is inside the 30 minutes that CI aims at, but the CPU time is over the 100
-CPU-minutes, so the project lists it as open (`ci_time`).
+run took 34 minutes 50 seconds and 190 CPU-minutes (commit 637d4e4). A second 8-core run on
+a clean clone of commit 2173fdf, which changed only documents and the reasons in
+`signoff/pending`, gave the same verdicts in 29 minutes 35 seconds and 138.9 CPU-minutes,
+so the CPU time of one run varies by about a seventh. The wall time on 8 cores is inside
+the 30 minutes that CI aims at, but the CPU time is over the 100 CPU-minutes, so the
+project lists it as open (`ci_time`).
 
 ## Tools
 
