@@ -57,13 +57,15 @@ module trafold_encoder (
 
     // Place x in the 32 LSB window of the coarse region
     // Folds 1 and 2 put x at position and at position + 32. Fold 0 lies below code 0 and
-    // fold 3 above code 63.
+    // fold 3 above code 63. The outer windows, [-15, 17) and [47, 79), reach one LSB past the
+    // -14 and 78 LSB ends, so that a bubble there still saturates; they still hold a coarse
+    // error of 5 LSB on their inner side.
     always_comb begin
         unique case (region)
-            2'd0:    fold = (position < 5'd18) ? 2'd1 : 2'd0;
+            2'd0:    fold = (position < 5'd17) ? 2'd1 : 2'd0;
             2'd1:    fold = (position >= 5'd6) ? 2'd1 : 2'd2;
             2'd2:    fold = (position >= 5'd26) ? 2'd1 : 2'd2;
-            default: fold = (position >= 5'd14) ? 2'd2 : 2'd3;
+            default: fold = (position >= 5'd15) ? 2'd2 : 2'd3;
         endcase
     end
 

@@ -72,7 +72,7 @@ module encoder_tb;
 
     // Check every state and every single bubble in each window, one LSB away from its edges
     task automatic sweep_bubbles();
-        int first[4] = '{-14, 6, 26, 46};
+        int first[4] = '{-15, 6, 26, 47};
         logic [2:0] region_code[4] = '{3'b000, 3'b001, 3'b011, 3'b111};
         logic [15:0] code;
         int x;

@@ -36,8 +36,8 @@ def test_ideal_decisions_give_the_designed_window(tmp_path):
     codes = decode(points, tmp_path)
     low, high = window(inputs, codes)
     print(f"window {lsb(inputs[low]):.2f} to {lsb(inputs[high]):.2f} LSB")
-    assert lsb(inputs[low]) == pytest.approx(-14.0, abs=STEP_LSB + 1e-6)
-    assert lsb(inputs[high]) == pytest.approx(78.0, abs=STEP_LSB + 1e-6)
+    assert lsb(inputs[low]) == pytest.approx(-15.0, abs=STEP_LSB + 1e-6)
+    assert lsb(inputs[high]) == pytest.approx(79.0, abs=STEP_LSB + 1e-6)
     assert codes[inputs.index(min(inputs, key=lambda v: abs(lsb(v) - 30.5)))] == 30
 
 

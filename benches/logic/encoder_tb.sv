@@ -105,22 +105,22 @@ module encoder_tb;
                 end
         for (int i = 0; i < 3; i++) model.coarse_error[i] = 0.0;
 
-        // Check one inverted fine decision at a time. The inputs stay one LSB inside the
-        // window, because a bubble at its edge moves the fine position out of it.
-        $display("encoder_tb: single bubbles on each fine comparator");
+        // Check one inverted fine decision at a time over the whole window
+        $display("encoder_tb: single bubbles on each fine comparator from %0d to %0d LSB", LOWEST, HIGHEST + 1);
         for (int n = 0; n < 16; n++) begin
             model.bubble = 16'(1) << n;
-            for (int k = LOWEST + 1; k < HIGHEST; k++) begin
-                $sformat(label, "bubble on fine %0d, x=%.1f LSB", n, k + 0.5);
-                apply(k + 0.5, saturated(k), 1, n, label);
-            end
+            for (int k = LOWEST; k <= HIGHEST; k++)
+                for (int tenth = 1; tenth <= 9; tenth += 2) begin
+                    $sformat(label, "bubble on fine %0d, x=%.1f LSB", n, k + tenth / 10.0);
+                    apply(k + tenth / 10.0, saturated(k), 1, n, label);
+                end
         end
         flush();
 
         for (int n = 0; n < 16; n++)
             if (bubble_failures[n] > 0)
                 $display("encoder_tb: a bubble on fine %0d fails %0d of %0d inputs", n, bubble_failures[n],
-                         HIGHEST - LOWEST - 1);
+                         5 * (HIGHEST - LOWEST + 1));
         $display("encoder_tb: %0d checks, %0d coarse or sweep failures", checks, coarse_failures);
         $display("failures = %0d", failures);
         $display("encoder_tb: done");
