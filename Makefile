@@ -66,7 +66,7 @@ ramp: all
 # Block benches while designing: each at tt, the core's step also at both slow corners, and
 # the comparator's offset over eight mismatch samples. The core's decks probe its inner nets,
 # which the flat extraction does not keep, so they simulate its schematic.
-BLOCK_BENCHES = bias_op ladder_dc level_shifter
+BLOCK_BENCHES = bias_op bias_step ladder_dc level_shifter
 CORE_BENCHES = core_step core_dc
 .PHONY: blocks
 blocks: all
@@ -160,6 +160,20 @@ window: layout
 		"$$(git describe --always --dirty --abbrev=12)" > $(WINDOW_RUN)/datasheet_run.txt
 	@for corner in $$(echo $(WINDOW_CORNERS) | tr , ' '); do \
 		echo "window $$corner: $$(grep '^window_' $(WINDOW_RUN)/spec/window/$$corner/command.log | tr '\n' ' ')"; \
+	done
+
+# Input capacitance, reference and supply currents with the clock held low, two corners at a
+# time; the run's command and commit go beside it for the datasheet
+INPUT_CORNERS = tt,slow,slow_cold,fast
+INPUT_RUN = build/input/run
+.PHONY: input
+input: layout
+	signoff sim $(CONFIG) input --corner $(INPUT_CORNERS) -j 2 --out $(INPUT_RUN)
+	printf '%s\n%s\n' "signoff sim $(CONFIG) input --corner $(INPUT_CORNERS) -j 2 --out $(INPUT_RUN)" \
+		"$$(git describe --always --dirty --abbrev=12)" > $(INPUT_RUN)/datasheet_run.txt
+	@for corner in $$(echo $(INPUT_CORNERS) | tr , ' '); do \
+		echo "input $$corner: $$(grep -E '^(cin_max_pf|input_pole_mhz|vdda_ma|vddd_ua|vrefp_ua|vrefn_ua|ibias_v) =' \
+			$(INPUT_RUN)/spec/input/$$corner/run.log | tr '\n' ' ')"; \
 	done
 
 # Datasheet plots and tables. By default the generator first runs linearity at tt, settling at

@@ -61,6 +61,24 @@ let total_mw = total_w*1000
 let vdda_mw = vdda_w*1000
 let vddd_mw = vddd_w*1000
 print total_mw vdda_mw vddd_mw
+
+* Average each pin's current over the same cycles, positive into the pin
+let vdda_current = -i(vdda)
+let vddd_current = -i(vddd)
+let vrefp_current = -i(vrefp)
+let vrefn_current = -i(vrefn)
+let ibias_pin_current = -i(vbias_meter)
+meas tran vdda_a avg vdda_current from=25n to=125n
+meas tran vddd_a avg vddd_current from=25n to=125n
+meas tran vrefp_a avg vrefp_current from=25n to=125n
+meas tran vrefn_a avg vrefn_current from=25n to=125n
+meas tran ibias_a avg ibias_pin_current from=25n to=125n
+let vdda_ma = vdda_a*1e3
+let vddd_ma = vddd_a*1e3
+let vrefp_ua = vrefp_a*1e6
+let vrefn_ua = vrefn_a*1e6
+let ibias_ua = ibias_a*1e6
+print vdda_ma vddd_ma vrefp_ua vrefn_ua ibias_ua
 rusage totcputime
 .endc
 .end

@@ -1300,6 +1300,20 @@ moves the code by one LSB at most (2960 checks of ``make test``, and ``logic``),
 synthesised area fell from 3854 to 3117 um2. Two bubbles can still move the code by up to
 16 LSB, as they could before.
 
+A bubble at the ends of the window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``logic`` bench checked single bubbles only one LSB inside the window. Extended to every
+input from -14 to 78 LSB in steps of 0.2 LSB, it failed 20 checks: a bubble on fine 1 or 2
+just above -14 LSB read code 17, and a bubble on fine 14 or 15 just below 78 LSB read code
+46. The outer windows of the encoder ended exactly at -14 and 78 LSB, so a fine position
+moved one LSB outward by the bubble wrapped to the other end of its window. The outer
+windows are now [-15, 17) and [47, 79). They still hold a coarse error of 5 LSB on their
+inner side (the coarse threshold at 12 LSB plus 5 stays below 17, and 52 minus 5 stays
+above 47), and the fine code is valid far beyond both ends. The bench then reads no
+failure in 130,272 checks, and ``make test`` passes its 2960 bubble checks with the new
+window edges. Without a bubble the encoder now decodes from -15 to 79 LSB.
+
 The flow's report gives setup only
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1388,6 +1402,27 @@ Folding plot over its size
 
 The 16 antialiased curves of the folding plot made a 202 KB picture. The generator saves
 every plot through a 64-colour palette, which brings it to 46 KB.
+
+Latches left metastable by the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With CLK held low, both inputs of every NAND SR latch are inactive and its two halves are
+alike, so the operating point of the ``input`` bench put 18 of the 19 latch outputs at their
+metastable point (0.585 V at tt). VDDD then read 528 uA, more than the 444 uA it draws while
+converting, against 0.09 uA with the latches settled. A ``.nodeset`` on the outputs did not
+help, because the gmin stepping that the operating point needed drops it. The bench now
+pulls every latch output low with a 50 uA, 0.5 ns current pulse in a 10 ns transient with
+the clock held low, checks that every output ends within 10 % of a rail, and reads the
+static currents at the end.
+
+Failed operating points in the input bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When Newton, gmin and source stepping all fail, ngspice 45 takes the end of a 10 us
+transient as the operating point and says so only in a note. The ``input`` bench turns this
+fallback off (``optran 1 1 1 0 0 0``), drops every plot before each analysis, and exits
+with status 1 when an analysis leaves no vectors. A unit test on a network whose node
+equation has no real solution covers it (``tests/test_input_bench.py``).
 
 CPU time of the sign-off
 ------------------------

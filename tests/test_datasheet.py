@@ -230,3 +230,161 @@ def test_spectrum_plot(tmp_path, monkeypatch):
     datasheet.plot_spectrum(datasheet.pyplot(), frequencies, levels, "spectrum.png")
     assert (tmp_path / "spectrum.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert (tmp_path / "spectrum.png").stat().st_size < 150_000
+
+
+SNDR_ROWS = [
+    {"name": "sndr_5mhz", "figure": "model.sndr_5mhz_db", "min": 35, "unit": "dB", "about": "SNDR at 5 MHz"},
+    {"name": "sndr_5mhz_mismatch", "figure": "model.sndr_5mhz_db", "min": 35, "unit": "dB", "samples": 5,
+     "about": "SNDR at 5 MHz with mismatch"},
+]
+
+
+def input_folder(folder, logs):
+    """A run folder of the input bench holding the given log at each named corner."""
+    for corner, log in logs.items():
+        (folder / "spec" / "input" / corner).mkdir(parents=True)
+        (folder / "spec" / "input" / corner / "run.log").write_text((CASES / log).read_text())
+    return datasheet.Source(folder, "make input", "abc123")
+
+
+def test_input_of_a_known_run(tmp_path):
+    print("input capacitance of a known log at tt, slow not run")
+    results = datasheet.read_input(input_folder(tmp_path, {"tt": "datasheet_input_run.log"}))
+    assert results["slow"] is None
+    found = results["tt"]
+    assert found["cin_0v80_10mhz_pf"] == 22.5
+    assert found["cin_1v30_100mhz_pf"] == 23.75
+    assert found["input_pole_mhz"] == pytest.approx(132.629)
+    assert found["vrefn_ua"] == -120.25
+
+
+def test_bad_input_runs_fail(tmp_path):
+    with pytest.raises(BadInput, match="1/\\(2 pi 50 ohm C\\)"):
+        datasheet.read_input(input_folder(tmp_path / "pole", {"tt": "datasheet_input_wrong_pole.log"}))
+    with pytest.raises(BadInput, match="truncated"):
+        datasheet.read_input(input_folder(tmp_path / "short", {"slow": "datasheet_input_truncated.log"}))
+    source = input_folder(tmp_path / "fallback", {"tt": "datasheet_input_run.log"})
+    log = source.run("input", "tt") / "run.log"
+    log.write_text("Note: Transient op started\nNote: Transient op finished successfully\n" + log.read_text())
+    with pytest.raises(BadInput, match="transient fallback"):
+        datasheet.read_input(source)
+    source = input_folder(tmp_path / "largest", {"fast": "datasheet_input_run.log"})
+    log = source.run("input", "fast") / "run.log"
+    log.write_text(log.read_text().replace("cin_1v30_10mhz_pf = 24", "cin_1v30_10mhz_pf = 48"))
+    with pytest.raises(BadInput, match="not the largest"):
+        datasheet.read_input(source)
+    log.write_text(log.read_text().replace("cin_1v30_10mhz_pf = 48\n", ""))
+    with pytest.raises(BadInput, match="cin_1v30_10mhz_pf"):
+        datasheet.read_input(source)
+
+
+def test_input_table():
+    source = datasheet.Source("build/input/run", "make input", "abc123")
+    found = datasheet.read_figures(CASES / "datasheet_input_run.log", datasheet.INPUT_FIGURES)
+    text = datasheet.input_table({"tt": found, "slow": None}, source)
+    lines = [line.strip() for line in text.splitlines()]
+    start = lines.index("* - tt")
+    assert lines[start:start + 4] == ["* - tt", "- 0.80", "- 22.50", "- 22.75"]
+    assert lines[start + 8:start + 12] == ["* - tt", "- 1.30", "- 24.00", "- 23.75"]
+    pole = lines.index("- 24.00", start + 12)
+    assert lines[pole - 1:pole + 3] == ["* - tt", "- 24.00", "- 132.6", "- 1.200"]
+    assert text.count(datasheet.NOT_RUN) == 3 * 2 + 3
+    assert "``make input`` (commit abc123), whole converter, extracted core, other blocks schematic" in text
+
+
+def test_supply_table():
+    print("static currents at tt, converting currents of a known power log")
+    found = datasheet.read_figures(CASES / "datasheet_input_run.log", datasheet.INPUT_FIGURES)
+    power = datasheet.read_figures(CASES / "datasheet_power_run.log", datasheet.POWER_FIGURES)
+    text = datasheet.supply_table({"tt": found, "slow": None}, datasheet.Source("build/input/run", "make input", "abc123"),
+                                  power, datasheet.Source("build/signoff/trafold", "signoff run", "def456"))
+    lines = [line.strip() for line in text.splitlines()]
+
+    def row(name):
+        start = lines.index(f"* - {name}")
+        return lines[start + 1:start + 4]
+
+    assert row("VDDA current") == ["- 4.500 mA", f"- {datasheet.NOT_RUN}", "- 4.515 mA"]
+    assert row("VDDD current") == ["- 250.000 uA", f"- {datasheet.NOT_RUN}", "- 819.3 uA"]
+    assert row("VREFP current") == ["- 120.5 uA", f"- {datasheet.NOT_RUN}", "- 120.5 uA"]
+    assert row("VREFN current") == ["- -120.2 uA", f"- {datasheet.NOT_RUN}", "- -120.2 uA"]
+    assert row("IBIAS current") == ["-", "-", "- -20.0 uA"]
+    assert row("IBIAS voltage") == ["- 2.250 V", f"- {datasheet.NOT_RUN}", "-"]
+    assert "total power 15.88 mW" in text
+    assert "``signoff run`` (commit def456)" in text
+
+
+def test_power_log(tmp_path):
+    folder = tmp_path / "spec" / "power" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text((CASES / "datasheet_power_run.log").read_text())
+    found = datasheet.read_power(datasheet.Source(tmp_path))
+    assert found["total_mw"] == pytest.approx(15.8832)
+    assert found["ibias_ua"] == -20
+    (folder / "run.log").write_text("Error: no such vector vrefp_a\n" + (CASES / "datasheet_power_run.log").read_text())
+    with pytest.raises(BadInput, match="ngspice reported"):
+        datasheet.read_power(datasheet.Source(tmp_path))
+    (folder / "run.log").write_text("total_mw = 1.588320e+01\n")
+    with pytest.raises(BadInput, match="vdda_ma"):
+        datasheet.read_power(datasheet.Source(tmp_path))
+    with pytest.raises(BadInput, match="no such file"):
+        datasheet.read_power(datasheet.Source(tmp_path / "absent"))
+
+
+def test_worst_in_either_order():
+    low = {"name": "sndr", "min": 35}
+    assert datasheet.worst(low, [36.0, 34.5, 35.2]) == 34.5
+    assert datasheet.worst(low, [35.2, 34.5, 36.0]) == 34.5
+    high = {"name": "sigma", "max": 0.2}
+    assert datasheet.worst(high, [0.1, 0.3, 0.25]) == 0.3
+    assert datasheet.worst(high, [0.25, 0.3, 0.1]) == 0.3
+    both = {"name": "offset", "min": -1, "max": 1}
+    assert datasheet.worst(both, [0.5, -0.8]) == -0.8
+    assert datasheet.worst(both, [-0.8, 0.5]) == -0.8
+
+
+def test_sndr_table_of_a_known_run():
+    print("SNDR without mismatch at four corners, with mismatch over five samples")
+    values = datasheet.read_values(CASES / "datasheet_sndr_values.csv")
+    text = datasheet.sndr_table(SNDR_ROWS, values, [datasheet.Source("build/signoff/trafold", "signoff run", "abc123")])
+    lines = [line.strip() for line in text.splitlines()]
+    start = lines.index("* - Without mismatch (``sndr_5mhz``)")
+    assert lines[start + 1:start + 6] == ["- at least 35 dB", "- 36.4", "- 36.1", "- 36.2", "- 36.5"]
+    start = lines.index("* - With mismatch, worst of 5 samples (``sndr_5mhz_mismatch``)")
+    assert lines[start + 1:start + 3] == ["- at least 35 dB", "- 34.6 (samples 34.6 to 36.0 dB, 1 outside)"]
+    assert lines[start + 3:] == ["-"] * 3
+    assert "- ``signoff run`` (commit abc123)" in lines
+
+
+def test_sndr_table_without_the_mismatch_row_fails():
+    source = [datasheet.Source("build/signoff/trafold", "signoff run", "abc123")]
+    values = datasheet.read_values(CASES / "datasheet_sndr_values_no_mismatch.csv")
+    with pytest.raises(BadInput, match="lack the row sndr_5mhz_mismatch"):
+        datasheet.sndr_table(SNDR_ROWS, values, source)
+    values = datasheet.read_values(CASES / "datasheet_sndr_values.csv")
+    with pytest.raises(BadInput, match="4 values, not its 5 samples"):
+        datasheet.sndr_table(SNDR_ROWS, {**values, ("sndr_5mhz_mismatch", "tt"): values[("sndr_5mhz_mismatch", "tt")][:4]},
+                             source)
+    del values[("sndr_5mhz", "slow")]
+    with pytest.raises(BadInput, match="lack the row sndr_5mhz at slow"):
+        datasheet.sndr_table(SNDR_ROWS, values, source)
+    with pytest.raises(BadInput, match="row sndr_5mhz_mismatch is not in the configuration"):
+        datasheet.sndr_table(SNDR_ROWS[:1], values, source)
+
+
+def test_generator_fails_on_a_run_without_the_mismatch_row(tmp_path, capsys, monkeypatch):
+    print("whole generator on a run whose values lack sndr_5mhz_mismatch")
+    monkeypatch.setattr(datasheet, "pyplot", lambda: None)
+    monkeypatch.setattr(datasheet, "spec_rows", lambda: SNDR_ROWS)
+    rows = run_folder(tmp_path / "rows", (CASES / "datasheet_sndr_values_no_mismatch.csv").read_text(),
+                      (CASES / "datasheet_sndr_table.md").read_text())
+    input_folder(tmp_path / "input", {corner: "datasheet_input_run.log" for corner in datasheet.CORNERS})
+    status = datasheet.main(["--rows", str(rows), "--input", str(tmp_path / "input"), "--power", str(tmp_path / "absent"),
+                             "--doc", str(tmp_path / "doc"), "--window", str(tmp_path / "absent"),
+                             "--linearity", str(tmp_path / "absent"), "--settling", str(tmp_path / "absent"),
+                             "--model", str(tmp_path / "absent")])
+    error = capsys.readouterr().err
+    assert status == 1
+    assert "SNDR table: the values of" in error and "lack the row sndr_5mhz_mismatch" in error
+    assert not (tmp_path / "doc" / "datasheet_sndr.rst").exists()
+    assert (tmp_path / "doc" / "datasheet_input.rst").read_text().count("- 132.6") == 4
