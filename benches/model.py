@@ -4,16 +4,23 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy
+from scipy.optimize import least_squares
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.mismatch import CYCLES as SAMPLE_SEARCH_CYCLES  # noqa: E402
+from benches.mismatch import SEARCH_RANGE as SAMPLE_SEARCH_RANGE  # noqa: E402
+from benches.mismatch import SEARCH_SOLVER, SEARCH_STEP, drawn_header, netlist_with_one_class  # noqa: E402
 from benches.wiring import DONE, front_end, frozen_words, header_lines, offset_search_deck, run  # noqa: E402
 from measure import LSB  # noqa: E402
-from measure.linearity import FOLDS, figures, ideal, transitions  # noqa: E402
+from measure.linearity import FOLDS, figures, ideal, rms_error, transitions  # noqa: E402
 from measure.spectrum import coherent_bin, read_codes, sndr_db, spectrum_dbfs  # noqa: E402
 from measure.table import BadInput, read_table  # noqa: E402
 
@@ -29,8 +36,12 @@ SWEEP_START, SWEEP_STOP, SWEEP_STEP = 0.80 - 13.5 * LSB, 0.80 + 77.5 * LSB, 0.02
 # far off, so the phase over the angular frequency is the sum of their time constants.
 DELAY_FREQUENCY = 10e6
 RESULTS = "converter_results.txt"
+# A nominal run searches one fine and one coarse comparator over a wide range, so that a
+# systematic latch offset (the planted latch fault) still lands inside it. A mismatch sample
+# searches all 19 over the mismatch bench's range.
 SEARCH_RANGE = 0.256
 SEARCH_CYCLES = 13
+COARSE_TAPS = [12, 32, 52]
 SEED = 1
 MODEL_SOURCES = [ROOT / "model" / "trafold_model.sv", ROOT / "model" / "trafold_model_tb.sv",
                  ROOT / "model" / "trafold_sample_clock.sv", ROOT / "rtl" / "trafold_encoder.sv"]
@@ -58,14 +69,15 @@ def cell_device(cell, name):
     raise BadInput(f"{path}: no device {name} with w and l")
 
 
-def sweep_deck(words):
+def sweep_deck(words, header=None):
     """Ladder, level shifters, bias and core alone, for the DC sweep.
 
     The comparators are left out. Their inputs are gates, so they draw no DC current, and the
     sweep is the same to 1 nV without them in a sixth of the time."""
     load_w, load_l = cell_device("trafold_core", "xload0")
     segment_w, segment_l = cell_device("trafold_core", "xring0")
-    lines = ["* Trafold model parameters, front end at DC", *header_lines(), *front_end(words),
+    header = header_lines() if header is None else header
+    lines = ["* Trafold model parameters, front end at DC", *header, *front_end(words),
              "vinput vin_src 0 dc 1.05", "rinput vin_src VIN 50"]
 
     # one load and one ring segment alone, 100 mV across each near the ring common mode
@@ -83,13 +95,13 @@ def sweep_deck(words):
     return "\n".join(lines)
 
 
-def converter_deck(words):
+def converter_deck(words, header=None):
     """Whole analog converter with the clock held low, for the AC runs and the noise.
 
     The comparators stay on the ring and the coarse inputs, so that the AC runs see their load.
     The results go to their own file, because ngspice's notes on stderr can land in the middle
     of a line of the log."""
-    base = header_lines()
+    base = header_lines() if header is None else header
     lines = ["* Trafold model parameters, converter at AC and noise", *base[:3], ".option reltol=1e-5 klu",
              f'.include "{ROOT}/cells/trafold_analog.spice"',
              f".param trim_offset_word={words[0]}", f".param trim_gain_word={words[1]}",
@@ -168,109 +180,68 @@ def ring_weights(ratio):
     The half circuit is 16 nodes with one segment between neighbours, closing from node 15
     onto the inverted node 0, and a load on every fourth node. ratio is segment over load."""
     size = 16
-    conductance = [[0.0] * size for _ in range(size)]
+    conductance = numpy.zeros((size, size))
     for n in range(size):
         following = (n + 1) % size
         sign = -1.0 if n == size - 1 else 1.0
-        conductance[n][n] += 1 / ratio
-        conductance[following][following] += 1 / ratio
-        conductance[n][following] -= sign / ratio
-        conductance[following][n] -= sign / ratio
+        conductance[n, n] += 1 / ratio
+        conductance[following, following] += 1 / ratio
+        conductance[n, following] -= sign / ratio
+        conductance[following, n] -= sign / ratio
+    currents = numpy.zeros((size, 4))
     for j in range(4):
-        conductance[4 * j][4 * j] += 1.0
-    weights = [[0.0] * 4 for _ in range(size)]
-    for j in range(4):
-        current = [0.0] * size
-        current[4 * j] = 1.0
-        voltages = solve(conductance, current)
-        for n in range(size):
-            weights[n][j] = voltages[n]
-    return weights
+        conductance[4 * j, 4 * j] += 1.0
+        currents[4 * j, j] = 1.0
+    return numpy.linalg.solve(conductance, currents)
 
 
-def solve(matrix, vector):
-    """Gaussian elimination with partial pivoting."""
-    size = len(vector)
-    rows = [list(matrix[i]) + [vector[i]] for i in range(size)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda r: abs(rows[r][column]))
-        if abs(rows[pivot][column]) < 1e-300:
-            raise BadInput("singular system in the parameter fit")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for r in range(size):
-            if r != column:
-                factor = rows[r][column] / rows[column][column]
-                if factor:
-                    rows[r] = [a - factor * b for a, b in zip(rows[r], rows[column])]
-    return [rows[i][size] / rows[i][i] for i in range(size)]
-
-
-def fit_folder(inputs, target, pairs, levels, iterations=200):
+def fit_folder(inputs, target, pairs, levels):
     """Fit gain, width and each pair's offset of gain * sum(sign * tanh((v - tap - offset) / width)).
 
-    Levenberg-Marquardt. A pair whose tap lies outside the sweep is held at its tap by a
-    strong pull of its offset towards zero, and every other offset by a weak one."""
-    count = len(pairs)
-    swing = max(abs(value) for value in target)
-    parameters = [swing, 0.08] + [0.0] * count
-    damping = 1e-3
-    pulls = [1e-3 if inputs[0] <= levels[tap] <= inputs[-1] else 1e3 for tap, _ in pairs]
+    A pair whose tap lies outside the sweep is held at its tap by a strong pull of its offset
+    towards zero, and every other offset by a weak one. The pulls enter as extra residuals."""
+    inputs, target = numpy.asarray(inputs, float), numpy.asarray(target, float)
+    taps = numpy.array([levels[tap] for tap, _ in pairs])
+    signs = numpy.array([sign for _, sign in pairs], float)
+    inside = (taps >= inputs[0]) & (taps <= inputs[-1])
+    pulls = numpy.sqrt(numpy.where(inside, 1e-3, 1e3))
+    count, points = len(pairs), len(inputs)
 
-    def residuals(p):
-        gain, width = p[0], p[1]
-        result = []
-        for v, value in zip(inputs, target):
-            total = sum(sign * math.tanh((v - levels[tap] - offset) / width)
-                        for (tap, sign), offset in zip(pairs, p[2:]))
-            result.append(gain * total - value)
-        return result
+    def shape(parameters):
+        width, offsets = parameters[1], parameters[2:]
+        u = (inputs[:, None] - taps - offsets) / width
+        return u, numpy.tanh(u)
 
-    def cost(p):
-        return sum(r * r for r in residuals(p)) + sum(pull * o * o for pull, o in zip(pulls, p[2:]))
+    def residuals(parameters):
+        _, t = shape(parameters)
+        return numpy.concatenate([parameters[0] * (t @ signs) - target, pulls * parameters[2:]])
 
-    current = cost(parameters)
-    for _ in range(iterations):
+    def jacobian(parameters):
         gain, width = parameters[0], parameters[1]
-        size = 2 + count
-        normal = [[0.0] * size for _ in range(size)]
-        gradient = [0.0] * size
-        for v, value, residual in zip(inputs, target, residuals(parameters)):
-            row = [0.0] * size
-            for index, ((tap, sign), offset) in enumerate(zip(pairs, parameters[2:])):
-                u = (v - levels[tap] - offset) / width
-                t = math.tanh(u)
-                slope = 1 - t * t
-                row[0] += sign * t
-                row[1] += -gain * sign * slope * u / width
-                row[2 + index] = -gain * sign * slope / width
-            for a in range(size):
-                gradient[a] += row[a] * residual
-                for b in range(size):
-                    normal[a][b] += row[a] * row[b]
-        for index in range(count):
-            normal[2 + index][2 + index] += pulls[index]
-            gradient[2 + index] += pulls[index] * parameters[2 + index]
-        improved = False
-        for _ in range(10):
-            damped = [[normal[a][b] * (1 + damping if a == b else 1) for b in range(size)] for a in range(size)]
-            change = solve(damped, [-g for g in gradient])
-            trial = [p + c for p, c in zip(parameters, change)]
-            if trial[1] > 0 and (trial_cost := cost(trial)) < current:
-                settled = current - trial_cost < 1e-12 * current
-                parameters, current = trial, trial_cost
-                damping = max(damping / 3, 1e-9)
-                improved = True
-                break
-            damping *= 10
-        if not improved or settled:
-            break
-    rms = math.sqrt(sum(r * r for r in residuals(parameters)) / len(inputs))
-    return parameters, rms
+        u, t = shape(parameters)
+        slope = signs * (1 - t * t)
+        rows = numpy.zeros((points + count, 2 + count))
+        rows[:points, 0] = t @ signs
+        rows[:points, 1] = -gain * (slope * u).sum(axis=1) / width
+        rows[:points, 2:] = -gain * slope / width
+        rows[points:, 2:] = numpy.diag(pulls)
+        return rows
+
+    # Keep the width positive, since a negative width with a negative gain is the same curve.
+    start = numpy.concatenate([[numpy.abs(target).max(), 0.08], numpy.zeros(count)])
+    lower = numpy.full(2 + count, -numpy.inf)
+    lower[1] = 1e-6
+    result = least_squares(residuals, start, jac=jacobian, bounds=(lower, numpy.inf), method="trf",
+                           x_scale="jac", ftol=1e-14, xtol=1e-14, gtol=1e-14, max_nfev=2000)
+    if result.status <= 0 or not numpy.all(numpy.isfinite(result.x)):
+        raise BadInput(f"the folder fit did not converge: {result.message}")
+    rms = math.sqrt(float(numpy.mean(result.fun[:points] ** 2)))
+    return [float(value) for value in result.x], rms
 
 
-def converter_parameters(folder, words):
+def converter_parameters(folder, words, header=None, converter_header=None):
     """Taps, folders, ring weights, delays and noise from the sweep and converter decks."""
-    run(sweep_deck(words), "sweep", folder)
+    run(sweep_deck(words, header), "sweep", folder)
     columns = [f"v({node})" for node in RING] + [f"v({tap_name(tap)})" for tap in TAPS]
     data = read_table(folder / "converter_sweep.txt", columns + ["i(vload_top)", "i(vsegment_top)"], end=STOP)
     inputs = data[next(iter(data))]
@@ -291,12 +262,7 @@ def converter_parameters(folder, words):
 
     # folder signals behind the ring, then the pairs of each folder
     weights = ring_weights(ratio)
-    folder_nodes = [[weights[4 * j][k] for k in range(4)] for j in range(4)]
-    behind = [[0.0] * len(inputs) for _ in range(4)]
-    for i in range(len(inputs)):
-        values = solve(folder_nodes, [signals[4 * j][i] for j in range(4)])
-        for j in range(4):
-            behind[j][i] = values[j]
+    behind = numpy.linalg.solve(weights[0::4], numpy.array([signals[4 * j] for j in range(4)]))
     fits = []
     for j in range(4):
         parameters, rms = fit_folder(inputs, behind[j], folder_taps(j), levels)
@@ -305,7 +271,7 @@ def converter_parameters(folder, words):
         fits.append(parameters)
 
     # delays at 10 MHz and the preamplifier gains
-    run(converter_deck(words), "converter", folder)
+    run(converter_deck(words, converter_header), "converter", folder)
     path = folder / RESULTS
     if not path.is_file():
         raise BadInput(f"{path}: no such file")
@@ -327,21 +293,86 @@ def converter_parameters(folder, words):
     }
 
 
-def latch_offsets(folder, fine_mode, coarse_mode):
-    deck = offset_search_deck("Trafold model parameters, latch offsets", {"fine": fine_mode, "coarse": coarse_mode},
-                              SEARCH_RANGE, SEARCH_CYCLES)
-    log = run(deck, "offsets", folder)
-    offsets = {}
-    for name in ("fine", "coarse"):
-        value = one_printed(log, f"offset_{name}")[0]
-        if abs(value) >= SEARCH_RANGE * 0.99:
-            raise BadInput(f"the {name} comparator's offset {value} lies at the edge of the search range")
-        offsets[name] = value
-    return offsets
+def headers(folder, seed):
+    """Header lines of the sweep and of the converter deck, both None in a nominal run.
+
+    A sample sweeps the core split as drawn, so that every drawn instance has its own draw. Its
+    converter deck runs with every device's mismatch off, because with mismatch it took about
+    3.5 CPU-minutes instead of 50 s, while the delays moved by at most 0.2 % and the noise
+    estimate by 1.5 % (sample 1 at tt)."""
+    if seed is None:
+        return None, None
+    base = header_lines()
+    path = folder / "cells_no_mismatch.spice"
+    path.write_text(netlist_with_one_class(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "none"))
+    return drawn_header(folder), [base[0], f'.include "{path}"', *base[2:]]
 
 
-def write_parameters(path, converter, offsets, corner):
-    lines = [f"# Generated by benches/model.py at corner {corner}: Trafold model parameters",
+def sample_seed():
+    """The mismatch sample that signoff runs, or None for a nominal corner run."""
+    text = os.environ.get("SIGNOFF_SEED", "").strip()
+    if text in ("", "0"):
+        return None
+    if not text.isdigit():
+        raise BadInput(f"SIGNOFF_SEED is {text!r}, not a sample number")
+    return int(text)
+
+
+def searched_offsets(log, names, search_range):
+    """The offset that the search deck printed for each comparator name, checked against its range."""
+    found = {}
+    for line in log.splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) < 3 or not words[0].startswith("offset_") or words[1] != "=":
+            continue
+        name = words[0][len("offset_"):]
+        if name not in names:
+            raise BadInput(f"offset of an unknown comparator: {line.strip()}")
+        if name in found:
+            raise BadInput(f"comparator {name}'s offset is printed twice")
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise BadInput(f"garbled offset line: {line.strip()}") from None
+        if not math.isfinite(value) or abs(value) >= search_range * 0.99:
+            raise BadInput(f"comparator {name}: offset {value} lies at the edge of the search range")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BadInput(f"the offset run gave no offset for comparator {', '.join(missing)}")
+    return found
+
+
+def latch_offsets(folder, converter, seed):
+    """Offsets of the 16 fine and 3 coarse comparators, referred to their inputs.
+
+    A nominal run searches one of each and gives its offset to every copy. A mismatch sample
+    searches all 19, the fine ones named as in the mismatch bench, so that the fine draws can
+    be compared with that bench's sample of the same seed."""
+    if seed is None:
+        modes = {"fine": converter["ring_mode"], "coarse": converter["tap_32"]}
+        search_range, cycles = SEARCH_RANGE, SEARCH_CYCLES
+        title = "Trafold model parameters, latch offsets"
+    else:
+        modes = {str(n): converter["ring_mode"] for n in range(FOLDS)}
+        modes |= {f"coarse{i}": converter["levels"][tap] for i, tap in enumerate(COARSE_TAPS)}
+        search_range, cycles = SAMPLE_SEARCH_RANGE, SAMPLE_SEARCH_CYCLES
+        title = f"Trafold model parameters, latch offsets of mismatch sample {seed}"
+    deck = offset_search_deck(title, modes, search_range, cycles, SEARCH_SOLVER, SEARCH_STEP, early=True)
+    found = searched_offsets(run(deck, "offsets", folder), list(modes), search_range)
+    if seed is None:
+        return {"fine": [found["fine"]] * FOLDS, "coarse": [found["coarse"]] * len(COARSE_TAPS)}
+    return {"fine": [found[str(n)] for n in range(FOLDS)],
+            "coarse": [found[f"coarse{i}"] for i in range(len(COARSE_TAPS))]}
+
+
+def parameter_lines(converter, offsets, corner, seed):
+    """The model's parameter file as lines."""
+    if len(offsets["fine"]) != FOLDS or len(offsets["coarse"]) != len(COARSE_TAPS):
+        raise BadInput(f"{len(offsets['fine'])} fine and {len(offsets['coarse'])} coarse offsets, "
+                       f"not {FOLDS} and {len(COARSE_TAPS)}")
+    draw = "nominal, no mismatch" if seed is None else f"mismatch sample {seed}"
+    lines = [f"# Generated by benches/model.py at corner {corner} ({draw}): Trafold model parameters",
              "# Every value but the seed comes from this run's block simulations. The noise is an estimate",
              "# from .noise with the clock held low, because ngspice has no periodic noise analysis.",
              "# name index value"]
@@ -363,14 +394,19 @@ def write_parameters(path, converter, offsets, corner):
     for m, delay in enumerate(converter["delays"]):
         lines.append(f"lag_time {m} {delay:.6e}")
     lines.append(f"coarse_delay 0 {converter['coarse_delay']:.6e}")
-    for n in range(FOLDS):
-        lines.append(f"latch_offset_fine {n} {offsets['fine']:.9f}")
-    for i in range(3):
-        lines.append(f"latch_offset_coarse {i} {offsets['coarse']:.9f}")
+    for n, value in enumerate(offsets["fine"]):
+        lines.append(f"latch_offset_fine {n} {value:.9f}")
+    for i, value in enumerate(offsets["coarse"]):
+        lines.append(f"latch_offset_coarse {i} {value:.9f}")
     lines.append(f"noise_fine 0 {converter['noise_fine']:.6e}")
     lines.append(f"noise_coarse 0 {converter['noise_coarse']:.6e}")
     lines.append(f"seed 0 {SEED}")
-    path.write_text("\n".join(lines) + "\n")
+    return lines
+
+
+def sample_levels(transistor, slopes, fine_offsets):
+    """Transition levels of a sample with each fine comparator's offset over its signal's slope."""
+    return {k: level + fine_offsets[k % FOLDS] / slopes[k] for k, level in transistor.items()}
 
 
 def runtime_sources(classes):
@@ -461,14 +497,23 @@ def sine_sndr(binary, folder, frequency_name, frequency):
     return sndr_db(codes, cycles), codes, cycles
 
 
+def cpu_seconds():
+    """CPU time of this bench and every process it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     try:
+        seed = sample_seed()
+        print(f"model: {'nominal run' if seed is None else f'mismatch sample {seed}'} at corner {corner}", flush=True)
         words = frozen_words()
-        converter = converter_parameters(folder, words)
-        offsets = latch_offsets(folder, converter["ring_mode"], converter["tap_32"])
-        write_parameters(folder / "parameters.txt", converter, offsets, corner)
+
+        converter = converter_parameters(folder, words, *headers(folder, seed))
+        offsets = latch_offsets(folder, converter, seed)
+        (folder / "parameters.txt").write_text("\n".join(parameter_lines(converter, offsets, corner, seed)) + "\n")
         binary = build_model(folder)
         sndr_5, codes_5, bin_5 = sine_sndr(binary, folder, "5mhz", 5e6)
         sndr_20, _, _ = sine_sndr(binary, folder, "20mhz", 20e6)
@@ -488,7 +533,12 @@ def main():
     print(f"model: ring segment over load {converter['ratio']:.4f}")
     print(f"model: fine path delay at ring nodes 4j to 4j + 3: {' '.join(f'{d * 1e9:.3f}' for d in converter['delays'])} ns")
     print(f"model: preamplifier gain {converter['fine_gain']:.3f} fine, {converter['coarse_gain']:.3f} coarse")
-    print(f"model: latch offsets {offsets['fine'] * 1e6:.1f} uV fine, {offsets['coarse'] * 1e6:.1f} uV coarse (no mismatch)")
+    if seed is None:
+        print(f"model: latch offsets {offsets['fine'][0] * 1e6:.1f} uV fine, {offsets['coarse'][0] * 1e6:.1f} uV coarse "
+              "(no mismatch)")
+    else:
+        print(f"model: fine comparator offsets {' '.join(f'{value * 1e3:.3f}' for value in offsets['fine'])} mV")
+        print(f"model: coarse comparator offsets {' '.join(f'{value * 1e3:.3f}' for value in offsets['coarse'])} mV")
     print(f"model: signal bin {bin_5}")
     print(f"sndr_5mhz_db = {sndr_5:.4f}")
     print(f"sndr_20mhz_db = {sndr_20:.4f}")
@@ -515,6 +565,17 @@ def main():
     print(f"model_inl_lsb = {figures(model)['inl_max_lsb']:.4f}")
     print(f"model_dnl_lsb = {figures(model)['dnl_max_lsb']:.4f}")
     print(f"transistor_inl_lsb = {figures(transistor)['inl_max_lsb']:.4f}")
+
+    # the sample's own transitions, folder crossings plus comparator offsets, as the mismatch bench takes them
+    if seed is not None:
+        levels = sample_levels(transistor, converter["slopes"], offsets["fine"])
+        print(f"sample_model_difference_lsb = {max(abs(model[k] - levels[k]) / LSB for k in range(1, 64)):.4f}")
+        fine_rms = math.sqrt(sum(value * value for value in offsets["fine"]) / FOLDS)
+        print(f"transition_error_rms_lsb = {rms_error(levels):.6g}")
+        print(f"folder_error_rms_lsb = {rms_error(transistor):.6g}")
+        print(f"comparator_offset_rms_mv = {fine_rms * 1e3:.6g}")
+        print(f"coarse_offset_max_mv = {max(abs(value) for value in offsets['coarse']) * 1e3:.6g}")
+    print(f"model: {cpu_seconds():.1f} CPU-seconds in this run")
     return 0
 
 

@@ -1379,6 +1379,45 @@ open. At 5 MHz most of the loss from the ideal 37.7 dB comes from the unequal la
 folder and interpolated positions: with equal lags of 4 ns the slow_cold parameters give
 37.4 dB.
 
+SNDR without the mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model gave every fine comparator the nominal offset and fitted the pair offsets from the
+nominal sweep, so ``sndr_5mhz`` (36.1 to 36.5 dB) left out the largest error term (design
+review, finding 17). As a sample of the row ``sndr_5mhz_mismatch``, the model bench now
+sweeps the front end with the core split as drawn, fits each pair offset from that sweep,
+and searches all 16 fine and 3 coarse comparators in one deck with the mismatch bench's
+range, halvings and solver. The fine comparators come first under that bench's names, so
+they get the same draws: at sample 3 both decks give the same 16 offsets to the last digit.
+A nominal run keeps one search of each kind over 256 mV, wide enough for the planted latch
+fault.
+
+Samples 1 to 5 read 35.43, 35.42, 34.71, 34.99 and 35.35 dB with 0.161, 0.184, 0.211, 0.188
+and 0.178 LSB RMS transition error (``signoff sim`` of the model bench with the row and
+``--samples 5 -j 2``, working tree at 4f070c3 plus the model's changes, extracted core,
+other blocks schematic), so the row is missed in samples 3 and 4 and stands in
+``signoff/pending``. The SNDR does not follow the RMS error in order, because offset and
+gain errors cost no SNDR. The model puts every transition of a sample within 0.027 to 0.049
+LSB of the transistor crossings with the comparator offsets added.
+
+With mismatch in the whole converter, the operating points of the sample's AC and noise
+deck needed gmin stepping, and that deck took about 3.5 of sample 1's 5.4 CPU-minutes. Its
+delays moved by at most 0.2 % and its noise estimate by 1.5 % against the nominal run, so
+the deck now runs with every device's mismatch off, in about 47 CPU-seconds. Sample 1's
+SNDR moved by 0.003 dB (35.4295 against 35.4261 dB). A sample costs 98 to 117 CPU-seconds.
+
+Offset search of the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's comparator search now uses the mismatch bench's trapezoidal rule at 200 ps and
+stops at the last window. At tt the old settings (gear, 100 ps) found -41 uV, the new ones
+-50 uV, and a converged search (gear, 50 ps, reltol=1e-5) -9 uV. The search node is
+integrated only to reltol, and at 1e-4 its 16 mV step came out 40 uV long, which changed the
+last decision. That is 0.002 LSB at the input, and the SNDR at tt read 36.3710, 36.3698 and
+36.3649 dB. The folder fit and the ring solves now use scipy's ``least_squares`` and numpy's
+``linalg.solve``. With the same search settings they give parameters within 0.22 uV of the
+hand-written fit and the same SNDR and INL difference to four decimals.
+
 Datasheet and window
 --------------------
 

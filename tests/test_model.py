@@ -8,8 +8,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.model import (DELAY_FREQUENCY, converter_deck, fit_folder, folder_taps, model_transitions,  # noqa: E402
-                           one_printed, phase_delay, ring_weights, runtime_sources, sweep_deck)
+import benches.model as model  # noqa: E402
+from benches.model import (DELAY_FREQUENCY, TAPS, converter_deck, fit_folder, folder_taps, headers,  # noqa: E402
+                           latch_offsets, model_transitions, one_printed, parameter_lines, phase_delay, ring_weights, runtime_sources,
+                           sample_levels, sample_seed, searched_offsets, sweep_deck)
 from measure import LSB  # noqa: E402
 from measure.table import BadInput  # noqa: E402
 
@@ -169,3 +171,170 @@ def test_runtime_sources():
     assert runtime_sources(classes) == ["verilated", "verilated_timing", "verilated_threads"]
     with pytest.raises(BadInput):
         runtime_sources("VM_GLOBAL_FAST += \\\n\nVM_GLOBAL_SLOW += \\\n\n")
+
+
+# 16 fine and 3 coarse offsets, all different, in mV
+FINE = [0.5 * n - 3.1 for n in range(16)]
+COARSE = [-2.25, 0.75, 1.5]
+
+
+def offsets_log(fine, coarse, names=None):
+    names = names or [str(n) for n in range(16)] + [f"coarse{i}" for i in range(3)]
+    values = [value * 1e-3 for value in [*fine, *coarse]]
+    return "".join(f"offset_{name}         =  {value:.6e}\n" for name, value in zip(names, values))
+
+
+def converter_stub():
+    levels = {tap: 0.80 + tap * LSB for tap in range(-40, 101, 4)}
+    return {"levels": levels, "fits": [[0.3 + j, 0.07, *[1e-4 * i for i in range(9)]] for j in range(4)],
+            "weights": ring_weights(1.36), "delays": [3e-9, 3.5e-9, 4e-9, 3.5e-9], "coarse_delay": 2.5e-9,
+            "noise_fine": 1e-4, "noise_coarse": 2e-4, "ring_mode": 0.95, "tap_32": levels[32]}
+
+
+def parameter_values(lines, name):
+    rows = [line.split() for line in lines if line.split()[:1] == [name]]
+    return {int(index): float(value) for _, index, value in rows}
+
+
+def test_sample_offsets_reach_every_comparator(signoff_files, monkeypatch):
+    print("a sample searches 19 comparators, coarse ones at their own taps, and each offset lands on its own line")
+    decks = []
+
+    def fake_run(deck, name, folder):
+        decks.append(deck)
+        return offsets_log(FINE, COARSE)
+
+    monkeypatch.setattr(model, "run", fake_run)
+    converter = converter_stub()
+    offsets = latch_offsets(Path("."), converter, 3)
+    deck = decks[0]
+    assert deck.count("trafold_comparator") == 19
+    assert ".option method=trap reltol=1e-4" in deck and "tran 200p " in deck
+    assert "bplus_coarse0 drivep_coarse0 0 v=0.8938+" in deck and "bplus_coarse2 drivep_coarse2 0 v=1.2063+" in deck
+    assert "bplus_15 drivep_15 0 v=0.9500+" in deck
+
+    lines = parameter_lines(converter, offsets, "tt", 3)
+    assert parameter_values(lines, "latch_offset_fine") == {n: pytest.approx(FINE[n] * 1e-3, abs=1e-12) for n in range(16)}
+    assert parameter_values(lines, "latch_offset_coarse") == {i: pytest.approx(COARSE[i] * 1e-3, abs=1e-12)
+                                                               for i in range(3)}
+    assert "mismatch sample 3" in lines[0]
+
+
+def test_sample_offsets_in_the_other_order(signoff_files, monkeypatch):
+    print("the same offsets reversed are written reversed, so no index is taken from a sort")
+    monkeypatch.setattr(model, "run", lambda deck, name, folder: offsets_log(FINE[::-1], COARSE[::-1]))
+    lines = parameter_lines(converter_stub(), latch_offsets(Path("."), converter_stub(), 1), "tt", 1)
+    assert parameter_values(lines, "latch_offset_fine")[0] == pytest.approx(FINE[15] * 1e-3, abs=1e-12)
+    assert parameter_values(lines, "latch_offset_coarse")[0] == pytest.approx(COARSE[2] * 1e-3, abs=1e-12)
+
+
+def test_nominal_offsets_are_shared(signoff_files, monkeypatch):
+    print("a nominal run searches one fine and one coarse comparator over 256 mV and gives each copy its offset")
+    decks = []
+
+    def fake_run(deck, name, folder):
+        decks.append(deck)
+        return "offset_fine = 2.5e-04\noffset_coarse = -1.25e-03\n"
+
+    monkeypatch.setattr(model, "run", fake_run)
+    lines = parameter_lines(converter_stub(), latch_offsets(Path("."), converter_stub(), None), "tt", None)
+    assert decks[0].count("trafold_comparator") == 2
+    assert "i=128000000.0*pow(2" in decks[0]
+    assert set(parameter_values(lines, "latch_offset_fine").values()) == {2.5e-4}
+    assert set(parameter_values(lines, "latch_offset_coarse").values()) == {-1.25e-3}
+    assert len(parameter_values(lines, "latch_offset_fine")) == 16
+    assert len(lines) == 4 + len(TAPS) * 2 + 4 + 4 + 64 + 4 + 1 + 16 + 3 + 3
+
+
+def test_wrong_offset_count_fails():
+    print("15 fine offsets or 4 coarse ones give no parameter file")
+    with pytest.raises(BadInput):
+        parameter_lines(converter_stub(), {"fine": [0.0] * 15, "coarse": [0.0] * 3}, "tt", 1)
+    with pytest.raises(BadInput):
+        parameter_lines(converter_stub(), {"fine": [0.0] * 16, "coarse": [0.0] * 4}, "tt", 1)
+
+
+NAMES = [str(n) for n in range(16)] + [f"coarse{i}" for i in range(3)]
+
+
+def test_searched_offsets_read():
+    print("19 offsets read by name, in volts")
+    found = searched_offsets((CASES / "model_offsets_sample.log").read_text(), NAMES, 8e-3)
+    assert found["0"] == pytest.approx(-3.1e-3) and found["15"] == pytest.approx(4.4e-3)
+    assert found["coarse0"] == pytest.approx(-2.25e-3)
+
+
+@pytest.mark.parametrize("log, problem", [
+    (offsets_log(FINE, COARSE).replace("offset_coarse1", "xoffset_coarse1"), "a missing coarse offset"),
+    (offsets_log(FINE, COARSE).replace("-3.100000e-03", "-3.1e-0x3"), "a garbled value"),
+    (offsets_log(FINE, COARSE).replace("-3.100000e-03", "nan"), "a value that is not a number"),
+    (offsets_log(FINE, COARSE).replace("-3.100000e-03", "-7.950000e-03"), "a value at the range's edge"),
+    (offsets_log(FINE, COARSE) + "offset_7 = 1e-3\n", "a comparator printed twice"),
+    (offsets_log(FINE, COARSE) + "offset_fine = 1e-3\n", "an unknown comparator"),
+    ("", "an empty log"),
+])
+def test_bad_offset_logs_fail(log, problem):
+    print(f"an offset log with {problem} fails")
+    with pytest.raises(BadInput):
+        searched_offsets(log, NAMES, 8e-3)
+
+
+def test_truncated_offset_log_fails():
+    print("the offset log cut after comparator 9 fails")
+    text = (CASES / "model_offsets_truncated.log").read_text()
+    with pytest.raises(BadInput):
+        searched_offsets(text, NAMES, 8e-3)
+
+
+def test_sample_seed(monkeypatch):
+    print("no seed or seed 0 is a nominal run, 1 and up a sample, anything else fails")
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    assert sample_seed() is None
+    for text, expected in (("0", None), ("", None), ("4", 4), ("12", 12)):
+        monkeypatch.setenv("SIGNOFF_SEED", text)
+        assert sample_seed() == expected
+    for text in ("-1", "two", "1.5"):
+        monkeypatch.setenv("SIGNOFF_SEED", text)
+        with pytest.raises(BadInput):
+            sample_seed()
+
+
+def test_sample_levels():
+    print("an offset moves a rising transition up and a falling one down, by offset over slope")
+    transistor = {1: 0.80 + LSB, 17: 0.80 + 17 * LSB, 33: 0.80 + 33 * LSB}
+    slopes = {1: 2.0, 17: -2.0, 33: 4.0}
+    offsets = [0.0] * 16
+    offsets[1] = 2e-3
+    levels = sample_levels(transistor, slopes, offsets)
+    assert levels[1] - transistor[1] == pytest.approx(1e-3, abs=1e-15)
+    assert levels[17] - transistor[17] == pytest.approx(-1e-3, abs=1e-15)
+    assert levels[33] - transistor[33] == pytest.approx(0.5e-3, abs=1e-15)
+
+
+CELLS = """* cells
+.subckt trafold_core VIN T0 VBP VBPC VBCAS VBN R0 R1 VDDA VSS
+xin R0 VIN CS VDDA sg13_hv_pmos w=320u l=0.4u ng=16
+xtap R1 T0 CS VDDA sg13_hv_pmos w=320u l=0.4u ng=16
+xload0 R0 VSS VSS rppd w=6u l=115u b=0
+.ends trafold_core
+.subckt trafold_comparator INP INN CLK Q VBP VBPC VDDA VDDD VSS
+xinput OUT INP TAIL VDDA sg13_hv_pmos w=8u l=1u
+.ends trafold_comparator
+"""
+
+
+def test_sample_headers(tmp_path, monkeypatch):
+    print("a sample sweeps the core split as drawn and runs its converter deck with every device's mismatch off")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    assert headers(tmp_path, None) == (None, None)
+    sweep, converter = headers(tmp_path, 2)
+    assert sweep[1] == f'.include "{tmp_path / "cells_drawn.spice"}"'
+    assert converter[1] == f'.include "{tmp_path / "cells_no_mismatch.spice"}"'
+    drawn = (tmp_path / "cells_drawn.spice").read_text()
+    assert drawn.count("sg13_hv_pmos") == 17 and "xin_7 " in drawn and "xinput OUT INP" in drawn
+    quiet = [line for line in (tmp_path / "cells_no_mismatch.spice").read_text().splitlines() if line.startswith("x")]
+    assert len(quiet) == 4 and all(line.endswith(" mm_ok=0") for line in quiet)
+    assert converter_deck((8, 8), converter).count("cells_no_mismatch.spice") == 1
