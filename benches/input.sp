@@ -177,7 +177,8 @@ let input_pole_mhz = 1e6/(2*pi*50*cin_max_pf)
 echo "cin_max_pf = $&cin_max_pf"
 echo "input_tau_ns = $&input_tau_ns"
 echo "input_pole_mhz = $&input_pole_mhz"
-rusage totcputime
+* Print the elapsed analysis time, since this ngspice prints nothing for totcputime
+rusage time
 echo "trafold bench done"
 .endc
 .end

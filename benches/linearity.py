@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.wiring import DONE, RING, front_end, frozen_words, header_lines, ring_transitions, run, word_alters  # noqa: E402
 from measure import LSB  # noqa: E402
-from measure.linearity import figures, rms_error  # noqa: E402
+from measure.linearity import FOLDS, figures, rms_error, wrong_crossings  # noqa: E402
 from measure.table import BadInput  # noqa: E402
 
 START, STOP, STEP = 0.76, 1.34, 0.002
@@ -36,6 +36,14 @@ def measure_sweep(folder, name):
         print(f"{name}: {problem}")
     levels = {k: level for k, (level, _) in found.items()}
     result = figures(levels)
+
+    # count each wrong-way or repeated crossing in range as a missing code
+    signals = [[a - b for a, b in zip(ring[n], ring[n + 16])] for n in range(FOLDS)]
+    wrong = wrong_crossings(inputs, signals)
+    for n, k, at, kind in wrong:
+        print(f"{name}: signal {n} crossing at {at:.5f} V ({kind}, near transition {k}) counts as a missing code")
+    print(f"{name}: {len(wrong)} wrong-way or repeated crossings inside the input range")
+    result["missing_codes"] += len(wrong)
     result["transition_error_rms_lsb"] = rms_error(levels)
     result["folding_gain_min"] = min((abs(slope) for _, slope in found.values()), default=math.nan)
     result["folding_gain_mean"] = sum(abs(slope) for _, slope in found.values()) / len(found) if found else math.nan

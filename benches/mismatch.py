@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.wiring import DONE, RING, front_end, header_lines, offset_search_deck, run  # noqa: E402
 from measure import LSB  # noqa: E402
-from measure.linearity import FOLDS, ideal, rms_error, transitions  # noqa: E402
+from measure.linearity import FOLDS, ideal, rms_error, transitions, wrong_crossings  # noqa: E402
 from measure.table import BadInput, read_table  # noqa: E402
 
 # An 8 mV step moves no folder crossing by more than 0.001 LSB against a 4 mV one, and no
@@ -207,6 +207,8 @@ def sample_figures(folder):
     found, problems, inputs, ring = levels_of(folder, "ring.txt")
     for problem in problems:
         print(f"mismatch: {problem}")
+    wrong = wrong_crossings(inputs, [[a - b for a, b in zip(ring[n], ring[n + 16])] for n in range(FOLDS)])
+    print(f"mismatch: {len(wrong)} wrong-way or repeated crossings inside the input range")
     middle = min(range(len(inputs)), key=lambda i: abs(inputs[i] - 1.05))
     common_mode = sum(ring[n][middle] for n in range(32)) / 32
     deck = offset_search_deck("Trafold mismatch sample, comparator offsets", {n: common_mode for n in range(FOLDS)},
@@ -226,6 +228,7 @@ def sample_figures(folder):
     print(f"comparator_offset_rms_mv = {spread * 1e3:.6g}")
     comparator = {k: ideal(k) + offsets[k % FOLDS] / slope for k, (_, slope) in found.items()}
     print(f"share_comparators_lsb = {rms_error(comparator):.6g}")
+    print(f"wrong_crossings = {len(wrong)}")
 
 
 def class_shares(folder):

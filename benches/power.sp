@@ -79,6 +79,7 @@ let vrefp_ua = vrefp_a*1e6
 let vrefn_ua = vrefn_a*1e6
 let ibias_ua = ibias_a*1e6
 print vdda_ma vddd_ma vrefp_ua vrefn_ua ibias_ua
-rusage totcputime
+* Print the elapsed analysis time, since this ngspice prints nothing for totcputime
+rusage time
 .endc
 .end

@@ -70,7 +70,8 @@ set wr_vecnames
 option numdgt=8
 run
 wrdata ramp_codes.txt v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
-rusage totcputime
+* Print the elapsed analysis time, since this ngspice prints nothing for totcputime
+rusage time
 echo "trafold bench done"
 .endc
 .end

@@ -732,6 +732,44 @@ over the core alone most likely comes from the taps, which the pairs' gate charg
 up to 0.3 LSB (``ladder_dc``) and which recover through the ladder and its 18 pF tap
 capacitors; this has not been checked by a separate run. The row stays open.
 
+Settled level of the settling bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling bench judged each folding signal against the mean of the last 10 ns of its
+50 ns window (design review, finding 18). It now takes the settled level from its own
+``.dc`` at the step's end level. The two were expected to agree within 0.05 LSB, and they
+do not. At slow the old final value lies up to 0.188 LSB from the ``.dc`` level after the
+rising step (signal 14) and at most 0.034 LSB after the falling step, and at slow_cold the
+largest gap is 0.179 LSB (``signoff sim signoff/trafold.toml settling --corner slow`` and
+``--corner slow_cold``, working tree at 4f070c3 plus the bench's changes, extracted core,
+other blocks schematic). A time-weighted mean moves the old value by under 0.0003 LSB.
+
+A copy of the deck that held each level for 300 ns, once with the clock running and once
+with it held low, gives the same late levels within 0.001 LSB, so comparator kickback does
+not move the settled level. Both approach the ``.dc`` level: signal 14 is 0.188 LSB off at
+45 ns, 0.112 at 95 ns, 0.050 at 195 ns and 0.026 at 285 ns after the rising step. The tail
+is a bow-shaped mode of the ladder. The step leaves the middle taps high (T32 +1.78 mV at
+10 ns, +1.42 mV at 45 ns) and the ends less so (T100 +0.44 mV, TM40 +0.25 mV), and the bow
+decays with a time constant of about 130 ns, set by the 18 pF on each tap against the
+string. The trim switch gates move by only 0.2 mV and settle within about 20 ns. How the
+pairs' gate charge reaches the ladder was not worked out. The tail is larger and slower
+than the design review estimated, so it stays listed (``ladder_recovery``).
+
+With the ``.dc`` level, settling reads 15.74 ns at slow and 13.26 ns at slow_cold, against
+15.69 and 13.11 ns by the old rule on the same runs. The worst signal at slow is still
+signal 10 after the falling step.
+
+The bench also prints figures for the next cut, which no row judges. At slow the mean of
+the 32 ring nodes swings 232 mV from its ``.dc`` level after the rising step and 205 mV
+after the falling one. Fitted from half to a tenth of the peak, it recovers with 2.98 and
+3.28 ns. The rising tail is one exponential (fits from 0.7 to 0.3 of the peak down to 0.2
+to 0.05 all give 3.0 to 3.1 ns), and the falling tail is not (3.3 to 4.0 ns). After the
+rising step the common sources slew at about 9 ns/V, and the longest takes 3.58 ns for the
+364 mV of the pairs above the range. After the falling step they follow VIN down, and the
+slowest (``xfold1_t20_cs``, 117 mV, 4.44 ns) measures VIN settling through its input pole
+into a band of 12 mV, not slew. At slow_cold the same figures are 252 and 228 mV, 2.84 and
+2.58 ns, and 3.35 and 4.37 ns.
+
 Larger comparator pair against the mismatch row
 -----------------------------------------------
 
@@ -1379,6 +1417,14 @@ open. At 5 MHz most of the loss from the ideal 37.7 dB comes from the unequal la
 folder and interpolated positions: with equal lags of 4 ns the slow_cold parameters give
 37.4 dB.
 
+The coarse delay copy (2.5 ns) is shorter than the fine lags, so it was suspected too
+(design review, finding 23). With the parameters of the model's tt run (``signoff sim
+signoff/trafold.toml model --corner tt`` at 4f070c3 plus the model's changes) and only the
+coarse delay changed in the parameter file, the 20 MHz record reads 24.33 dB for a coarse
+delay of 1, 2, 2.5 and 3 ns and 13.14 dB at 4 ns. With no fine lag and no coarse delay it
+reads 37.66 dB, and with no fine lag but the 2.5 ns coarse delay 10.50 dB. The coarse delay
+is therefore inside its margin, and the fine path's own bandwidth is the whole cause.
+
 SNDR without the mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1474,6 +1520,15 @@ each comparator's offset in six halvings of 8 mV (0.125 mV, under 0.01 LSB at th
 and takes the class shares in sample 1 only. Samples 1 and 2 read 0.1613 and 0.1843 LSB,
 against 0.1610 and 0.1847 LSB before. The latch fault is aimed at ``model_agreement``,
 which runs at tt only, so that it reruns one model run rather than four.
+
+No CPU time in the deck logs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``rusage totcputime`` prints nothing in the ngspice 45 of this machine, so the ramp, power
+and settling logs carried no time at all. The decks now print ``rusage time``, the elapsed
+analysis time. Two copies of one deck run on a single core both reported 9.5 s against
+5.1 s alone, so it is wall time and matches the CPU time only when the run has a core to
+itself. The model bench prints its own CPU time, taken from the operating system.
 
 Sign-off over the 2-core budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -180,3 +180,99 @@ the ring, with no circuit simulation. Each finding below is fixed in the second 
      - ``tests/encoder_tb.sv`` and the ``logic`` bench across -14 to 78 LSB with coarse
        errors up to 5 LSB; the ``window`` bench (``make window``) measures the window at
        each corner on transistors, decoded by the encoder itself, and the datasheet gives it
+
+Third review: the built second cut
+----------------------------------
+
+With the whole converter built, its netlists, benches, measurement code and documents were
+read by hand calculation, and its settling run at slow was taken apart by changing one
+thing at a time. Each finding below was checked by a run before it was kept. Findings 22
+and 23 are not faults, and the runs that show it are named beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 17
+     - The model gave every fine comparator the nominal offset and fitted the pair
+       offsets from the nominal sweep, so ``sndr_5mhz`` left out the largest error term.
+     - serious
+     - As a mismatch sample, the model bench fits each pair offset from the sample's own
+       sweep (core split as drawn) and searches all 16 fine and 3 coarse comparators. A
+       project row holds the SNDR at 35 dB in each of five fixed-seed samples. The
+       datasheet states the SNDR with and without mismatch.
+     - row ``sndr_5mhz_mismatch`` (missed in samples 3 and 4 at 34.71 and 34.99 dB, and
+       listed in ``signoff/pending``); ``tests/test_model.py`` on the offsets of a sample
+   * - 18
+     - Settling took its final value as the mean of the last 10 ns of a 50 ns window, so
+       a slow residue counted as settled.
+     - moderate
+     - The final value is the settled level of the deck's own ``.dc`` at the step's end
+       level. The two did not agree within 0.05 LSB: at slow the old final value lay up
+       to 0.188 LSB from the settled level, because the ladder taps recover with a time
+       constant of about 130 ns (design notes, Settled level of the settling bench).
+     - ``settling``; ``tests/test_settling.py`` with a slow second exponential that the
+       old rule hides
+   * - 19
+     - A folding signal with a notch gave one transition and a clean DNL while its code
+       went 5, 4, 5.
+     - moderate
+     - Every wrong-way or repeated crossing from 0.80 to 1.30 V counts as a missing code in
+       ``linearity``, and as ``wrong_crossings`` in ``mismatch``, with a project row at 0
+       in every sample.
+     - rows ``no_missing_codes`` and ``no_wrong_crossings``; ``tests/test_notches.py``
+   * - 20
+     - About 95 % of the 15.7 ns of settling at slow is the core: the common sources slew
+       for about 3 ns, and the ring's common mode swings by up to 258 mV and recovers with
+       a time constant of 2.7 to 3.3 ns.
+     - serious
+     - The third cut takes the levers in order (comparator offset, common-source charge,
+       tail current). The settling bench prints the ring common-mode excursion, its
+       recovery time constant and the slowest common-source slew, so that each attempt is
+       compared on the same figures.
+     - ``settling`` at slow and slow_cold (``ring_cm_excursion_rising_mv``,
+       ``ring_cm_tau_rising_ns``, their falling pair and ``cs_slew_ns``); row
+       ``settling`` stays in ``signoff/pending``
+   * - 21
+     - The input capacitance (22.5 to 24.5 pF, a 1.15 ns pole through 50 ohm) was in no
+       document.
+     - moderate
+     - The datasheet gives the input capacitance at each corner and three input levels
+       with its pole through 50 ohm, the reference currents, the IBIAS voltage and the
+       supply currents.
+     - the ``input`` bench (``make input``) at the four corners; the ``power`` deck's pin
+       currents at tt; ``tests/test_input_bench.py``
+   * - 22
+     - The bias reference loop was suspected of ringing, with the gate filter inside the
+       diode loop.
+     - none
+     - None needed. IBIAS reaches the large VBP decoupling through the filter resistor,
+       so the loop has one dominant pole. With the whole converter at tt and the clock
+       held low, a 1 % step of IBIAS moves VBP by -1.44 mV with no overshoot (0 %), and VBP
+       comes within 1 % of its level at 3 us after 1.7 us.
+     - ``benches/blocks/bias_step.sp`` (``make blocks``), extracted core, other blocks
+       schematic
+   * - 23
+     - The coarse delay copy (2.5 ns) is shorter than the fine path's lag (3.5 to
+       4.4 ns), which was suspected of the 24 dB SNDR at 20 MHz.
+     - none
+     - None needed. With the parameters of the model's tt run, the 20 MHz SNDR reads
+       24.33 dB for every coarse delay from 1 to 3 ns, and 37.66 dB with no fine lag and
+       no coarse delay, so the fine path's own bandwidth is the whole cause. The stretch
+       row needs a faster core (finding 20).
+     - the model at 20 MHz with the coarse delay and lags changed in its parameter file
+       (design notes, The 20 MHz stretch row)
+   * - 24
+     - The clean-clone CI run held to two cores took 113.8 minutes and 221 CPU-minutes,
+       six minutes inside the limit, so any added row risked a run past it.
+     - serious
+     - Cheaper ramps, mismatch samples, model runs and power step, with every row's
+       figure checked against the run before (design notes, Sign-off over the 2-core
+       budget). CI is within 30 minutes on 8 cores but still over 100 CPU-minutes.
+     - the CI wall and CPU times recorded in the README; ``ci_time`` in
+       ``signoff/pending`` while CI is over 100 CPU-minutes

@@ -35,15 +35,17 @@ def crossings(inputs, signal):
     return found
 
 
-def transitions(inputs, signals):
-    """T(k) for k = 1..63 from the 16 folding signals.
+def assigned_crossings(inputs, signals):
+    """Each zero crossing of the 16 folding signals with the transition it is given to.
 
     Signal n crosses zero at the transitions n + 16 i, rising at n + 32 i and falling at
-    n + 16 + 32 i. A crossing is given to the nearest such transition; one that crosses the
-    wrong way is no transition. Returns ({k: (level, slope)}, problems)."""
+    n + 16 + 32 i, and a crossing is given to the nearest such transition. Yields
+    (n, k, level, slope, kind) in input order for each signal, where kind is "transition",
+    "wrong way" for a crossing in the other direction, or "repeated" for a crossing of a
+    transition that an earlier crossing already took."""
     if len(signals) != FOLDS:
         raise BadInput(f"{len(signals)} folding signals, not {FOLDS}")
-    levels, problems = {}, []
+    taken = set()
     for n, signal in enumerate(signals):
         if len(signal) != len(inputs):
             raise BadInput(f"signal {n} has {len(signal)} points, the sweep {len(inputs)}")
@@ -52,13 +54,38 @@ def transitions(inputs, signals):
             k = n + FOLDS * round((x - n) / FOLDS)
             rising = (k - n) % (2 * FOLDS) == 0
             if (slope > 0) != rising:
-                problems.append(f"signal {n} crosses the wrong way at {at:.5f} V")
-                continue
-            if k in levels:
-                problems.append(f"transition {k} is crossed twice (signal {n})")
-                continue
+                kind = "wrong way"
+            elif k in taken:
+                kind = "repeated"
+            else:
+                kind = "transition"
+                taken.add(k)
+            yield n, k, at, slope, kind
+
+
+def transitions(inputs, signals):
+    """T(k) for k = 1..63 from the 16 folding signals.
+
+    A crossing that goes the wrong way, or crosses a transition a second time, is no
+    transition. Returns ({k: (level, slope)}, problems)."""
+    levels, problems = {}, []
+    for n, k, at, slope, kind in assigned_crossings(inputs, signals):
+        if kind == "wrong way":
+            problems.append(f"signal {n} crosses the wrong way at {at:.5f} V")
+        elif kind == "repeated":
+            problems.append(f"transition {k} is crossed twice (signal {n})")
+        else:
             levels[k] = (at, slope)
     return {k: value for k, value in levels.items() if 1 <= k <= CODES - 1}, problems
+
+
+def wrong_crossings(inputs, signals, low=FIRST_LEVEL, high=FIRST_LEVEL + CODES * LSB):
+    """The wrong-way and repeated crossings that lie inside the input range low to high.
+
+    Each one turns the code it drives back and forth (5, 4, 5 for a notch), although the
+    transitions and the DNL stay clean. Returns [(n, k, level, kind)]."""
+    return [(n, k, at, kind) for n, k, at, _, kind in assigned_crossings(inputs, signals)
+            if kind != "transition" and low <= at <= high]
 
 
 def figures(levels):

@@ -1,8 +1,9 @@
 """SNDR and spectrum of a coherent sine"""
 
-import cmath
 import math
 from pathlib import Path
+
+import numpy
 
 from .table import BadInput
 
@@ -28,47 +29,17 @@ def read_codes(path, count):
     return codes[:count]
 
 
-def fft(values):
-    """Radix-2 discrete Fourier transform of a list whose length is a power of 2."""
-    size = len(values)
-    if size == 0 or size & (size - 1):
-        raise BadInput(f"{size} samples, not a power of 2")
-    data = [complex(value) for value in values]
-
-    # reorder by bit reversal
-    j = 0
-    for i in range(1, size):
-        bit = size >> 1
-        while j & bit:
-            j ^= bit
-            bit >>= 1
-        j |= bit
-        if i < j:
-            data[i], data[j] = data[j], data[i]
-
-    # combine the butterflies
-    length = 2
-    while length <= size:
-        twiddle = cmath.exp(-2j * math.pi / length)
-        for start in range(0, size, length):
-            factor = 1.0
-            for k in range(length // 2):
-                even, odd = data[start + k], data[start + k + length // 2] * factor
-                data[start + k], data[start + k + length // 2] = even + odd, even - odd
-                factor *= twiddle
-        length <<= 1
-    return data
-
-
 def power_bins(samples):
     """One-sided power of each bin 0 to N/2, scaled so that a sine of amplitude A gives A^2 / 2."""
     size = len(samples)
-    spectrum = fft(samples)
-    powers = [abs(spectrum[0]) ** 2 / size ** 2]
-    for k in range(1, size // 2):
-        powers.append(2 * abs(spectrum[k]) ** 2 / size ** 2)
-    powers.append(abs(spectrum[size // 2]) ** 2 / size ** 2)
-    return powers
+    if size == 0 or size & (size - 1):
+        raise BadInput(f"{size} samples, not a power of 2")
+    values = numpy.asarray(samples, dtype=float)
+    if not numpy.all(numpy.isfinite(values)):
+        raise BadInput("the record holds a sample that is not a finite number")
+    powers = numpy.abs(numpy.fft.rfft(values)) ** 2 / size ** 2
+    powers[1:size // 2] *= 2
+    return [float(power) for power in powers]
 
 
 def sndr_db(samples, signal_bin):

@@ -83,3 +83,23 @@ def test_codes_file():
         read_codes(CASES / "spectrum_truncated.txt", 8)
     with pytest.raises(BadInput):
         read_codes(CASES / "spectrum_garbled.txt", 8)
+
+
+def test_edge_bins_are_one_sided():
+    print("DC and the Nyquist bin are not doubled, a sine is")
+    from measure.spectrum import power_bins
+    size = 64
+    powers = power_bins([0.5 + 0.25 * (-1) ** n + 0.1 * math.cos(2 * math.pi * 5 * n / size) for n in range(size)])
+    assert len(powers) == size // 2 + 1
+    assert powers[0] == pytest.approx(0.25)
+    assert powers[size // 2] == pytest.approx(0.0625)
+    assert powers[5] == pytest.approx(0.005)
+    assert sum(powers) == pytest.approx(0.25 + 0.0625 + 0.005)
+
+
+def test_non_finite_sample_fails():
+    print("a NaN in the record fails")
+    samples = sine(1.0)
+    samples[7] = float("nan")
+    with pytest.raises(BadInput):
+        sndr_db(samples, BIN)
