@@ -126,6 +126,27 @@ four corners, with the trim words found at tt frozen for the other three.
      - 0
      - bcs
 
+Driving and supplying the macro
+-------------------------------
+
+VIN drives the gates of the 36 folder pairs directly and the three coarse comparators through
+one ring segment each, since the macro has no track-and-hold. Your driver therefore sees 21.8
+to 24.5 pF over the corners, up to 1.6 pF more at the top of the input range than at the
+bottom. Behind a 50 ohm source this capacitance makes a pole at 130 to 136 MHz, a time
+constant of 1.17 to 1.22 ns, which adds to the settling of the folding signals after a step.
+A source of more than 50 ohm slows the input further. The capacitance comes from the .ac current into VIN of
+the whole converter with CLK held low (``make input``).
+
+.. include:: datasheet_input.rst
+
+The reference ladder runs from VREFP to VREFN, so VREFP must source and VREFN must sink
+0.73 to 0.86 mA. The bias cell holds IBIAS at 2.0 to 2.8 V while it sinks 20 uA, and your
+current sink must work at that voltage. VDDA draws 4.3 to 4.5 mA whether or not the macro
+converts, since the folder, preamplifier and bias currents are constant. With CLK held low,
+VDDD draws only leakage. At 100 MS/s it draws about 0.44 mA.
+
+.. include:: datasheet_supply.rst
+
 Transfer
 --------
 

@@ -144,7 +144,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code m
 the Icarus co-simulation library, Icarus Verilog, Verilator (for the model's sine records),
 Yosys with `read_slang`, the OpenROAD flow under `$FLOW_HOME` with OpenROAD, KLayout with the
 kit's PCells, Magic and Netgen (which the sign-off command uses for the extraction), Python 3
-with pytest and matplotlib, and `signoff`, the sign-off command that judges the project. Its last line is the
+with pytest, matplotlib, numpy and scipy, and `signoff`, the sign-off command that judges the project. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure
 stands in `signoff/pending`.
 
@@ -177,6 +177,7 @@ Run the tests and the whole sign-off, as CI does, with:
 | `make flow` | takes the encoder through the stock OpenROAD flow in `build/flow` and prints its violations and slacks |
 | `make model` | runs the real-number model at the four corners, then the encoder bench against it |
 | `make window` | measures the input window that reads 0 and 63 at the four corners |
+| `make input` | measures the input capacitance at three input levels, the reference currents, the IBIAS voltage and the static supply currents at the four corners |
 | `make mismatch-shares` | prints each device class's share of the untrimmed transition error for mismatch samples 1 to 3 |
 | `make datasheet` | makes the datasheet's plots and tables from named runs (see the datasheet's last section) |
 
