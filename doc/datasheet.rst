@@ -163,9 +163,11 @@ Input window
 ~~~~~~~~~~~~
 
 Below 0.80 V the code reads 0, and above 1.30 V it reads 63, within a window that the
-encoder's decode sets. With ideal decisions the window runs from -14 LSB (0.6906 V) to
-78 LSB (1.4094 V). Beyond it the fine code is placed in the wrong fold and the output wraps
-to a code inside the range, so you must keep VIN inside the window at every corner.
+encoder's decode sets. With ideal decisions the window runs from -15 LSB (0.6828 V) to
+79 LSB (1.4172 V). From -14 LSB (0.6906 V) to 78 LSB (1.4094 V) a single wrong fine
+decision (a bubble) moves the code by one LSB at most, so the output still saturates there.
+Beyond the window the fine code is placed in the wrong fold and the output wraps to a code
+inside the range, so you must keep VIN inside the window at every corner.
 
 The window is measured by the ``window`` bench (``make window``). A .dc sweep of the
 ladder, level shifters, bias and extracted core from 0.60 to 1.50 V in 1 mV steps, with the
@@ -178,10 +180,11 @@ reads 0 and every point above the last reads 63, so each edge is known to within
 .. include:: datasheet_window.rst
 
 At tt, slow_cold and fast the measured window is the designed one to within the step. At
-slow it is about half an LSB wider at both ends, since the fine transitions at -14 and
-78 LSB, which set its edges, lie further out there. You can rely on 0.691 to 1.409 V at
-every corner. The sweep leaves out the comparators' offsets, which move each edge by their
-offset over the local folding gain.
+slow it is about half an LSB wider at both ends, since the fine transitions at -15 and
+79 LSB, which set its edges, lie further out there. You can rely on 0.691 to 1.409 V at
+every corner, with a bubble or a comparator offset of up to one LSB at its edges. The sweep
+leaves out the comparators' offsets, which move each edge by their offset over the local
+folding gain.
 
 Trim
 ----
@@ -253,12 +256,20 @@ zero crossings, gains, bandwidths and latch offsets of block simulations at that
 
 .. include:: datasheet_spectrum.rst
 
-The SNDR at 5 MHz is 36.1 to 36.5 dB over the four corners against 35 dB, and the model's
-INL lies within 0.022 LSB of the transistor INL at tt (rows ``sndr_5mhz`` and
-``model_agreement``). Most of the loss from an ideal 6-bit converter's 37.9 dB comes from the
+Without mismatch the SNDR at 5 MHz is 36.1 to 36.5 dB over the four corners against 35 dB,
+and the model's INL lies within 0.022 LSB of the transistor INL at tt (rows ``sndr_5mhz``
+and ``model_agreement``). Most of the loss from an ideal 6-bit converter's 37.9 dB comes from the
 unequal lags of the folder and interpolated ring positions. The model adds an input-referred
 noise of 161 uV RMS at tt, an estimate from ``.noise`` of the core and a preamplifier,
 because ngspice has no periodic noise analysis.
+
+Mismatch moves every transition of a part by its own amount, so it lowers the SNDR. In each
+of five fixed-seed mismatch samples at tt the model takes its pair offsets from that
+sample's sweep of the extracted core and all 19 comparator offsets from that sample's
+search (row ``sndr_5mhz_mismatch``). The SNDR then falls to 34.7 to 35.4 dB, and two of the
+five samples miss 35 dB. The table gives both figures, each labelled.
+
+.. include:: datasheet_sndr.rst
 
 Performance
 -----------
@@ -269,7 +280,8 @@ reads "not yet run", and an empty cell is a corner that the row does not cover.
 
 .. include:: datasheet_rows.rst
 
-Two binding rows are missed, and both stand as open items of the project:
+Two binding rows of the specification and one row of the project are missed, and all three
+stand as open items of the project:
 
 - The untrimmed RMS transition error is 0.130 to 0.267 LSB over the 30 mismatch samples
   against 0.2 LSB, with 7 samples outside (``mismatch`` at tt in the run above, extracted
@@ -277,8 +289,14 @@ Two binding rows are missed, and both stand as open items of the project:
   divided by a folding gain of about 2.2, add 0.10 to 0.17 LSB a sample and are its largest
   term. The DNL and INL rows are simulated without mismatch, so the DNL and INL of a part
   also carry this error.
-- Settling takes 15.7 ns at slow and 13.1 ns at slow_cold against 6 ns (``settling`` in the
-  run above, whole converter, extracted core, other blocks schematic).
+- Settling takes 15.7 ns at slow and 13.3 ns at slow_cold against 6 ns, judged against the
+  settled level of a ``.dc`` at the step's end level (``settling`` in the run above, whole
+  converter, extracted core, other blocks schematic). After a full-scale step the ladder
+  taps recover with a time constant of about 130 ns, so a folding signal still lies up to
+  0.19 LSB from its settled level 45 ns later.
+- The model's SNDR at 5 MHz with mismatch is 34.7 to 35.4 dB over five samples against
+  35 dB, with samples 3 and 4 outside (``model`` at tt in the run above). The comparator
+  and folder mismatch that holds the transition error open is its cause.
 
 The stretch row at 20 MHz is missed as well, at 23.5 to 25.2 dB against 36 dB (model). A
 full-scale 20 MHz input folds into content up to about 125 MHz, and the ring positions lag
@@ -302,8 +320,10 @@ The plots and the generated tables come from ``doc/datasheet.py``, which ``make 
 runs. It needs matplotlib (``python3 -m pip install --user matplotlib``). By default it
 first runs ``linearity`` at tt, ``settling`` at slow and ``model`` at tt into
 ``build/datasheet``, one at a time, and then reads the rows from the ``signoff run`` folder
-in ``DATASHEET_RUN`` (``build/signoff/trafold`` unless you give another) and the window from
-``make window``. Each caption and table names the run and the commit that made it. The
+in ``DATASHEET_RUN`` (``build/signoff/trafold`` unless you give another), the window from
+``make window``, and the input capacitance, reference and static supply currents from
+``make input``. The currents while converting come from the ``power`` bench of the rows'
+run, or of the run that ``--power`` names. Each caption and table names the run and the commit that made it. The
 generator writes every plot and table that it can, and exits with an error that names each
 one whose run is missing.
 
@@ -311,15 +331,18 @@ one whose run is missing.
 
     signoff run signoff/trafold.toml
     make window
+    make input
     make datasheet DATASHEET_COMMIT=$(git rev-parse --short HEAD)
 
 You can also give ``--rows`` more than once, for runs that each hold other rows, and
 ``--linearity``, ``--settling`` and ``--model`` to plot from a whole sign-off run. The tables
-and plots in this copy were made from one ``signoff run`` (``make check``) and ``make window``:
+and plots in this copy were made from one ``signoff run`` (``make check`` at commit 6fc7270),
+``make window`` and ``make input``:
 
 .. code-block:: sh
 
     make check
     make window
+    make input
     make datasheet DATASHEET_PLOTS="--linearity build/signoff/trafold \
-        --settling build/signoff/trafold --model build/signoff/trafold" DATASHEET_COMMIT=1c9b2d3
+        --settling build/signoff/trafold --model build/signoff/trafold" DATASHEET_COMMIT=6fc7270

@@ -41,10 +41,9 @@ interleaved sinks below and its two output cascodes at the right end. The loads 
 ring's four rows of eight segments, each row with a dummy segment at both ends, sit on the
 right.
 
-Every figure in this table comes from one `signoff run signoff/trafold.toml` (`.ci/run` on
-a clean clone at commit 4689db9), with the core extracted and the other blocks as
-schematics, except the model rows, which come from the real-number model at each corner's
-parameters. The corners
+Every figure in this table comes from one `signoff run signoff/trafold.toml` (`make check`
+at commit 6fc7270), with the core extracted and the other blocks as schematics, except the
+model rows, which come from the real-number model at each corner's parameters. The corners
 are tt (3.3 V, 1.2 V, 27 C), slow (ss, 2.97 V, 1.08 V, 110 C, resistors and capacitors wcs),
 slow_cold (as slow at 0 C) and fast (ff, 3.63 V, 1.32 V, 0 C, bcs). The trim words found at
 tt are 8 and 8, which `trim/words.spice` holds frozen for every corner.
@@ -58,32 +57,34 @@ tt are 8 and 8, which `trim/words.spice` holds frozen for every corner.
 | Offset error, words frozen | 1 LSB | -0.033 | 0.052 | -0.044 | -0.045 | met |
 | Gain error, words frozen | 1 LSB | 0.084 | -0.039 | 0.083 | 0.117 | met |
 | Untrimmed transition error, RMS, 30 samples | 0.2 LSB | 0.130 to 0.267 | | | | missed (7 of 30) |
-| Settling of the 16 folding signals | 6 ns | | 15.7 | 13.1 | | missed |
+| Folding signals that turn back inside the range, 30 samples (project row) | 0 | 0 | | | | met |
+| Settling of the 16 folding signals, against the settled level | 6 ns | | 15.7 | 13.3 | | missed |
 | Total power at 100 MS/s, full-scale 5 MHz input, encoder as gates | 20 mW | 15.9 | | | | met |
 | SNDR at 5 MHz, model | 35 dB | 36.4 | 36.1 | 36.2 | 36.5 | met |
+| SNDR at 5 MHz, model with the mismatch of 5 samples (project row) | 35 dB | 34.7 to 35.4 | | | | missed (2 of 5) |
 | SNDR at 20 MHz, model (stretch) | 36 dB | 24.3 | 23.7 | 23.5 | 25.2 | missed, gates nothing |
 | Model INL against transistor INL | 0.25 LSB | 0.022 | | | | met |
 | Encoder bench against the model, failed checks | 0 | 0 | | | | met |
 | Output bits unknown after reset (Icarus) | 0 | 0 | | | | met |
 | Routing violations of the encoder (OpenROAD) | 0 | 0 | | | | met |
-| Worst setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns | 1.17, 0.23 | | | | met |
+| Worst setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns | 1.06, 0.23 | | | | met |
 | Peak latch input gate (project row) | 1.32 V | 1.050 | 1.097 | 1.096 | 0.980 | met |
 | Wrong comparator decisions in six cycles (project row) | 0 | 0 | 0 | 0 | 0 | met |
 | Trim words differing from the frozen ones (project row) | 0 | 0 | | | | met |
 | Shifted-reference trim cases that miss their words (project row) | 0 | 0 | | | | met |
 
 Four planted faults are caught: `ring_without_inversion` (the ring closes onto the wrong
-folder output; missing codes in `linearity`), `latch_pair_width` (one latch input device of
-every comparator at a tenth of its width; the model's INL moves 28.8 LSB from the
-transistor INL), `window_boundary` (the encoder's first window closed one position late;
-1338 failed checks of the `logic` bench) and, in the core's own configuration,
-`narrow_ring_segment` (refused by LVS).
+folder output; 5 to 9 missing codes in `linearity`), `latch_pair_width` (one latch input
+device of every comparator at a tenth of its width; the model's codes leave their order and
+its INL lies 3.26 LSB from the transistor INL), `window_boundary` (the encoder's first
+window closed one position late; 10 failed bubble checks of the `logic` bench) and, in the
+core's own configuration, `narrow_ring_segment` (refused by LVS).
 
 The drawn core's own configuration (`signoff run signoff/trafold_core.toml`) has no DRC
 error, matches its schematic in LVS, and holds the project row `interpolation`: no
 interpolated transition lies more than 0.15 LSB from the line between its two folder
 transitions, on the core alone with the real ladder and bias (0.040, 0.042, 0.040 and
-0.039 LSB at tt, slow, slow_cold and fast, extracted, in the same `.ci/run`). The core's
+0.039 LSB at tt, slow, slow_cold and fast, extracted, in the same `make check`). The core's
 area is 0.67 mm2.
 
 The linearity bench also prints the folding gain at the crossings: 2.22 on average at tt
@@ -102,25 +103,32 @@ Each sample of the mismatch row prints the comparators' share of its untrimmed e
 | sinks and output cascodes | 0.015 | 0.020 | 0.015 |
 | systematic (no mismatch) | 0.030 | 0.030 | 0.030 |
 
-The comparators' shares come from the `.ci/run` above, and the other classes' from
-`make mismatch-shares` at the same commit.
+The comparators' shares and the other classes' come from the `.ci/run` and from
+`make mismatch-shares` at commit 4689db9, whose core and comparators are those of today.
 
 Each class's share comes from a run of its own with the other classes' mismatch off, so it
 is that class's spread at the sample's seed, not its exact part of the sample. The
 comparators' offsets, 1.8 to 3.0 mV RMS a sample, are the largest term, and they hold the
-mismatch row open. Settling is held open by the slew of the crossing pairs'
-common sources and the ring's tail. The design notes record the attempts on both rows.
+mismatch row open. The same mismatch, taken into the real-number model sample by sample,
+brings its 5 MHz SNDR down to 34.7 to 35.4 dB, so two of five samples miss 35 dB. Settling
+is held open by the slew of the crossing pairs' common sources and the ring's tail. At
+slow the ring's common mode swings by up to 232 mV after a step and recovers with 3.0 to
+3.3 ns, and the slowest common source takes 4.4 ns. The design notes record the attempts
+on both rows.
 
 The real-number model takes its zero crossings, folder gains, ring weights, per-position
 lags, latch offsets and a noise estimate from block simulations at each corner, and decodes
 with the encoder itself. It misses the 20 MHz stretch row because a full-scale 20 MHz input
 folds into content far above the fine path's bandwidth, the limit that also holds settling
-open. The encoder is 137 um square with 266 cells and 3426 um2 of cells after the stock flow
+open. The encoder has a design area of 3631 um2 (34 % utilization) after the stock flow
 (`flow` bench of the same run).
 
-Inputs from 0.691 V to 0.80 V read code 0 and inputs from 1.30 V to 1.409 V read code 63 at
-every corner (slow: 0.688 V and 1.414 V), measured by `make window` on the extracted core
-and decoded by the encoder. The datasheet gives the window at each corner.
+Inputs from 0.683 V to 0.80 V read code 0 and inputs from 1.30 V to 1.417 V read code 63 at
+tt, slow_cold and fast (slow: 0.680 V and 1.422 V), measured by `make window` on the
+extracted core and decoded by the encoder. From -14 to 78 LSB (0.691 to 1.409 V) a single
+bubble in the fine code moves the output by one LSB at most. The datasheet gives the window
+at each corner, and the input capacitance (22 to 24.5 pF, a 1.2 ns pole through 50 ohm), the
+reference currents and the supply currents that a driver and a supply must provide.
 
 CPU time: one ramp takes 7 to 8 CPU-minutes at each corner, and one mismatch sample about
 85 CPU-seconds (design notes, Sign-off over the 2-core budget). The whole of `.ci/run` on a
@@ -197,7 +205,8 @@ Run the tests and the whole sign-off, as CI does, with:
 | VSS | ground | | common ground |
 
 Inputs from -14 LSB (0.6906 V) to 0.80 V read code 0 and inputs from 1.30 V to 78 LSB
-(1.4094 V) read code 63, as the encoder's windows are designed. Beyond that window the code
+(1.4094 V) read code 63, even with a single bubble in the fine code, as the encoder's
+windows are designed. Beyond that window the code
 is not defined. The datasheet gives the window measured at each corner.
 
 ## Repository
