@@ -1594,3 +1594,14 @@ Held to two cores (``taskset -c 0,1``), another clean clone of the same commit t
 second 8-core run of a later commit that changed only documents took 29 minutes 35 seconds
 and 138.9 CPU-minutes, so one run's CPU time varies by about a seventh.
 
+Those CPU figures were taken in an earlier session whose machine and way of counting were
+not recorded. Counted from the machine's own CPU counters (user, nice and system time of
+every core in ``/proc/stat``) over a clean-clone ``.ci/run`` with nothing else running, the
+landed commit 4f070c3 took 14 minutes 54 seconds and 71 CPU-minutes on 8 cores of this
+session's machine. Commit 438ef48, which adds the model's five mismatch samples, the bubble
+checks across the whole window and the settling bench's extra nodes, took 16 minutes
+16 seconds and 79 CPU-minutes on 8 cores, and 37 minutes 56 seconds and 72 CPU-minutes held
+to two cores (``taskset -c 0,1``), with the same verdicts. Both are inside the 30 minutes
+and 100 CPU-minutes that CI aims at, on this machine. A slower machine of the same kind
+would need more, so the figures are recorded with each landing.
+

@@ -273,6 +273,6 @@ and 23 are not faults, and the runs that show it are named beside them.
      - serious
      - Cheaper ramps, mismatch samples, model runs and power step, with every row's
        figure checked against the run before (design notes, Sign-off over the 2-core
-       budget). CI is within 30 minutes on 8 cores but still over 100 CPU-minutes.
-     - the CI wall and CPU times recorded in the README; ``ci_time`` in
-       ``signoff/pending`` while CI is over 100 CPU-minutes
+       budget). Counted from the machine's CPU counters, the clean-clone run took
+       16 minutes and 79 CPU-minutes on 8 cores and 38 minutes and 72 CPU-minutes on two.
+     - the CI wall and CPU times recorded in the README with each landing

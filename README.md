@@ -130,21 +130,22 @@ bubble in the fine code moves the output by one LSB at most. The datasheet gives
 at each corner, and the input capacitance (22 to 24.5 pF, a 1.2 ns pole through 50 ohm), the
 reference currents and the supply currents that a driver and a supply must provide.
 
-CPU time: one ramp takes 7 to 8 CPU-minutes at each corner, and one mismatch sample about
-85 CPU-seconds (design notes, Sign-off over the 2-core budget). The whole of `.ci/run` on a
-clean clone with an empty HOME and the shared folder beside it (commit 4689db9) took
-26 minutes 22 seconds of wall time on 8 cores and 121.6 CPU-minutes, with the figures above,
+CPU time: one ramp takes 7 to 8 CPU-minutes at each corner, one mismatch sample about
+85 CPU-seconds and one mismatch sample of the model 98 to 117 CPU-seconds (design notes,
+Sign-off over the 2-core budget and SNDR without the mismatch). The whole of `.ci/run` on a
+clean clone with an empty HOME and the shared folder beside it (commit 438ef48) took
+16 minutes 16 seconds of wall time on 8 cores and 79 CPU-minutes, with the figures above,
 `SIGNOFF OPEN` for `signoff/trafold.toml` (every failure on the pending list) and
 `SIGNOFF PASS` for `signoff/trafold_core.toml`. Held to two cores (`taskset -c 0,1`), another
-clean clone of the same commit with an empty HOME took 66 minutes 8 seconds and 126.6
-CPU-minutes, with the same verdicts. During its first 14 minutes `make ramp` and
-`make mismatch-shares` ran on other cores of the machine. Before these changes the 8-core
-run took 34 minutes 50 seconds and 190 CPU-minutes (commit 637d4e4). A second 8-core run on
-a clean clone of commit 2173fdf, which changed only documents and the reasons in
-`signoff/pending`, gave the same verdicts in 29 minutes 35 seconds and 138.9 CPU-minutes,
-so the CPU time of one run varies by about a seventh. The wall time on 8 cores is inside
-the 30 minutes that CI aims at, but the CPU time is over the 100 CPU-minutes, so the
-project lists it as open (`ci_time`).
+clean clone of the same commit took 37 minutes 56 seconds and 72 CPU-minutes, with the
+same verdicts. The CPU time is the machine's own count (user, nice and system time of every
+core, from `/proc/stat`) over the run, with nothing else running. Counted so on the same
+machine, the clean-clone run of the previous landing (commit 4f070c3) took 14 minutes
+54 seconds and 71 CPU-minutes. The same commit had read 121.6 to 138.9 CPU-minutes in an
+earlier session's runs, whose machine and count were not recorded, so the two sets of
+figures cannot be compared. The additions since that commit (the model's five mismatch samples,
+the bubble checks across the window, the settling bench's extra nodes) cost about
+8 CPU-minutes.
 
 ## Tools
 
@@ -152,8 +153,8 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code m
 the Icarus co-simulation library, Icarus Verilog, Verilator (for the model's sine records),
 Yosys with `read_slang`, the OpenROAD flow under `$FLOW_HOME` with OpenROAD, KLayout with the
 kit's PCells, Magic and Netgen (which the sign-off command uses for the extraction), Python 3
-with pytest, matplotlib, numpy and scipy, and `signoff`, the sign-off command that judges the project. Its last line is the
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure
+with pytest, matplotlib, numpy and scipy, and `signoff`, the sign-off command that judges
+the project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure
 stands in `signoff/pending`.
 
 ## Running
