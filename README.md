@@ -154,8 +154,8 @@ the Icarus co-simulation library, Icarus Verilog, Verilator (for the model's sin
 Yosys with `read_slang`, the OpenROAD flow under `$FLOW_HOME` with OpenROAD, KLayout with the
 kit's PCells, Magic and Netgen (which the sign-off command uses for the extraction), Python 3
 with pytest, matplotlib, numpy and scipy, and `signoff`, the sign-off command that judges
-the project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure
-stands in `signoff/pending`.
+the project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
 ## Running
 
