@@ -1521,11 +1521,12 @@ and takes the class shares in sample 1 only. Samples 1 and 2 read 0.1613 and 0.1
 against 0.1610 and 0.1847 LSB before. The latch fault is aimed at ``model_agreement``,
 which runs at tt only, so that it reruns one model run rather than four.
 
-A subcircuit defined twice in every deck
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A subcircuit defined twice in the converter's decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every deck's log starts with ``Warning: redefinition of .subckt trafold_ladder_unit,
-ignored``. The sign-off command drops a deck's copies of the listed cells, but
+The logs of the decks that include the ladder (the ramp, power and settling logs of the
+sign-off run, among others) start with ``Warning: redefinition of .subckt
+trafold_ladder_unit, ignored``. The sign-off command drops a deck's copies of the listed cells, but
 ``trafold_ladder_unit`` is a subcircuit inside ``cells/trafold_ladder.spice`` and not a
 listed cell, so it stays in the deck and comes again with the cells. Both copies are the
 same text, so ngspice simulates the same unit either way.
