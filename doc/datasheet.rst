@@ -313,6 +313,13 @@ Layout
    one band of nine pair slots with its two interleaved sinks below and its two output
    cascodes at the right end. The loads and the four rows of the ring sit on the right.
 
+Every figure of this datasheet that names the extracted core comes from its
+capacitance-only extraction, which holds no wire resistance. On the sign-off's extraction
+with resistance the drawn core misses the DNL and INL limits at every corner (0.615 and
+1.108 LSB at tt), because its supply buses and folder-node tracks are too narrow, and the
+same wiring exceeds the kit's current limits. These figures come from the design review
+and were not rerun for this copy. The core's wiring is redrawn before the macro is used.
+
 Making this datasheet
 ---------------------
 

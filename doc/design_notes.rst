@@ -1319,6 +1319,22 @@ there, and keeps every capacitor. The sign-off configurations simulate that netl
 they check against the schematic. A linearity run on it takes about 1.35 times as long as
 on the schematic.
 
+Wiring that the extraction could not show
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The benches simulate the capacitance-only extraction, so no row saw the resistance of a
+drawn wire, and the drawn core passed every row while its wiring would break it in silicon.
+Every bus is 0.4 um Metal2, every spine and folder-node track 0.3 um Metal3, and most
+junctions have a single via cut. On the sign-off's extraction with resistance the core gives
+DNL 0.615 and INL 1.108 LSB at tt and DNL 0.850 and INL 1.699 LSB at slow, with the ring
+common mode above its 1.1 V ceiling, and several branches carry more than the kit's
+current limits (design review, findings 30 to 38, whose figures come from that review and
+were not rerun here). The fix is a redrawn distribution: top-metal straps fed from one star
+through matched trunks, via stacks of several cuts, ring taps on metal that carries no DC,
+judged on the extraction with resistance and on a current table from the layout script. It
+is not done yet, and the rows ``core_wiring_resistance``, ``core_current_limits`` and
+``core_tie_distance`` of ``signoff/pending`` hold it open.
+
 
 Encoder
 -------
@@ -1349,7 +1365,8 @@ moved one LSB outward by the bubble wrapped to the other end of its window. The 
 windows are now [-15, 17) and [47, 79). They still hold a coarse error of 5 LSB on their
 inner side (the coarse threshold at 12 LSB plus 5 stays below 17, and 52 minus 5 stays
 above 47), and the fine code is valid far beyond both ends. The bench then reads no
-failure in 130,272 checks, and ``make test`` passes its 2960 bubble checks with the new
+failure in 130,272 checks (``benches/logic.py`` against the ideal model, at ab41d8d and in
+the ``make check`` at 6fc7270), and ``make test`` passes its 2960 bubble checks with the new
 window edges. Without a bubble the encoder now decodes from -15 to 79 LSB.
 
 The flow's report gives setup only
@@ -1493,12 +1510,25 @@ Latches left metastable by the operating point
 
 With CLK held low, both inputs of every NAND SR latch are inactive and its two halves are
 alike, so the operating point of the ``input`` bench put 18 of the 19 latch outputs at their
-metastable point (0.585 V at tt). VDDD then read 528 uA, more than the 444 uA it draws while
+metastable point (0.585 V at tt, first cut of the bench at ab41d8d, whole converter,
+extracted core, other blocks schematic). VDDD then read 528 uA, more than the 444 uA it draws while
 converting, against 0.09 uA with the latches settled. A ``.nodeset`` on the outputs did not
 help, because the gmin stepping that the operating point needed drops it. The bench now
 pulls every latch output low with a 50 uA, 0.5 ns current pulse in a 10 ns transient with
 the clock held low, checks that every output ends within 10 % of a rail, and reads the
 static currents at the end.
+
+A bias step deck that stopped short
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ``bias_step`` deck computed the overshoot with ``a < 0 ? b : c`` in a ``let``,
+which ngspice's control language reads as a redirection from a file named ``0``, so the
+figure was not printed and the run failed. The deck now selects the step direction with
+``lt`` and ``gt``. Its first run also ended 1 us after the step, while VBP was still
+falling by more than 1 % of the step. It now runs to 3 us and takes its level over the last
+100 ns as the reference, across which VBP still creeps down by under 1 uV (``signoff sim
+signoff/trafold.toml bias_step --corner tt`` at ab41d8d plus changes: a step of -1.44 mV,
+no overshoot, within 1 % in 1.7 us).
 
 Failed operating points in the input bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

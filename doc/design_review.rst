@@ -276,3 +276,82 @@ and 23 are not faults, and the runs that show it are named beside them.
        budget). Counted from the machine's CPU counters, the clean-clone run took
        16 minutes and 79 CPU-minutes on 8 cores and 38 minutes and 72 CPU-minutes on two.
      - the CI wall and CPU times recorded in the README with each landing
+
+Fourth review: the drawn core's wiring
+--------------------------------------
+
+The drawn core was read from the GDS that ``layout/trafold_core.py`` writes, against the
+kit's sheet resistances, its current limits (SG13G2 Process Specification, section 2.15) and
+its layout rules, and the drawn resistances were put back into the schematic one net class
+at a time. The core was also extracted with resistance by the sign-off's own extraction.
+None of these findings is fixed yet. The wiring is redrawn in the next cut of the layout,
+and until then each finding stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 30
+     - Every bus is 0.4 um Metal2 and every spine 0.3 um Metal3. A band's VDDA bus (about
+       256 ohm) feeds nine tails from one end, so the far tail sits about 115 mV low, and
+       the converter loses 34 codes at tt with those resistances alone. The buses also
+       carry more current than the kit allows.
+     - serious
+     - Open. Straps in the top metals fed from one star through matched trunks, with
+       budgets for VDDA spread, VIN skew and current.
+     - ``core_wiring_resistance`` and ``core_current_limits`` in ``signoff/pending``
+   * - 31
+     - The folder nodes carry cascode and load current on 0.3 um Metal3 tracks, and ring
+       taps sit on track that carries load current. With these tracks alone the DNL is
+       0.42 LSB and the INL 0.58 LSB at tt.
+     - serious
+     - Open. Ring and comparator taps from one joining point on metal that carries none of
+       the DC, and equal tap-to-load resistance across the eight folder nodes.
+     - ``core_wiring_resistance``
+   * - 32
+     - Single Via2 and Via3 cuts carry 0.45 to 2.2 mA against 0.4 mA a cut.
+     - serious
+     - Open. Via stacks of several cuts, every branch at most 75 % of its limit.
+     - ``core_current_limits``
+   * - 33
+     - In the sink rows parts of N+ active lie 21.3 um from the nearest substrate tie
+       against the 20 um of rule LU.b, and the kit's DRC deck reports nothing.
+     - moderate
+     - Open. Ties beside every sink device, and a tie-distance check of the layout script's
+       own.
+     - ``core_tie_distance`` (a ``tool:`` row)
+   * - 34
+     - A common drop on VDDA or VSS moves the folding gain, the ring common mode and the tail
+       headroom, none of which the trim reaches.
+     - serious
+     - Open. VDDA at most 1 mV below the bias reference at every tail, VSS within 10 mV.
+     - ``core_wiring_resistance``
+   * - 35
+     - The first per-net budgets together gave 0.068 LSB of transition shift at slow
+       against 0.05.
+     - moderate
+     - Open. Allocations derived at slow, about 0.04 LSB in all.
+     - ``core_wiring_resistance``
+   * - 36
+     - The extraction holds typical resistance at 27 C, which understates the wiring at slow.
+     - moderate
+     - Open. Extracted resistances scaled by 1.75 at slow, via stacks sized for 20 ohm a cut.
+     - ``core_wiring_resistance``
+   * - 37
+     - A 10 ohm limit from pair drain to cascode would cost 0.15 to 0.3 pF a summing node.
+     - moderate
+     - Open. An Elmore budget of 30 ps at 110 C on the summing lines instead.
+     - ``core_current_limits``
+   * - 38
+     - On the sign-off's extraction with resistance the landed core gives DNL 0.615 and INL
+       1.108 LSB at tt, and DNL 0.850, INL 1.699, offset 1.192 and gain -1.407 LSB at slow,
+       with the ring common mode at 1.14 to 1.53 V.
+     - serious
+     - Open. The wiring is judged on that extraction at slow and tt, with the binding limits
+       and a 0.05 LSB shift against the capacitance-only extraction.
+     - ``core_wiring_resistance``

@@ -110,11 +110,12 @@ Each class's share comes from a run of its own with the other classes' mismatch 
 is that class's spread at the sample's seed, not its exact part of the sample. The
 comparators' offsets, 1.8 to 3.0 mV RMS a sample, are the largest term, and they hold the
 mismatch row open. The same mismatch, taken into the real-number model sample by sample,
-brings its 5 MHz SNDR down to 34.7 to 35.4 dB, so two of five samples miss 35 dB. Settling
-is held open by the slew of the crossing pairs' common sources and the ring's tail. At
-slow the ring's common mode swings by up to 232 mV after a step and recovers with 3.0 to
-3.3 ns, and the slowest common source takes 4.4 ns. The design notes record the attempts
-on both rows.
+brings its 5 MHz SNDR down to 34.7 to 35.4 dB, so two of five samples miss 35 dB (model at
+tt, `make check` at 6fc7270). Settling is held open by the slew of the crossing pairs'
+common sources and the ring's tail. At slow the ring's common mode swings by up to 232 mV
+after a step and recovers with 3.0 to 3.3 ns, and the slowest common source takes 4.4 ns
+(`settling` in the same run, whole converter, extracted core, other blocks schematic). The
+design notes record the attempts on both rows.
 
 The real-number model takes its zero crossings, folder gains, ring weights, per-position
 lags, latch offsets and a noise estimate from block simulations at each corner, and decodes
@@ -124,11 +125,22 @@ open. The encoder has a design area of 3631 um2 (34 % utilization) after the sto
 (`flow` bench of the same run).
 
 Inputs from 0.683 V to 0.80 V read code 0 and inputs from 1.30 V to 1.417 V read code 63 at
-tt, slow_cold and fast (slow: 0.680 V and 1.422 V), measured by `make window` on the
-extracted core and decoded by the encoder. From -14 to 78 LSB (0.691 to 1.409 V) a single
-bubble in the fine code moves the output by one LSB at most. The datasheet gives the window
-at each corner, and the input capacitance (22 to 24.5 pF, a 1.2 ns pole through 50 ohm), the
-reference currents and the supply currents that a driver and a supply must provide.
+tt, slow_cold and fast (slow: 0.680 V and 1.422 V), measured by `make window` at commit
+700603a on the extracted core, other blocks schematic, and decoded by the encoder. From -14
+to 78 LSB (0.691 to 1.409 V) a single bubble in the fine code moves the output by one LSB at
+most (`logic` bench, ideal model). The datasheet gives the window at each corner, and the
+input capacitance (21.8 to 24.5 pF, a 1.2 ns pole through 50 ohm; `make input` at 700603a,
+whole converter, extracted core, other blocks schematic), the reference currents and the
+supply currents that a driver and a supply must provide.
+
+The drawn core's wiring does not yet work in silicon. Every bench simulates the core's
+capacitance-only extraction, which holds no wire resistance. On the sign-off's extraction
+with resistance, the core's 0.4 um Metal2 supply buses and 0.3 um Metal3 folder-node tracks
+take the DNL to 0.615 LSB and the INL to 1.108 LSB at tt (0.850 and 1.699 LSB at slow), and
+the same wiring exceeds the kit's current limits (design review, findings 30 to 38, taken
+from that review and not rerun here). The binding DNL and INL rows are therefore met only on
+the capacitance-only extraction. `signoff/pending` lists the wiring, its current limits and
+the substrate-tie distance that the kit's DRC deck does not report.
 
 CPU time: one ramp takes 7 to 8 CPU-minutes at each corner, one mismatch sample about
 85 CPU-seconds and one mismatch sample of the model 98 to 117 CPU-seconds (design notes,
