@@ -162,6 +162,20 @@ window: layout
 		echo "window $$corner: $$(grep '^window_' $(WINDOW_RUN)/spec/window/$$corner/command.log | tr '\n' ' ')"; \
 	done
 
+# Sine record of the whole converter on transistors, and the model at the same instants, one
+# corner at a time; the run's command and commit go beside it
+SINE_CORNERS = tt,slow
+SINE_RUN = build/sine
+.PHONY: sine
+sine: all
+	signoff sim $(CONFIG) sine --corner $(SINE_CORNERS) -j 1 --out $(SINE_RUN)
+	printf '%s\n%s\n' "signoff sim $(CONFIG) sine --corner $(SINE_CORNERS) -j 1 --out $(SINE_RUN)" \
+		"$$(git describe --always --dirty --abbrev=12)" > $(SINE_RUN)/datasheet_run.txt
+	@for corner in $$(echo $(SINE_CORNERS) | tr , ' '); do \
+		echo "sine $$corner: $$(grep -E '^(sndr_db|model_sndr_db|ideal_sndr_db|model_difference_db|codes_differing) =' \
+			$(SINE_RUN)/spec/sine/$$corner/command.log | tr '\n' ' ')"; \
+	done
+
 # Input capacitance, reference and supply currents with the clock held low, two corners at a
 # time; the run's command and commit go beside it for the datasheet
 INPUT_CORNERS = tt,slow,slow_cold,fast

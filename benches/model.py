@@ -20,6 +20,7 @@ from benches.mismatch import SEARCH_RANGE as SAMPLE_SEARCH_RANGE  # noqa: E402
 from benches.mismatch import SEARCH_SOLVER, SEARCH_STEP, drawn_header, netlist_with_one_class  # noqa: E402
 from benches.wiring import DONE, front_end, frozen_words, header_lines, offset_search_deck, run  # noqa: E402
 from measure import LSB  # noqa: E402
+from measure.lags import Sine, delay_and_shift, lags  # noqa: E402
 from measure.linearity import FOLDS, figures, ideal, rms_error, transitions  # noqa: E402
 from measure.spectrum import coherent_bin, read_codes, sndr_db, spectrum_dbfs  # noqa: E402
 from measure.table import BadInput, read_table  # noqa: E402
@@ -32,9 +33,16 @@ RATE, SIZE = 100e6, 4096
 CENTRE, AMPLITUDE = 1.05, 0.25
 # The model's static sweep covers the window that the encoder decodes, -14 to 78 LSB
 SWEEP_START, SWEEP_STOP, SWEEP_STEP = 0.80 - 13.5 * LSB, 0.80 + 77.5 * LSB, 0.02 * LSB
-# Phase delays are read at 10 MHz, where every pole of the fine and coarse paths is still
-# far off, so the phase over the angular frequency is the sum of their time constants.
-DELAY_FREQUENCY = 10e6
+# The lags are read over one period of the 5 MHz record's sine, after a lead-in that lets the
+# ladder taps' slow recovery from the start die down. Each preamplifier output is searched for
+# the crossing that follows the input within a window.
+LAG_FREQUENCY = coherent_bin(5e6, RATE, SIZE) * RATE / SIZE
+LAG_LEAD, LAG_WINDOW = 60e-9, 15e-9
+LAG_STOP = LAG_LEAD + 1 / LAG_FREQUENCY + LAG_WINDOW
+LAG_PRINT_STEP, LAG_MAX_STEP = 20e-12, 100e-12
+GAIN_FREQUENCY = 10e6
+COMPARATORS = [f"xfine{n}" for n in range(16)] + [f"xcoarse{i}" for i in range(3)]
+LAGS = "converter_lags.txt"
 RESULTS = "converter_results.txt"
 # A nominal run searches one fine and one coarse comparator over a wide range, so that a
 # systematic latch offset (the planted latch fault) still lands inside it. A mismatch sample
@@ -96,50 +104,78 @@ def sweep_deck(words, header=None):
 
 
 def converter_deck(words, header=None):
-    """Whole analog converter with the clock held low, for the AC runs and the noise.
+    """Whole analog converter with the clock held low: a sine for the lags, then the AC gains and the noise.
 
-    The comparators stay on the ring and the coarse inputs, so that the AC runs see their load.
-    The results go to their own file, because ngspice's notes on stderr can land in the middle
-    of a line of the log."""
+    The comparators stay on the ring and the coarse inputs, so that every run sees their load,
+    and each lag is read at a preamplifier output, which is what its latch samples. The results
+    go to their own files, because ngspice's notes on stderr can land in the middle of a line of
+    the log."""
     base = header_lines() if header is None else header
-    lines = ["* Trafold model parameters, converter at AC and noise", *base[:3], ".option reltol=1e-5 klu",
+    lines = ["* Trafold model parameters, converter with the clock held low", *base[:3], ".option klu",
              f'.include "{ROOT}/cells/trafold_analog.spice"',
              f".param trim_offset_word={words[0]}", f".param trim_gain_word={words[1]}",
-             "vinput vin_src 0 dc 1.05 ac 1", "rinput vin_src VIN 50",
+             f"vinput vin_src 0 dc {CENTRE} ac 1 sin({CENTRE} {AMPLITUDE} {LAG_FREQUENCY:.9e} 0 0 0)",
+             "rinput vin_src VIN 50",
              f"{CONVERTER} VIN VREFP VREFN IBIAS CLK TRIM_OFFSET0 TRIM_OFFSET1 TRIM_OFFSET2 TRIM_OFFSET3",
              "+ TRIM_GAIN0 TRIM_GAIN1 TRIM_GAIN2 TRIM_GAIN3",
              "+ " + " ".join(f"FINE{n}" for n in range(16)) + " COARSE0 COARSE1 COARSE2 VDDA VDDD 0 trafold_analog"]
     lines += [f"cload_fine{n} FINE{n} 0 3f" for n in range(16)]
     lines += [f"cload_coarse{n} COARSE{n} 0 3f" for n in range(3)]
 
+    outputs = " ".join(f"v({CONVERTER}.{name}.outp) v({CONVERTER}.{name}.outn)" for name in COMPARATORS)
     fine = f"v({CONVERTER}.xfine0.outp, {CONVERTER}.xfine0.outn)"
     coarse = f"v({CONVERTER}.xcoarse1.outp, {CONVERTER}.xcoarse1.outn)"
-    ac = f"ac lin 1 {DELAY_FREQUENCY:g} {DELAY_FREQUENCY:g}"
-    signals = [f"let signal{m} = v({CONVERTER}.r{m}) - v({CONVERTER}.r{m + 16})" for m in range(4)]
-    lines += [".control", "option numdgt=10"]
+    lines += [".control", "option numdgt=10", "set wr_singlescale", "set wr_vecnames",
+              f"save {outputs}"]
 
-    # AC at the crossing of signal 0 (transition 32), where fine comparator 0 and coarse comparator 1
-    # are both at balance
-    lines += [f"alter vinput dc = {ideal(32):.6f}", ac, signals[0],
-              f"print mag(v(vin)) ph(v(vin)) mag(signal0) ph(signal0) > {RESULTS}",
-              f"let fine_out = {fine}", f"let coarse_in = v({CONVERTER}.vinc1)", f"let coarse_out = {coarse}",
-              f"print mag(fine_out) mag(coarse_in) ph(coarse_in) mag(coarse_out) >> {RESULTS}"]
+    # one period of the sine after the lead-in, with the clock held low
+    # The save list is dropped after it, because the noise runs need their own vectors.
+    lines += ["alter @vclock[pulse] = [ 0 0 4.95n 100p 100p 4.9n 10n ]",
+              f"tran {LAG_PRINT_STEP:g} {LAG_STOP:.6e} 0 {LAG_MAX_STEP:g}", f"wrdata {LAGS} {outputs}", "delete all"]
 
-    # AC for signals 1 to 3 at one operating point halfway between their crossings
-    # Every analysis solves its operating point from scratch, in about 830 Newton iterations, so the
-    # three share one. Their delays come out within 0.2 % of those at their own crossings, which
-    # moves the SNDR by less than 0.02 dB.
-    lines += [f"alter vinput dc = {(ideal(33) + ideal(34)) / 2:.6f}", ac, *signals[1:],
-              f"print mag(v(vin)) ph(v(vin)) mag(signal1) ph(signal1) mag(signal2) ph(signal2) mag(signal3) ph(signal3)"
-              f" >> {RESULTS}"]
+    # preamplifier gains at AC at the crossing of signal 0 (transition 32), where fine comparator 0
+    # and coarse comparator 1 are both at balance
+    lines += ["option reltol=1e-5", f"alter vinput dc = {ideal(32):.6f}", f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}",
+              f"let signal0 = v({CONVERTER}.r0) - v({CONVERTER}.r16)", f"let fine_out = {fine}",
+              f"let coarse_in = v({CONVERTER}.vinc1)", f"let coarse_out = {coarse}",
+              f"print mag(signal0) mag(fine_out) mag(coarse_in) mag(coarse_out) > {RESULTS}"]
 
     # noise at a fine and a coarse preamplifier output, both at balance
     # KLU gives wrong .noise results, so the noise runs go back to Sparse.
-    lines += ["option sparse", f"alter vinput dc = {ideal(32):.6f}",
+    lines += ["option sparse",
               f"noise {fine} vinput dec 20 1e3 1e11", f"print onoise_total >> {RESULTS}",
               f"noise {coarse} vinput dec 20 1e3 1e11", f"print onoise_total >> {RESULTS}",
               f'echo "{DONE}"', ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def transition_lags(path, transistor, taps):
+    """Delay and shift of every transition 1 to 63 at its fine preamplifier, and of each coarse
+    comparator, from the sine transient, with the static levels of the transitions and taps."""
+    columns = [f"v({CONVERTER}.{name}.out{side})" for name in COMPARATORS for side in "pn"]
+    data = read_table(path, columns, end=LAG_STOP)
+    times = data[next(iter(data))]
+    sine = Sine(CENTRE, AMPLITUDE, LAG_FREQUENCY)
+
+    # The preamplifier inverts, so its output's sign is that of outn - outp.
+    def output(name):
+        return [n - p for p, n in zip(data[f"v({CONVERTER}.{name}.outp)"], data[f"v({CONVERTER}.{name}.outn)"])]
+
+    start, stop = LAG_LEAD, LAG_LEAD + 1 / LAG_FREQUENCY
+    fine = [output(f"xfine{n}") for n in range(FOLDS)]
+    delays, shifts = {}, {}
+    for k in range(1, 64):
+        n = k % FOLDS
+        sign = 1 if (k - n) % (2 * FOLDS) == 0 else -1
+        found = lags(times, fine[n], transistor[k], sine, start, stop, sign, LAG_WINDOW)
+        delays[k], shifts[k] = delay_and_shift(found[1][0], found[-1][0], sine.slope(transistor[k]))
+    coarse_delays, coarse_shifts = [], []
+    for i, tap in enumerate(COARSE_TAPS):
+        found = lags(times, output(f"xcoarse{i}"), taps[tap], sine, start, stop, 1, LAG_WINDOW)
+        delay, shift = delay_and_shift(found[1][0], found[-1][0], sine.slope(taps[tap]))
+        coarse_delays.append(delay)
+        coarse_shifts.append(shift)
+    return {"delays": delays, "shifts": shifts, "coarse_delays": coarse_delays, "coarse_shifts": coarse_shifts}
 
 
 def printed(log, name):
@@ -163,15 +199,6 @@ def one_printed(log, name, count=1):
     if len(values) != count:
         raise BadInput(f"the log prints {name} {len(values)} times, not {count}")
     return values
-
-
-def phase_delay(phase_out, phase_in):
-    """Delay in seconds from two phases in radians at DELAY_FREQUENCY."""
-    lag = phase_in - phase_out
-    lag = (lag + math.pi) % (2 * math.pi) - math.pi
-    if lag <= 0:
-        raise BadInput(f"a path leads its input by {-lag:.4g} rad at {DELAY_FREQUENCY:g} Hz")
-    return lag / (2 * math.pi * DELAY_FREQUENCY)
 
 
 def ring_weights(ratio):
@@ -240,7 +267,7 @@ def fit_folder(inputs, target, pairs, levels):
 
 
 def converter_parameters(folder, words, header=None, converter_header=None):
-    """Taps, folders, ring weights, delays and noise from the sweep and converter decks."""
+    """Taps, folders, ring weights, lags and noise from the sweep and converter decks."""
     run(sweep_deck(words, header), "sweep", folder)
     columns = [f"v({node})" for node in RING] + [f"v({tap_name(tap)})" for tap in TAPS]
     data = read_table(folder / "converter_sweep.txt", columns + ["i(vload_top)", "i(vsegment_top)"], end=STOP)
@@ -270,15 +297,16 @@ def converter_parameters(folder, words, header=None, converter_header=None):
               f"fit residual {rms * 1e3:.3f} mV RMS", flush=True)
         fits.append(parameters)
 
-    # delays at 10 MHz and the preamplifier gains
+    # lags of the sine, preamplifier gains and noise
+    missing = [k for k in range(1, 64) if k not in transistor]
+    if missing:
+        raise BadInput(f"the transistor sweep has no transition {', '.join(map(str, missing[:8]))}")
     run(converter_deck(words, converter_header), "converter", folder)
+    timing = transition_lags(folder / LAGS, transistor, levels)
     path = folder / RESULTS
     if not path.is_file():
         raise BadInput(f"{path}: no such file")
     results = path.read_text()
-    input_phase = one_printed(results, "ph(v(vin))", 2)
-    delays = [phase_delay(one_printed(results, f"ph(signal{m})")[0], input_phase[0 if m == 0 else 1]) for m in range(4)]
-    coarse_delay = phase_delay(one_printed(results, "ph(coarse_in)")[0], input_phase[0])
     fine_gain = one_printed(results, "mag(fine_out)")[0] / one_printed(results, "mag(signal0)")[0]
     coarse_gain = one_printed(results, "mag(coarse_out)")[0] / one_printed(results, "mag(coarse_in)")[0]
     noise_fine_out, noise_coarse_out = one_printed(results, "onoise_total", 2)
@@ -286,8 +314,8 @@ def converter_parameters(folder, words, header=None, converter_header=None):
     middle = min(range(len(inputs)), key=lambda i: abs(inputs[i] - ideal(32)))
     return {
         "inputs": inputs, "signals": signals, "transistor": transistor, "slopes": slopes, "levels": levels,
-        "ratio": ratio, "weights": weights, "fits": fits,
-        "delays": delays, "coarse_delay": coarse_delay, "fine_gain": fine_gain, "coarse_gain": coarse_gain,
+        "ratio": ratio, "weights": weights, "fits": fits, **timing,
+        "fine_gain": fine_gain, "coarse_gain": coarse_gain,
         "noise_fine": noise_fine_out / fine_gain, "noise_coarse": noise_coarse_out / coarse_gain,
         "ring_mode": sum(ring[n][middle] for n in range(32)) / 32, "tap_32": levels[32],
     }
@@ -391,9 +419,14 @@ def parameter_lines(converter, offsets, corner, seed):
     for n in range(FOLDS):
         for j in range(4):
             lines.append(f"ring_weight {4 * n + j} {converter['weights'][n][j]:.9f}")
-    for m, delay in enumerate(converter["delays"]):
-        lines.append(f"lag_time {m} {delay:.6e}")
-    lines.append(f"coarse_delay 0 {converter['coarse_delay']:.6e}")
+    for k in range(1, 64):
+        lines.append(f"transition_delay {k} {converter['delays'][k]:.6e}")
+    for k in range(1, 64):
+        lines.append(f"transition_shift {k} {converter['shifts'][k]:.6e}")
+    for i, delay in enumerate(converter["coarse_delays"]):
+        lines.append(f"coarse_delay {i} {delay:.6e}")
+    for i, shift in enumerate(converter["coarse_shifts"]):
+        lines.append(f"coarse_shift {i} {shift:.6e}")
     for n, value in enumerate(offsets["fine"]):
         lines.append(f"latch_offset_fine {n} {value:.9f}")
     for i, value in enumerate(offsets["coarse"]):
@@ -497,6 +530,15 @@ def sine_sndr(binary, folder, frequency_name, frequency):
     return sndr_db(codes, cycles), codes, cycles
 
 
+def model_parameters(folder, corner, seed):
+    """Run the block simulations at the corner and write the model's parameters.txt in folder."""
+    words = frozen_words()
+    converter = converter_parameters(folder, words, *headers(folder, seed))
+    offsets = latch_offsets(folder, converter, seed)
+    (folder / "parameters.txt").write_text("\n".join(parameter_lines(converter, offsets, corner, seed)) + "\n")
+    return words, converter, offsets
+
+
 def cpu_seconds():
     """CPU time of this bench and every process it has waited for."""
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -509,11 +551,7 @@ def main():
     try:
         seed = sample_seed()
         print(f"model: {'nominal run' if seed is None else f'mismatch sample {seed}'} at corner {corner}", flush=True)
-        words = frozen_words()
-
-        converter = converter_parameters(folder, words, *headers(folder, seed))
-        offsets = latch_offsets(folder, converter, seed)
-        (folder / "parameters.txt").write_text("\n".join(parameter_lines(converter, offsets, corner, seed)) + "\n")
+        words, converter, offsets = model_parameters(folder, corner, seed)
         binary = build_model(folder)
         sndr_5, codes_5, bin_5 = sine_sndr(binary, folder, "5mhz", 5e6)
         sndr_20, _, _ = sine_sndr(binary, folder, "20mhz", 20e6)
@@ -531,7 +569,12 @@ def main():
 
     print(f"model: frozen words offset {words[0]}, gain {words[1]}")
     print(f"model: ring segment over load {converter['ratio']:.4f}")
-    print(f"model: fine path delay at ring nodes 4j to 4j + 3: {' '.join(f'{d * 1e9:.3f}' for d in converter['delays'])} ns")
+    delays = [converter["delays"][k] * 1e9 for k in range(1, 64)]
+    shifts = [converter["shifts"][k] / LSB for k in range(1, 64)]
+    print("model: transition delays " + " ".join(f"{value:.3f}" for value in delays) + " ns")
+    print("model: transition shifts " + " ".join(f"{value:+.3f}" for value in shifts) + " LSB")
+    print("model: coarse delays " + " ".join(f"{value * 1e9:.3f}" for value in converter["coarse_delays"])
+          + " ns, shifts " + " ".join(f"{value / LSB:+.3f}" for value in converter["coarse_shifts"]) + " LSB")
     print(f"model: preamplifier gain {converter['fine_gain']:.3f} fine, {converter['coarse_gain']:.3f} coarse")
     if seed is None:
         print(f"model: latch offsets {offsets['fine'][0] * 1e6:.1f} uV fine, {offsets['coarse'][0] * 1e6:.1f} uV coarse "
@@ -542,8 +585,9 @@ def main():
     print(f"model: signal bin {bin_5}")
     print(f"sndr_5mhz_db = {sndr_5:.4f}")
     print(f"sndr_20mhz_db = {sndr_20:.4f}")
-    print(f"fine_delay_max_ns = {max(converter['delays']) * 1e9:.4f}")
-    print(f"coarse_delay_ns = {converter['coarse_delay'] * 1e9:.4f}")
+    print(f"fine_delay_max_ns = {max(delays):.4f}")
+    print(f"fine_delay_spread_ns = {float(numpy.std(delays)):.4f}")
+    print(f"coarse_delay_ns = {float(numpy.mean(converter['coarse_delays'])) * 1e9:.4f}")
     slope = abs(converter["slopes"][32])
     print(f"noise_estimate_input_uv = {converter['noise_fine'] / slope * 1e6:.3f}")
     print("model: noise_estimate_input_uv is an estimate from .noise with the clock held low, because ngspice "

@@ -11,7 +11,10 @@ module trafold_model (
     localparam int  TAPS = 36;
     localparam int  FOLDERS = 4;
     localparam int  SIGNALS = 16;
-    localparam real STEP = 250.0;  // ps
+    localparam int  CODES = 64;
+    localparam real FIRST_LEVEL = 0.80;
+    localparam real LSB = 0.5 / 64;
+    localparam int  HISTORY = 1024;  // input changes kept for the delays
 
     // Parameters read from the file named by +params=
     real    tap_level [TAPS];          // V, tap -40 + 4 t with the frozen trim words
@@ -19,8 +22,10 @@ module trafold_model (
     real    width [FOLDERS];           // V, tanh argument scale of every pair of the folder
     real    folder_gain [FOLDERS];     // V, differential folder-node swing of one switched tail
     real    ring_weight [SIGNALS][FOLDERS];
-    real    lag_time [4];              // s, fine path time constant of ring node 4 j + m, by m
-    real    coarse_delay;              // s, RC copy in front of the coarse comparators
+    real    transition_delay [CODES];  // s, lag of transition k (1 to 63) at the latch
+    real    transition_shift [CODES];  // V, dynamic move of transition k's level
+    real    coarse_delay [3];          // s, lag of each coarse comparator at its latch
+    real    coarse_shift [3];          // V, dynamic move of each coarse threshold
     real    latch_offset_fine [SIGNALS];
     real    latch_offset_coarse [3];
     real    noise_fine;                // V RMS at a fine comparator input
@@ -33,9 +38,10 @@ module trafold_model (
     bit          static_mode;          // no lag, no delay and no noise
 
     real  folder_now [FOLDERS];
-    real  lagged [SIGNALS];
-    real  delayed_vin;
-    real  last_step;
+    real  mean_delay;
+    real  history_time [HISTORY];      // s
+    real  history_level [HISTORY];
+    int   history_count = 0;
     logic [15:0] fine;
     logic [2:0]  coarse;
 
@@ -62,12 +68,6 @@ module trafold_model (
         return folder_gain[j] * sum;
     endfunction
 
-    // Step a first-order lag for dt seconds towards a held target
-    function automatic real relax(real state, real target, real dt, real tau);
-        if (tau <= 0.0) return target;
-        return target + (state - target) * $exp(-dt / tau);
-    endfunction
-
     // Differential ring signal n, R(n) against R(n + 16), from the folder values in folder_now
     function automatic real ring(int n);
         real sum;
@@ -84,8 +84,35 @@ module trafold_model (
         return $dist_normal(seed, 0, 1000000) / 1.0e6;
     endfunction
 
+    // Input at an earlier time, by linear interpolation between the recorded input changes
+    function automatic real input_at(real instant);
+        int newest, index;
+        if (history_count == 0) return vin;
+        newest = history_count - 1;
+        index = newest;
+        while (index > 0 && index > newest - HISTORY + 1 && history_time[index % HISTORY] > instant) index--;
+        if (history_time[index % HISTORY] > instant) begin
+            if (index > 0) $fatal(1, "trafold_model: the input %g s ago is no longer recorded", $realtime * 1e-12 - instant);
+            return history_level[0];
+        end
+        if (index == newest) return history_level[index % HISTORY];
+        return history_level[index % HISTORY]
+               + (history_level[(index + 1) % HISTORY] - history_level[index % HISTORY])
+                 * (instant - history_time[index % HISTORY])
+                 / (history_time[(index + 1) % HISTORY] - history_time[index % HISTORY]);
+    endfunction
+
+    // Transition of comparator n nearest an input level, among those whose lag was measured
+    function automatic int nearest_transition(int n, real level);
+        int k;
+        k = n + SIGNALS * $rtoi($floor(((level - FIRST_LEVEL) / LSB - n) / SIGNALS + 0.5));
+        while (k < 1) k += SIGNALS;
+        while (k > CODES - 1) k -= SIGNALS;
+        return k;
+    endfunction
+
     // Read the parameter file
-    localparam int KINDS = 12;
+    localparam int KINDS = 14;
 
     function automatic string kind_name(int kind);
         case (kind)
@@ -94,12 +121,14 @@ module trafold_model (
             2:  return "width";
             3:  return "folder_gain";
             4:  return "ring_weight";
-            5:  return "lag_time";
-            6:  return "coarse_delay";
-            7:  return "latch_offset_fine";
-            8:  return "latch_offset_coarse";
-            9:  return "noise_fine";
-            10: return "noise_coarse";
+            5:  return "transition_delay";
+            6:  return "transition_shift";
+            7:  return "coarse_delay";
+            8:  return "coarse_shift";
+            9:  return "latch_offset_fine";
+            10: return "latch_offset_coarse";
+            11: return "noise_fine";
+            12: return "noise_coarse";
             default: return "seed";
         endcase
     endfunction
@@ -107,12 +136,18 @@ module trafold_model (
     function automatic int kind_entries(int kind);
         case (kind)
             0, 1:    return TAPS;
-            2, 3, 5: return FOLDERS;
+            2, 3:    return FOLDERS;
             4:       return SIGNALS * FOLDERS;
-            7:       return SIGNALS;
-            8:       return 3;
+            5, 6:    return CODES - 1;
+            7, 8, 10: return 3;
+            9:       return SIGNALS;
             default: return 1;
         endcase
+    endfunction
+
+    // Transitions are numbered from 1, every other kind from 0
+    function automatic int kind_first(int kind);
+        return (kind == 5 || kind == 6) ? 1 : 0;
     endfunction
 
     int found [KINDS];
@@ -133,19 +168,22 @@ module trafold_model (
             kind = -1;
             for (int k = 0; k < KINDS; k++) if (name == kind_name(k)) kind = k;
             if (kind < 0) $fatal(1, "trafold_model: unknown parameter %s", name);
-            if (index < 0 || index >= kind_entries(kind)) $fatal(1, "trafold_model: %s index %0d out of range", name, index);
+            if (index < kind_first(kind) || index >= kind_first(kind) + kind_entries(kind))
+                $fatal(1, "trafold_model: %s index %0d out of range", name, index);
             case (kind)
                 0:  tap_level[index] = value;
                 1:  pair_offset[index] = value;
                 2:  width[index] = value;
                 3:  folder_gain[index] = value;
                 4:  ring_weight[index / FOLDERS][index % FOLDERS] = value;
-                5:  lag_time[index] = value;
-                6:  coarse_delay = value;
-                7:  latch_offset_fine[index] = value;
-                8:  latch_offset_coarse[index] = value;
-                9:  noise_fine = value;
-                10: noise_coarse = value;
+                5:  transition_delay[index] = value;
+                6:  transition_shift[index] = value;
+                7:  coarse_delay[index] = value;
+                8:  coarse_shift[index] = value;
+                9:  latch_offset_fine[index] = value;
+                10: latch_offset_coarse[index] = value;
+                11: noise_fine = value;
+                12: noise_coarse = value;
                 default: seed = $rtoi(value);
             endcase
             found[kind]++;
@@ -159,52 +197,58 @@ module trafold_model (
                        kind_name(k), kind_entries(k), found[k]);
     endtask
 
-    // Load the parameters and start from the settled state
+    // Load the parameters
     initial begin
         string path;
         if (!$value$plusargs("params=%s", path)) $fatal(1, "trafold_model: no +params=FILE given");
         static_mode = $test$plusargs("static");
         load(path);
+        mean_delay = 0.0;
+        for (int k = 1; k < CODES; k++) begin
+            if (transition_delay[k] < 0.0) $fatal(1, "trafold_model: transition %0d has a negative delay", k);
+            mean_delay += transition_delay[k] / (CODES - 1);
+        end
         bubble = '0;
         for (int i = 0; i < 3; i++) coarse_error[i] = 0.0;
         fine = '0;
         coarse = '0;
-        #1;
-        evaluate_folders(vin);
-        for (int n = 0; n < SIGNALS; n++) lagged[n] = ring(n);
-        delayed_vin = vin;
-        last_step = $realtime;
+        record(0.0, vin);
     end
 
-    // Advance the ring and the coarse path on the model's own time step, half a step off the
-    // clock grid, so that no step falls on a clock edge
-    initial begin
-        #(STEP / 2);
-        while (!static_mode) begin
-            evaluate_folders(vin);
-            for (int n = 0; n < SIGNALS; n++) lagged[n] = relax(lagged[n], ring(n), STEP * 1e-12, lag_time[n % 4]);
-            delayed_vin = relax(delayed_vin, vin, STEP * 1e-12, coarse_delay);
-            last_step = $realtime;
-            #(STEP);
-        end
-    end
+    // Record every change of the input, from its value at time zero
+    function automatic void record(real instant, real level);
+        if (history_count > 0 && history_time[(history_count - 1) % HISTORY] == instant)
+            history_count--;
+        history_time[history_count % HISTORY] = instant;
+        history_level[history_count % HISTORY] = level;
+        history_count++;
+    endfunction
+
+    always @(vin) record($realtime * 1e-12, vin);
 
     // Latch every comparator on the rising edge
+    // A fine comparator sees its static folding signal at the input of one lag ago, the lag of
+    // the transition that it is nearest to, and with that transition's level moved by its shift.
     always @(posedge clk) begin
-        real dt, coarse_input, signal;
-        dt = ($realtime - last_step) * 1e-12;
-        evaluate_folders(vin);
-        coarse_input = static_mode ? vin : relax(delayed_vin, vin, dt, coarse_delay);
+        real now, level, signal;
+        int  k;
+        now = $realtime * 1e-12;
 
         for (int n = 0; n < SIGNALS; n++) begin
-            signal = static_mode ? ring(n) : relax(lagged[n], ring(n), dt, lag_time[n % 4]);
-            signal -= latch_offset_fine[n];
+            level = vin;
+            if (!static_mode) begin
+                k = nearest_transition(n, input_at(now - mean_delay));
+                level = input_at(now - transition_delay[k]) - transition_shift[k];
+            end
+            evaluate_folders(level);
+            signal = ring(n) - latch_offset_fine[n];
             if (!static_mode) signal += noise_fine * gaussian();
             fine[n] <= (signal > 0.0) ^ bubble[n];
         end
 
         for (int i = 0; i < 3; i++) begin
-            signal = coarse_input - tap_level[(12 + 20 * i + 40) / 4] - latch_offset_coarse[i] - coarse_error[i];
+            level = static_mode ? vin : input_at(now - coarse_delay[i]) - coarse_shift[i];
+            signal = level - tap_level[(12 + 20 * i + 40) / 4] - latch_offset_coarse[i] - coarse_error[i];
             if (!static_mode) signal += noise_coarse * gaussian();
             coarse[i] <= signal > 0.0;
         end

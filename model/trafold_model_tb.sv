@@ -6,7 +6,6 @@ module trafold_model_tb;
     localparam real PERIOD = 10000.0;  // ps
     localparam real INPUT_STEP = 250.0;
     localparam real INPUT_OFFSET = 100.0;
-    localparam int  WARMUP = 8;
 
     logic       clk;
     logic       rst_n = 1'b0;
@@ -16,6 +15,7 @@ module trafold_model_tb;
     string mode, path;
     real   frequency, amplitude, centre, start, stop, step;
     int    samples, file;
+    int    warmup = 8;
 
     trafold_model model (.clk(clk), .rst_n(rst_n), .vin(vin), .dout(dout));
 
@@ -37,12 +37,15 @@ module trafold_model_tb;
     end
 
     // Update the sine every input step, 100 ps off the grid of clock edges and model steps
-    // so that no update races the latch, and write one code a cycle after the warm-up
+    // so that no update races the latch, and write one code a cycle after the warm-up. The
+    // first code written belongs to the decision at the rising edge of 10 warmup - 5 ns.
     task automatic record_sine();
         int written;
         if (!($value$plusargs("frequency=%f", frequency) && $value$plusargs("amplitude=%f", amplitude)
               && $value$plusargs("centre=%f", centre) && $value$plusargs("samples=%d", samples)))
             $fatal(1, "trafold_model_tb: a sine needs +frequency, +amplitude, +centre and +samples");
+        void'($value$plusargs("warmup=%d", warmup));
+        if (warmup < 2) $fatal(1, "trafold_model_tb: a warm-up of %0d cycles writes no valid code first", warmup);
         $fdisplay(file, "# code");
         fork
             begin
@@ -54,7 +57,7 @@ module trafold_model_tb;
             end
         join_none
         written = 0;
-        repeat (WARMUP) @(negedge clk);
+        repeat (warmup) @(negedge clk);
         while (written < samples) begin
             @(negedge clk);
             $fdisplay(file, "%0d", dout);

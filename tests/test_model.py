@@ -9,8 +9,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import benches.model as model  # noqa: E402
-from benches.model import (DELAY_FREQUENCY, TAPS, converter_deck, fit_folder, folder_taps, headers,  # noqa: E402
-                           latch_offsets, model_transitions, one_printed, parameter_lines, phase_delay, ring_weights, runtime_sources,
+from benches.model import (TAPS, converter_deck, fit_folder, folder_taps, headers,  # noqa: E402
+                           latch_offsets, model_transitions, one_printed, parameter_lines, ring_weights, runtime_sources,
                            sample_levels, sample_seed, searched_offsets, sweep_deck)
 from measure import LSB  # noqa: E402
 from measure.table import BadInput  # noqa: E402
@@ -44,15 +44,6 @@ def weights_symmetric(weights, j):
     after = weights[(4 * j + 4) % 16][j] * (-1 if j == 3 else 1)
     before = weights[(4 * j - 4) % 16][j] * (-1 if j == 0 else 1)
     return abs(after - before) < 1e-12
-
-
-def test_phase_delay():
-    print("3 ns of delay at 10 MHz, and a lead fails")
-    lag = 2 * math.pi * DELAY_FREQUENCY * 3e-9
-    assert phase_delay(-0.1 - lag, -0.1) == pytest.approx(3e-9, rel=1e-9)
-    assert phase_delay(-0.1 - 2 * lag, -0.1) == pytest.approx(6e-9, rel=1e-9)
-    with pytest.raises(BadInput):
-        phase_delay(0.2, 0.1)
 
 
 def synthetic_folder(j, gain, width, shifted, shift):
@@ -145,23 +136,24 @@ def test_sweep_deck_leaves_the_comparators_out(signoff_files):
     assert table.endswith("i(vload_top) i(vsegment_top)")
 
 
-def test_converter_deck_keeps_klu_away_from_noise(signoff_files):
-    print("both AC runs come first on KLU, then the deck goes back to Sparse for both noise runs")
+def test_converter_deck_order(signoff_files):
+    print("the sine transient first with the clock held low, then the AC on KLU at reltol 1e-5, then both noise runs on Sparse")
     deck = converter_deck((8, 8))
-    assert ".option reltol=1e-5 klu" in deck
+    assert ".option klu" in deck and "sin(1.05 0.25 5.004882812e+06 0 0 0)" in deck
     lines = control_lines(deck)
     sparse = lines.index("option sparse")
-    analyses = [(i, line.split()[0]) for i, line in enumerate(lines) if line.split()[:1] in (["ac"], ["noise"], ["op"])]
-    assert [kind for _, kind in analyses] == ["ac", "ac", "noise", "noise"]
-    assert all(i < sparse for i, kind in analyses if kind == "ac")
-    assert all(i > sparse for i, kind in analyses if kind == "noise")
+    analyses = [(i, line.split()[0]) for i, line in enumerate(lines) if line.split()[:1] in (["ac"], ["noise"], ["op"], ["tran"])]
+    assert [kind for _, kind in analyses] == ["tran", "ac", "noise", "noise"]
+    assert lines.index("alter @vclock[pulse] = [ 0 0 4.95n 100p 100p 4.9n 10n ]") < analyses[0][0]
+    assert analyses[0][0] < lines.index("option reltol=1e-5") < analyses[1][0] < sparse < analyses[2][0]
+    table = lines[analyses[0][0] + 1]
+    assert table.startswith("wrdata converter_lags.txt") and table.count(".outp)") == 19
 
 
-def test_converter_deck_operating_points(signoff_files):
-    print("signal 0 and the noise at transition 32, signals 1 to 3 halfway between transitions 33 and 34")
+def test_converter_deck_operating_point(signoff_files):
+    print("the AC and the noise at transition 32, where fine comparator 0 and coarse comparator 1 balance")
     levels = [float(line.split("=")[1]) for line in control_lines(converter_deck((8, 8))) if line.startswith("alter vinput")]
-    assert levels == [pytest.approx(0.80 + 32 * LSB, abs=1e-6), pytest.approx(0.80 + 33.5 * LSB, abs=1e-6),
-                      pytest.approx(0.80 + 32 * LSB, abs=1e-6)]
+    assert levels == [pytest.approx(0.80 + 32 * LSB, abs=1e-6)]
 
 
 def test_runtime_sources():
@@ -187,7 +179,9 @@ def offsets_log(fine, coarse, names=None):
 def converter_stub():
     levels = {tap: 0.80 + tap * LSB for tap in range(-40, 101, 4)}
     return {"levels": levels, "fits": [[0.3 + j, 0.07, *[1e-4 * i for i in range(9)]] for j in range(4)],
-            "weights": ring_weights(1.36), "delays": [3e-9, 3.5e-9, 4e-9, 3.5e-9], "coarse_delay": 2.5e-9,
+            "weights": ring_weights(1.36), "delays": {k: 5e-9 + 1e-12 * k for k in range(1, 64)},
+            "shifts": {k: 1e-5 * (k - 32) for k in range(1, 64)}, "coarse_delays": [3e-9, 3.1e-9, 3.2e-9],
+            "coarse_shifts": [-1e-4, 0.0, 1e-4],
             "noise_fine": 1e-4, "noise_coarse": 2e-4, "ring_mode": 0.95, "tap_32": levels[32]}
 
 
@@ -243,7 +237,10 @@ def test_nominal_offsets_are_shared(signoff_files, monkeypatch):
     assert set(parameter_values(lines, "latch_offset_fine").values()) == {2.5e-4}
     assert set(parameter_values(lines, "latch_offset_coarse").values()) == {-1.25e-3}
     assert len(parameter_values(lines, "latch_offset_fine")) == 16
-    assert len(lines) == 4 + len(TAPS) * 2 + 4 + 4 + 64 + 4 + 1 + 16 + 3 + 3
+    assert len(lines) == 4 + len(TAPS) * 2 + 4 + 4 + 64 + 63 + 63 + 3 + 3 + 16 + 3 + 3
+    assert parameter_values(lines, "transition_delay") == {k: pytest.approx(5e-9 + 1e-12 * k, rel=1e-6) for k in range(1, 64)}
+    assert parameter_values(lines, "transition_shift")[1] == pytest.approx(-3.1e-4, rel=1e-6)
+    assert parameter_values(lines, "coarse_delay") == {i: pytest.approx(3e-9 + 1e-10 * i, rel=1e-6) for i in range(3)}
 
 
 def test_wrong_offset_count_fails():
