@@ -22,33 +22,62 @@ xcore VIN TM40 TM36 TM32 TM28 TM24 TM20 TM16 TM12 TM8 TM4 T0 T4 T8 T12 T16 T20 T
 xclock CLK CLKL VDDD VSS trafold_clock_driver
 
 * fine comparators on the ring
-xfine0 R0 R16 CLKL FINE0 VBP VBPC VDDA VDDD VSS trafold_comparator
-xfine1 R1 R17 CLKL FINE1 VBP VBPC VDDA VDDD VSS trafold_comparator
+* An interpolated ring node lags its folder nodes by its share of the ring's RC, up to about
+* 0.85 ns in the middle of a segment row. Each comparator input of ring positions 0, 1 and 3
+* therefore sees its node through an rppd that, with the preamplifier's input capacitance,
+* adds the lag that it lacks against position 2. The resistors carry no DC, so no
+* transition level moves.
+xlag0p R0 FINE0_INP VSS rppd w=1u l=48.4u b=0  $ 12.5 kohm, with the 69 fF preamplifier input about the 0.85 ns that a middle node lags
+xlag0n R16 FINE0_INN VSS rppd w=1u l=48.4u b=0  $ matches xlag0p
+xfine0 FINE0_INP FINE0_INN CLKL FINE0 VBP VBPC VDDA VDDD VSS trafold_comparator
+xlag1p R1 FINE1_INP VSS rppd w=1u l=12.6u b=0  $ 3.3 kohm, the 0.23 ns by which a middle node lags a node beside a folder node
+xlag1n R17 FINE1_INN VSS rppd w=1u l=12.6u b=0  $ matches xlag1p
+xfine1 FINE1_INP FINE1_INN CLKL FINE1 VBP VBPC VDDA VDDD VSS trafold_comparator
 xfine2 R2 R18 CLKL FINE2 VBP VBPC VDDA VDDD VSS trafold_comparator
-xfine3 R3 R19 CLKL FINE3 VBP VBPC VDDA VDDD VSS trafold_comparator
-xfine4 R4 R20 CLKL FINE4 VBP VBPC VDDA VDDD VSS trafold_comparator
-xfine5 R5 R21 CLKL FINE5 VBP VBPC VDDA VDDD VSS trafold_comparator
+xlag3p R3 FINE3_INP VSS rppd w=1u l=12.6u b=0  $ matches xlag1p
+xlag3n R19 FINE3_INN VSS rppd w=1u l=12.6u b=0  $ matches xlag1p
+xfine3 FINE3_INP FINE3_INN CLKL FINE3 VBP VBPC VDDA VDDD VSS trafold_comparator
+xlag4p R4 FINE4_INP VSS rppd w=1u l=48.4u b=0  $ matches xlag0p
+xlag4n R20 FINE4_INN VSS rppd w=1u l=48.4u b=0  $ matches xlag0p
+xfine4 FINE4_INP FINE4_INN CLKL FINE4 VBP VBPC VDDA VDDD VSS trafold_comparator
+xlag5p R5 FINE5_INP VSS rppd w=1u l=12.6u b=0  $ matches xlag1p
+xlag5n R21 FINE5_INN VSS rppd w=1u l=12.6u b=0  $ matches xlag1p
+xfine5 FINE5_INP FINE5_INN CLKL FINE5 VBP VBPC VDDA VDDD VSS trafold_comparator
 xfine6 R6 R22 CLKL FINE6 VBP VBPC VDDA VDDD VSS trafold_comparator
-xfine7 R7 R23 CLKL FINE7 VBP VBPC VDDA VDDD VSS trafold_comparator
-xfine8 R8 R24 CLKL FINE8 VBP VBPC VDDA VDDD VSS trafold_comparator
-xfine9 R9 R25 CLKL FINE9 VBP VBPC VDDA VDDD VSS trafold_comparator
+xlag7p R7 FINE7_INP VSS rppd w=1u l=12.6u b=0  $ matches xlag1p
+xlag7n R23 FINE7_INN VSS rppd w=1u l=12.6u b=0  $ matches xlag1p
+xfine7 FINE7_INP FINE7_INN CLKL FINE7 VBP VBPC VDDA VDDD VSS trafold_comparator
+xlag8p R8 FINE8_INP VSS rppd w=1u l=48.4u b=0  $ matches xlag0p
+xlag8n R24 FINE8_INN VSS rppd w=1u l=48.4u b=0  $ matches xlag0p
+xfine8 FINE8_INP FINE8_INN CLKL FINE8 VBP VBPC VDDA VDDD VSS trafold_comparator
+xlag9p R9 FINE9_INP VSS rppd w=1u l=12.6u b=0  $ matches xlag1p
+xlag9n R25 FINE9_INN VSS rppd w=1u l=12.6u b=0  $ matches xlag1p
+xfine9 FINE9_INP FINE9_INN CLKL FINE9 VBP VBPC VDDA VDDD VSS trafold_comparator
 xfine10 R10 R26 CLKL FINE10 VBP VBPC VDDA VDDD VSS trafold_comparator
-xfine11 R11 R27 CLKL FINE11 VBP VBPC VDDA VDDD VSS trafold_comparator
-xfine12 R12 R28 CLKL FINE12 VBP VBPC VDDA VDDD VSS trafold_comparator
-xfine13 R13 R29 CLKL FINE13 VBP VBPC VDDA VDDD VSS trafold_comparator
+xlag11p R11 FINE11_INP VSS rppd w=1u l=12.6u b=0  $ matches xlag1p
+xlag11n R27 FINE11_INN VSS rppd w=1u l=12.6u b=0  $ matches xlag1p
+xfine11 FINE11_INP FINE11_INN CLKL FINE11 VBP VBPC VDDA VDDD VSS trafold_comparator
+xlag12p R12 FINE12_INP VSS rppd w=1u l=48.4u b=0  $ matches xlag0p
+xlag12n R28 FINE12_INN VSS rppd w=1u l=48.4u b=0  $ matches xlag0p
+xfine12 FINE12_INP FINE12_INN CLKL FINE12 VBP VBPC VDDA VDDD VSS trafold_comparator
+xlag13p R13 FINE13_INP VSS rppd w=1u l=12.6u b=0  $ matches xlag1p
+xlag13n R29 FINE13_INN VSS rppd w=1u l=12.6u b=0  $ matches xlag1p
+xfine13 FINE13_INP FINE13_INN CLKL FINE13 VBP VBPC VDDA VDDD VSS trafold_comparator
 xfine14 R14 R30 CLKL FINE14 VBP VBPC VDDA VDDD VSS trafold_comparator
-xfine15 R15 R31 CLKL FINE15 VBP VBPC VDDA VDDD VSS trafold_comparator
+xlag15p R15 FINE15_INP VSS rppd w=1u l=12.6u b=0  $ matches xlag1p
+xlag15n R31 FINE15_INN VSS rppd w=1u l=12.6u b=0  $ matches xlag1p
+xfine15 FINE15_INP FINE15_INN CLKL FINE15 VBP VBPC VDDA VDDD VSS trafold_comparator
 
 * coarse comparators on the input
-* Each coarse input sees one ring segment and about 0.5 pF, a single-pole copy of the fine
-* path's small-signal delay (summing node and ring, about 2.3 ns), so that both paths see
-* the input at nearly the same time.
+* Each coarse input sees one ring segment and about 0.9 pF, a single-pole copy of the fine
+* path's delay ahead of its preamplifiers (summing node, folder, ring and the lag resistors
+* of the fine inputs), so that both paths see the input at nearly the same time.
 xcoarse_r0 VIN VINC0 VSS rppd w=2u l=36.7u  $ one ring segment, about 4.8 kohm
 xcoarse_r1 VIN VINC1 VSS rppd w=2u l=36.7u  $ matches xcoarse_r0
 xcoarse_r2 VIN VINC2 VSS rppd w=2u l=36.7u  $ matches xcoarse_r0
-xcoarse_c0 VINC0 VSS cap_cmim w=18u l=18u  $ about 0.5 pF, with the segment a 2.3 ns time constant
-xcoarse_c1 VINC1 VSS cap_cmim w=18u l=18u  $ matches xcoarse_c0
-xcoarse_c2 VINC2 VSS cap_cmim w=18u l=18u  $ matches xcoarse_c0
+xcoarse_c0 VINC0 VSS cap_cmim w=24.5u l=24.5u  $ about 0.9 pF, with the segment and the preamplifier input a 4.7 ns time constant
+xcoarse_c1 VINC1 VSS cap_cmim w=24.5u l=24.5u  $ matches xcoarse_c0
+xcoarse_c2 VINC2 VSS cap_cmim w=24.5u l=24.5u  $ matches xcoarse_c0
 xcoarse0 VINC0 T12 CLKL COARSE0 VBP VBPC VDDA VDDD VSS trafold_comparator
 xcoarse1 VINC1 T32 CLKL COARSE1 VBP VBPC VDDA VDDD VSS trafold_comparator
 xcoarse2 VINC2 T52 CLKL COARSE2 VBP VBPC VDDA VDDD VSS trafold_comparator

@@ -63,6 +63,16 @@ xfold3_t60 VIN T60 sum12 sum28 VBP VBPC VDDA trafold_core_pair
 xfold3_t76 VIN T76 sum28 sum12 VBP VBPC VDDA trafold_core_pair
 xfold3_t92 VIN T92 sum12 sum28 VBP VBPC VDDA trafold_core_pair
 
+* input-slope compensation
+* Every pair whose input device conducts takes C dVIN/dt of its tail to charge its common
+* source, so a folder's crossings lag by one such current more or less with the parity of the
+* pairs above them. Half of that current, injected into the summing node that takes the top
+* pair's input drain, leaves every crossing with the same lag.
+xcomp0 sum16 VIN cap_cmim w=12.9u l=12.9u  $ 0.25 pF, the best of a scan on the extracted core at tt (0.30 pF overshoots; the schematic, without its wiring, wants 0.14 pF)
+xcomp1 sum20 VIN cap_cmim w=12.9u l=12.9u  $ matches xcomp0
+xcomp2 sum8 VIN cap_cmim w=12.9u l=12.9u  $ matches xcomp0
+xcomp3 sum12 VIN cap_cmim w=12.9u l=12.9u  $ matches xcomp0
+
 * output cascodes into the ring folder nodes
 xcascode0 R0 VBCAS sum0 sum0 sg13_hv_pmos w=240u l=0.4u ng=12 as=47.6p ad=40.8p ps=144.8u pd=124.1u  $ whole output current, so the 9 drains see about 0.5 ns
 xcascode4 R4 VBCAS sum4 sum4 sg13_hv_pmos w=240u l=0.4u ng=12 as=47.6p ad=40.8p ps=144.8u pd=124.1u  $ matches xcascode0

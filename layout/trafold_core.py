@@ -1,6 +1,7 @@
 # trafold_core layout
 
 import re
+import sys
 from pathlib import Path
 
 import pya
@@ -14,7 +15,8 @@ LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "metal1_text": (8, 25),
     "psd": (14, 0), "via1": (19, 0), "metal2": (10, 0), "metal2_text": (10, 25), "via2": (29, 0),
     "metal3": (30, 0), "metal3_text": (30, 25), "via3": (49, 0), "metal4": (50, 0), "metal4_text": (50, 25),
-    "nwell": (31, 0), "extblock": (111, 0),
+    "nwell": (31, 0), "extblock": (111, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0),
+    "topmetal1": (126, 0),
 }
 
 BUS_WIDTH = 0.4
@@ -24,6 +26,7 @@ TRACK_PITCH = 1.0
 VIA = 0.19
 VIA_PAD = 0.29
 TIE_WIDTH = 1.0
+MIM_ENCLOSURE = 0.6
 
 
 def micrometres(text):
@@ -93,6 +96,41 @@ class Drawing:
         self.box(f"via{lower}", x - half, y - half, x + half, y + half)
         self.box(f"metal{lower}", x - pad, y - pad, x + pad, y + pad)
         self.box(f"metal{lower + 1}", x - pad, y - pad, x + pad, y + pad)
+
+    def cuts(self, layer, x1, y1, x2, y2, size=VIA, space=0.22):
+        """As many square cuts as fit in the box, centred in it."""
+        pitch = size + space
+        columns, rows = int((x2 - x1 + space) / pitch + 1e-6), int((y2 - y1 + space) / pitch + 1e-6)
+        left = (x1 + x2 - columns * pitch + space) / 2
+        bottom = (y1 + y2 - rows * pitch + space) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * pitch, bottom + row * pitch
+                self.box(layer, x, y, x + size, y + size)
+
+    def mim(self, width, length, right, sum_y, spine_x):
+        """A cmim with its bottom plate ending at right and its top plate just under sum_y; the top
+        plate goes up to a metal4 line at sum_y, the bottom plate across to a metal3 spine at spine_x."""
+        x0, y0 = right - MIM_ENCLOSURE - width, sum_y - 1.8 - length
+        self.pcell("cmim", x0, y0, w=f"{width:g}u", l=f"{length:g}u")
+        corner = x0 + width
+
+        # lift the top plate to a metal5 island above the bottom plate
+        self.box("metal5", corner - 2.8, sum_y - 0.6, corner + 1.4, sum_y + 0.6)
+        self.cuts("topvia1", corner - 2.45, sum_y - 0.21, corner - 1.15, sum_y + 0.21, size=0.42, space=0.42)
+        self.box("topmetal1", corner - 2.9, y0 + length - 1.0, corner - 0.5, sum_y + 0.7)
+
+        # drop the island to the summing line
+        self.cuts("via4", corner - 0.4, sum_y - 0.45, corner + 1.3, sum_y + 0.45)
+        self.box("metal4", corner - 0.4, sum_y - 0.4, corner + 1.3, sum_y + 0.4)
+        self.hline(4, corner, 0.0, sum_y)
+
+        # run the bottom plate across the spines and down to its own
+        middle = y0 + length / 2
+        self.box("metal5", right - 0.5, middle - 1.0, spine_x + 0.35, middle + 1.0)
+        self.cuts("via4", spine_x - 0.1, middle - 0.75, spine_x + 0.1, middle + 0.75)
+        self.box("metal4", spine_x - 0.2, middle - 0.85, spine_x + 0.2, middle + 0.85)
+        self.cuts("via3", spine_x - 0.1, middle - 0.75, spine_x + 0.1, middle + 0.75)
 
     def stack(self, lower, upper, x, y):
         for level in range(lower, upper):
@@ -494,6 +532,23 @@ def main():
     d.via(2, vss_right, vss_y)
     d.vline(3, vss_right, vss_y - 0.3, top_y)
 
+    # place the input-slope capacitors left of the spines, each beside its own band
+    band_of = {net: band for band in bands for net in band["nets"]}
+    for name, item in core["items"].items():
+        if item["model"] != "cap_cmim":
+            continue
+        if len(item["nodes"]) != 2 or item["nodes"][0] not in band_of or item["nodes"][1] != "VIN":
+            raise SystemExit(f"layout: {name} is on {' '.join(item['nodes'])}; a cap_cmim must have its top plate "
+                             "on a summing net and its bottom plate on VIN")
+        band = band_of[item["nodes"][0]]
+        if "mim" in band:
+            raise SystemExit(f"layout: {name} and {band['mim']} both sit on the band of {' and '.join(band['nets'])}")
+        band["mim"] = name
+        width, length, _, multiplier = size(item)
+        if multiplier != 1:
+            raise SystemExit(f"layout: {name} has m={multiplier}; draw one capacitor a line")
+        d.mim(width, length, min(spines.values()) - 2.0, band["sum_y"][item["nodes"][0]], spines["VIN"])
+
     # global spines
     for net, x in spines.items():
         d.vline(3, x, vss_y - 0.5, top_y)
@@ -505,4 +560,12 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    # KLayout's -r drops a SystemExit's message and returns 0, which make takes for success, so
+    # print the message and exit with 1
+    try:
+        main()
+    except SystemExit as error:
+        if isinstance(error.code, str):
+            print(error.code, file=sys.stderr)
+            raise SystemExit(1) from None
+        raise
