@@ -221,6 +221,7 @@ def test_views_of_the_benches():
     assert views["ramp"] == "extracted core, other blocks schematic, encoder in co-simulation"
     assert views["power"] == "extracted core, other blocks schematic, encoder as gates"
     assert views["comparator"] == "schematic"
+    assert views["sine"] == "extracted core, other blocks schematic, encoder in co-simulation"
 
 
 def test_spectrum_plot(tmp_path, monkeypatch):
@@ -236,6 +237,10 @@ SNDR_ROWS = [
     {"name": "sndr_5mhz", "figure": "model.sndr_5mhz_db", "min": 35, "unit": "dB", "about": "SNDR at 5 MHz"},
     {"name": "sndr_5mhz_mismatch", "figure": "model.sndr_5mhz_db", "min": 35, "unit": "dB", "samples": 5,
      "about": "SNDR at 5 MHz with mismatch"},
+    {"name": "sndr_5mhz_transistors", "figure": "sine.sndr_db", "min": 35, "unit": "dB", "corners": ["tt"],
+     "about": "SNDR of the transistor sine record"},
+    {"name": "sndr_model_agreement", "figure": "sine.model_difference_db", "max": 1, "unit": "dB", "corners": ["tt"],
+     "about": "model against the transistor sine record"},
 ]
 
 
@@ -344,15 +349,19 @@ def test_worst_in_either_order():
 
 
 def test_sndr_table_of_a_known_run():
-    print("SNDR without mismatch at four corners, with mismatch over five samples")
+    print("SNDR of the model without mismatch at four corners, with mismatch over five samples, and of the transistor record")
     values = datasheet.read_values(CASES / "datasheet_sndr_values.csv")
     text = datasheet.sndr_table(SNDR_ROWS, values, [datasheet.Source("build/signoff/trafold", "signoff run", "abc123")])
     lines = [line.strip() for line in text.splitlines()]
-    start = lines.index("* - Without mismatch (``sndr_5mhz``)")
+    start = lines.index("* - Model without mismatch (``sndr_5mhz``)")
     assert lines[start + 1:start + 6] == ["- at least 35 dB", "- 36.4", "- 36.1", "- 36.2", "- 36.5"]
-    start = lines.index("* - With mismatch, worst of 5 samples (``sndr_5mhz_mismatch``)")
+    start = lines.index("* - Model with mismatch, worst of 5 samples (``sndr_5mhz_mismatch``)")
     assert lines[start + 1:start + 3] == ["- at least 35 dB", "- 34.6 (samples 34.6 to 36.0 dB, 1 outside)"]
-    assert lines[start + 3:] == ["-"] * 3
+    assert lines[start + 3:start + 6] == ["-"] * 3
+    start = lines.index("* - Whole converter on transistors, sine record (``sndr_5mhz_transistors``)")
+    assert lines[start + 1:start + 6] == ["- at least 35 dB", "- 37.5", "-", "-", "-"]
+    start = lines.index("* - Model on the record's instants, difference from the transistors (``sndr_model_agreement``)")
+    assert lines[start + 1:] == ["- at most 1 dB", "- 0.66", "-", "-", "-"]
     assert "- ``signoff run`` (commit abc123)" in lines
 
 
@@ -370,6 +379,21 @@ def test_sndr_table_without_the_mismatch_row_fails():
         datasheet.sndr_table(SNDR_ROWS, values, source)
     with pytest.raises(BadInput, match="row sndr_5mhz_mismatch is not in the configuration"):
         datasheet.sndr_table(SNDR_ROWS[:1], values, source)
+
+
+def test_sndr_table_without_the_transistor_record_fails():
+    print("SNDR table of a run whose values lack the transistor sine record")
+    source = [datasheet.Source("build/signoff/trafold", "signoff run", "abc123")]
+    values = datasheet.read_values(CASES / "datasheet_sndr_values.csv")
+    del values[("sndr_5mhz_transistors", "tt")]
+    with pytest.raises(BadInput, match="lack the row sndr_5mhz_transistors at tt"):
+        datasheet.sndr_table(SNDR_ROWS, values, source)
+    values = datasheet.read_values(CASES / "datasheet_sndr_values.csv")
+    del values[("sndr_model_agreement", "tt")]
+    with pytest.raises(BadInput, match="lack the row sndr_model_agreement at tt"):
+        datasheet.sndr_table(SNDR_ROWS, values, source)
+    with pytest.raises(BadInput, match="row sndr_5mhz_transistors is not in the configuration"):
+        datasheet.sndr_table(SNDR_ROWS[:2], values, source)
 
 
 def test_generator_fails_on_a_run_without_the_mismatch_row(tmp_path, capsys, monkeypatch):
