@@ -1382,10 +1382,11 @@ Real-number model
 
 The model takes every parameter from three decks at the corner: the ladder, level shifters,
 bias and core alone (``.dc`` for taps, folder fits and the transistor transitions), the whole
-analog part with the clock held low (``.ac`` at 10 MHz for the delay of each ring position
-and of the coarse copy, ``.noise`` at a fine and a coarse preamplifier), and an offset search
-of one fine and one coarse comparator. The noise is an estimate from ``.noise``, because
-ngspice has no periodic noise analysis.
+analog part with the clock held low (a transient of the 5 MHz full-scale sine for the delay
+and dynamic shift of each of the 63 fine and 3 coarse transitions, read at the preamplifier
+outputs, then ``.ac`` for the gains and ``.noise`` at a fine and a coarse preamplifier), and
+an offset search of one fine and one coarse comparator. The noise is an estimate from
+``.noise``, because ngspice has no periodic noise analysis.
 
 Icarus too slow for a sine record
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1442,6 +1443,15 @@ delay of 1, 2, 2.5 and 3 ns and 13.14 dB at 4 ns. With no fine lag and no coarse
 reads 37.66 dB, and with no fine lag but the 2.5 ns coarse delay 10.50 dB. The coarse delay
 is therefore inside its margin, and the fine path's own bandwidth is the whole cause.
 
+Those figures came from the model's four small-signal lags, which the transistors do not
+have (Fine-path lags that the model hid, below). With the lags taken per transition from a
+sine transient, the row read 16.84 (tt), 15.19 (slow), 20.91 (slow_cold) and 14.59 dB
+(fast) before the fine path was equalized, and 13.69, 12.97, 17.77 and 12.81 dB after it,
+because the equalized fine path then trailed the coarse copy by 2.0 ns at tt. Setting only
+the coarse delay to the fine mean in the tt parameter file lifted the row to 35.54 dB, so
+the coarse copy's capacitors grew from 0.5 to 0.9 pF. The row now reads 35.51, 34.30, 35.10
+and 36.02 dB (``signoff sim signoff/trafold.toml model`` at 808779b, model), met at fast only.
+
 SNDR without the mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1480,6 +1490,64 @@ last decision. That is 0.002 LSB at the input, and the SNDR at tt read 36.3710, 
 36.3649 dB. The folder fit and the ring solves now use scipy's ``least_squares`` and numpy's
 ``linalg.solve``. With the same search settings they give parameters within 0.22 uV of the
 hand-written fit and the same SNDR and INL difference to four decimals.
+
+Fine-path lags that the model hid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 5 MHz SNDR row was judged on the model alone, whose fine path held four first-order lags
+from one 10 MHz AC point per ring position (3.51 to 4.35 ns at tt). A coherent 5.47 MHz
+full-scale sine of 128 codes through the whole converter on transistors (bench ``sine``,
+extracted core, other blocks schematic, encoder RTL in co-simulation) read 33.88 dB at tt,
+while the model on the same sample instants read 37.04 dB and the ideal quantizer 37.16 dB;
+110 of the 128 codes differed by up to 4 LSB (``signoff sim signoff/trafold.toml sine
+--corner tt`` on 286203b plus the bench). The rows ``sndr_5mhz_transistors`` and
+``sndr_model_agreement`` now hold that record at tt.
+
+Cause. Sine transients of the front end with the clock held low (extracted core, run under
+``build/``) put the folding signals' zero crossings 3.97 to 6.67 ns behind the source at tt,
+with an RMS spread of 0.574 ns (0.947 ns at slow). Two terms made the spread. Each
+conducting pair's tail charges its common source with C dVIN/dt, so a folder's crossings lag
+by that current more or less with the parity of the pairs above them: about 0.9 ns at tt and
+2 ns at slow on the extracted core, half that on the schematic. And positions 1, 2 and 3 of
+each segment row trail the folder position by 0.61, 0.85 and 0.62 ns, their share of the
+ring's RC. A third term, a shift of up to 0.33 LSB between the rising and falling input,
+acts like a gain error and costs no SNDR.
+
+Model. It now takes a delay and a dynamic shift per transition from a transient of that sine
+through the whole analog part with the clock held low: the crossing of each preamplifier
+output on the rising and the falling input against the instant at which the source passes
+that transition's ``.dc`` level. A delay switched with the input's direction instead put
+false steps at the sine's peaks and cost 3 dB in the model alone, so the shift form stays.
+On the same circuit the model then read 34.65 dB against the transistors' 33.88 dB at tt
+(0.76 dB apart, 18 codes differing by at most 1 LSB; 0.21 dB apart at slow), and
+``sndr_5mhz`` read 34.07, 30.09, 33.96 and 35.02 dB at tt, slow, slow_cold and fast, with an
+RMS spread of the 63 transition delays of 0.46, 0.88, 0.47 and 0.38 ns.
+
+Attempts, each on the same figures:
+
+1. Capacitors from VIN into the summing node that takes each folder's top pair inject half
+   the charging current, so every crossing sees the same lag. A scan of the front-end
+   transient put the best value at 0.25 pF on the extracted core at tt (0.30 pF overshoots,
+   0.28 pF is best at slow, 0.14 pF on the schematic, whose common sources lack about
+   200 fF of wiring). This alone left the ring positions' lag.
+2. With the capacitors, an rppd in front of each fine comparator input of ring positions 0,
+   1 and 3 (12.5 kohm, 3.3 kohm, 3.3 kohm; with the 69 fF preamplifier input the lag that
+   each lacks against position 2). They carry no DC, so no transition moves, and the
+   comparator's offset with a 14 kohm source equals that with 1.5 kohm (-19.7 uV at tt).
+   Drawn and extracted: ``sndr_5mhz`` 37.71, 37.44, 37.63 and 37.78 dB; spread 0.105,
+   0.140, 0.118 and 0.090 ns; transistors 37.50 dB at tt against the model's 36.84 dB on the
+   same instants (0.66 dB apart, 23 codes differ). The 20 MHz figures fell (The 20 MHz
+   stretch row, above).
+3. The coarse copy at 0.9 pF: ``sndr_5mhz`` 37.70, 37.43, 37.63 and 37.78 dB, coarse delay
+   7.16 ns against a fine mean of 7.15 ns at tt (``signoff sim signoff/trafold.toml model``
+   at 808779b). Transistors 37.42 dB at tt and 38.06 dB at slow, against the model's 36.95
+   and 37.74 dB on the same instants (0.47 and 0.33 dB apart, 25 and 27 codes differ;
+   ``make sine`` at e421181, whose working tree differed only in documents).
+
+With the fine path equalized, ``sndr_5mhz_mismatch`` reads 36.59 to 37.09 dB over samples
+1 to 5 at tt (same run), so it is met. The same five samples at slow read 34.01 to
+34.86 dB, where the folding gain of 1.2 doubles the comparators' share; the row covers tt
+only, and this stands in ``signoff/pending`` as ``slow_mismatch_sndr``.
 
 Datasheet and window
 --------------------

@@ -355,3 +355,9 @@ and until then each finding stands in ``signoff/pending``.
      - Open. The wiring is judged on that extraction at slow and tt, with the binding limits
        and a 0.05 LSB shift against the capacitance-only extraction.
      - ``core_wiring_resistance``
+   * - 39
+     - Unequal fine-path lags moved a 5 MHz sine's transitions over an LSB: 33.9 dB on
+       transistors, hidden by the model's four lags.
+     - serious
+     - VIN capacitors on summing nodes, lag resistors at fine inputs; model lags per transition.
+     - ``sndr_5mhz_transistors``, ``sndr_model_agreement``

@@ -35,7 +35,7 @@ listed in `signoff/pending`, which CI prints.
 ![The drawn core](doc/trafold_core_layout.png)
 
 The picture is made by `make layout-plot` from the GDS that `make layout` draws. The core
-is 1.35 mm by 0.49 mm. Each folder is one band of nine pair slots (a pair of 24 interleaved
+is 1.37 mm by 0.49 mm. Each folder is one band of nine pair slots (a pair of 24 interleaved
 groups of two fingers, its five tail units centred under it), with the folder's two
 interleaved sinks below and its two output cascodes at the right end. The loads and the
 ring's four rows of eight segments, each row with a dummy segment at both ends, sit on the
@@ -198,6 +198,7 @@ Run the tests and the whole sign-off, as CI does, with:
 | `make flow` | takes the encoder through the stock OpenROAD flow in `build/flow` and prints its violations and slacks |
 | `make model` | runs the real-number model at the four corners, then the encoder bench against it |
 | `make window` | measures the input window that reads 0 and 63 at the four corners |
+| `make sine` | runs the whole converter's 5 MHz sine record on transistors, with the model on the same sample instants, at tt and slow |
 | `make input` | measures the input capacitance at three input levels, the reference currents, the IBIAS voltage and the static supply currents at the four corners |
 | `make mismatch-shares` | prints each device class's share of the untrimmed transition error for mismatch samples 1 to 3 |
 | `make datasheet` | makes the datasheet's plots and tables from named runs (see the datasheet's last section) |
