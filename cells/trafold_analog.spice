@@ -69,15 +69,15 @@ xlag15n R31 FINE15_INN VSS rppd w=1u l=12.6u b=0  $ matches xlag1p
 xfine15 FINE15_INP FINE15_INN CLKL FINE15 VBP VBPC VDDA VDDD VSS trafold_comparator
 
 * coarse comparators on the input
-* Each coarse input sees one ring segment and about 0.9 pF, a single-pole copy of the fine
-* path's delay ahead of its preamplifiers (summing node, folder, ring and the lag resistors
-* of the fine inputs), so that both paths see the input at nearly the same time.
+* Each coarse input sees one ring segment and about 0.5 pF, a single-pole copy of part of
+* the fine path's delay ahead of its preamplifiers. It leads the fine path by about 2 ns at
+* tt; a copy of 0.9 pF that matched it lengthened settling at slow_cold (design notes).
 xcoarse_r0 VIN VINC0 VSS rppd w=2u l=36.7u  $ one ring segment, about 4.8 kohm
 xcoarse_r1 VIN VINC1 VSS rppd w=2u l=36.7u  $ matches xcoarse_r0
 xcoarse_r2 VIN VINC2 VSS rppd w=2u l=36.7u  $ matches xcoarse_r0
-xcoarse_c0 VINC0 VSS cap_cmim w=24.5u l=24.5u  $ about 0.9 pF, with the segment and the preamplifier input a 4.7 ns time constant
-xcoarse_c1 VINC1 VSS cap_cmim w=24.5u l=24.5u  $ matches xcoarse_c0
-xcoarse_c2 VINC2 VSS cap_cmim w=24.5u l=24.5u  $ matches xcoarse_c0
+xcoarse_c0 VINC0 VSS cap_cmim w=18u l=18u  $ about 0.5 pF, with the segment a 2.3 ns time constant
+xcoarse_c1 VINC1 VSS cap_cmim w=18u l=18u  $ matches xcoarse_c0
+xcoarse_c2 VINC2 VSS cap_cmim w=18u l=18u  $ matches xcoarse_c0
 xcoarse0 VINC0 T12 CLKL COARSE0 VBP VBPC VDDA VDDD VSS trafold_comparator
 xcoarse1 VINC1 T32 CLKL COARSE1 VBP VBPC VDDA VDDD VSS trafold_comparator
 xcoarse2 VINC2 T52 CLKL COARSE2 VBP VBPC VDDA VDDD VSS trafold_comparator
