@@ -1447,10 +1447,14 @@ Those figures came from the model's four small-signal lags, which the transistor
 have (Fine-path lags that the model hid, below). With the lags taken per transition from a
 sine transient, the row read 16.84 (tt), 15.19 (slow), 20.91 (slow_cold) and 14.59 dB
 (fast) before the fine path was equalized, and 13.69, 12.97, 17.77 and 12.81 dB after it,
-because the equalized fine path then trailed the coarse copy by 2.0 ns at tt. Setting only
-the coarse delay to the fine mean in the tt parameter file lifted the row to 35.54 dB, so
-the coarse copy's capacitors grew from 0.5 to 0.9 pF. The row now reads 35.51, 34.30, 35.10
-and 36.02 dB (``signoff sim signoff/trafold.toml model`` at 808779b, model), met at fast only.
+because the equalized fine path trails the coarse copy by 2.0 ns at tt (coarse 5.14 ns,
+fine mean 7.15 ns). Setting only the coarse delay to the fine mean in the tt parameter file
+lifted the row to 35.54 dB. A coarse copy of 0.9 pF instead of 0.5 pF matched the delays
+(7.16 against 7.15 ns at tt) and gave 35.51, 34.30, 35.10 and 36.02 dB (``signoff sim
+signoff/trafold.toml model`` at 808779b, model), but it lengthened settling at slow_cold
+from 13.86 to 18.37 ns (Fine-path lags that the model hid, below). Settling is a binding
+row, so the copy stays at 0.5 pF and the mismatch stands in ``signoff/pending`` as
+``coarse_delay_match``.
 
 SNDR without the mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1538,16 +1542,16 @@ Attempts, each on the same figures:
    0.140, 0.118 and 0.090 ns; transistors 37.50 dB at tt against the model's 36.84 dB on the
    same instants (0.66 dB apart, 23 codes differ). The 20 MHz figures fell (The 20 MHz
    stretch row, above).
-3. The coarse copy at 0.9 pF: ``sndr_5mhz`` 37.70, 37.43, 37.63 and 37.78 dB, coarse delay
-   7.16 ns against a fine mean of 7.15 ns at tt (``signoff sim signoff/trafold.toml model``
-   at 808779b). Transistors 37.42 dB at tt and 38.06 dB at slow, against the model's 36.95
-   and 37.74 dB on the same instants (0.47 and 0.33 dB apart, 25 and 27 codes differ;
-   ``make sine`` at e421181, whose working tree differed only in documents).
+3. The coarse copy at 0.9 pF, to follow the longer fine path: ``sndr_5mhz`` 37.70, 37.43,
+   37.63 and 37.78 dB, coarse delay 7.16 ns against a fine mean of 7.15 ns at tt
+   (``signoff sim signoff/trafold.toml model`` at 808779b). The clean-clone ``.ci/run`` at
+   650e49e then read settling 18.37 ns at slow_cold. Settling at slow_cold alone (``signoff
+   sim signoff/trafold.toml settling --corner slow_cold``, extracted core) read 13.26 ns
+   before this work, 13.71 ns with the core capacitors only, 13.86 ns with the lag resistors
+   added and 18.37 ns with the 0.9 pF copy, whose late ring tail after the step was not
+   traced further. The copy went back to 0.5 pF (The 20 MHz stretch row, above).
 
-With the fine path equalized, ``sndr_5mhz_mismatch`` reads 36.59 to 37.09 dB over samples
-1 to 5 at tt (same run), so it is met. The same five samples at slow read 34.01 to
-34.86 dB, where the folding gain of 1.2 doubles the comparators' share; the row covers tt
-only, and this stands in ``signoff/pending`` as ``slow_mismatch_sndr``.
+The figures of the kept circuit (attempt 2) are in the README and the datasheet.
 
 Datasheet and window
 --------------------
