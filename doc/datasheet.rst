@@ -130,12 +130,13 @@ Driving and supplying the macro
 -------------------------------
 
 VIN drives the gates of the 36 folder pairs directly and the three coarse comparators through
-one ring segment each, since the macro has no track-and-hold. Your driver therefore sees 21.8
-to 24.5 pF over the corners, up to 1.6 pF more at the top of the input range than at the
-bottom. Behind a 50 ohm source this capacitance makes a pole at 130 to 136 MHz, a time
-constant of 1.17 to 1.22 ns, which adds to the settling of the folding signals after a step.
+one ring segment each, since the macro has no track-and-hold. Your driver therefore sees 22.8
+to 25.6 pF over the corners, up to 1.6 pF more at the top of the input range than at the
+bottom. Behind a 50 ohm source this capacitance makes a pole at 124 to 131 MHz, a time
+constant of 1.22 to 1.28 ns, which adds to the settling of the folding signals after a step.
 A source of more than 50 ohm slows the input further. The capacitance comes from the .ac current into VIN of
-the whole converter with CLK held low (``make input``).
+the whole converter with CLK held low (``make input`` at 10a039a; its working tree differed
+from that commit only in the design notes).
 
 .. include:: datasheet_input.rst
 
@@ -252,22 +253,30 @@ Spectrum
 ~~~~~~~~
 
 The dynamic rows come from the real-number model at each corner's parameters, with the
-zero crossings, gains, bandwidths and latch offsets of block simulations at that corner.
+zero crossings, gains, latch offsets and noise of block simulations at that corner, and a
+delay and a dynamic shift for each transition from a transient of a 5 MHz full-scale sine
+through the whole analog part with CLK held low. A record of the whole converter on
+transistors confirms the model: a coherent 5.47 MHz full-scale sine through 50 ohm, 128
+codes read from DOUT (extracted core, other blocks schematic, encoder in co-simulation).
 
 .. include:: datasheet_spectrum.rst
 
-Without mismatch the SNDR at 5 MHz is 36.1 to 36.5 dB over the four corners against 35 dB,
-and the model's INL lies within 0.022 LSB of the transistor INL at tt (rows ``sndr_5mhz``
-and ``model_agreement``). Most of the loss from an ideal 6-bit converter's 37.9 dB comes from the
-unequal lags of the folder and interpolated ring positions. The model adds an input-referred
-noise of 161 uV RMS at tt, an estimate from ``.noise`` of the core and a preamplifier,
-because ngspice has no periodic noise analysis.
+Without mismatch the model's SNDR at 5 MHz is 37.4 to 37.8 dB over the four corners against
+35 dB, and the model's INL lies within 0.022 LSB of the transistor INL at tt (rows
+``sndr_5mhz`` and ``model_agreement``). On transistors the record reads 37.50 dB at tt, and
+the model on the same sample instants lies 0.66 dB from it (rows ``sndr_5mhz_transistors``
+and ``sndr_model_agreement``). At slow the record reads 37.63 dB against the model's
+37.96 dB (``make sine`` at 649ea2f, whose working tree differed only in the open-items
+list). The model adds an input-referred noise of 175 uV RMS at tt, an estimate from
+``.noise`` of the core and a preamplifier, because ngspice has no periodic noise analysis.
 
 Mismatch moves every transition of a part by its own amount, so it lowers the SNDR. In each
 of five fixed-seed mismatch samples at tt the model takes its pair offsets from that
 sample's sweep of the extracted core and all 19 comparator offsets from that sample's
-search (row ``sndr_5mhz_mismatch``). The SNDR then falls to 34.7 to 35.4 dB, and two of the
-five samples miss 35 dB. The table gives both figures, each labelled.
+search (row ``sndr_5mhz_mismatch``). The SNDR then reads 36.6 to 37.1 dB, and every sample
+meets 35 dB. The row is judged at tt. At slow, where the folding gain is 1.2, the same five
+samples read 34.0 to 34.9 dB (``signoff sim signoff/trafold.toml model --corner slow`` at
+10a039a), so a part at slow can miss 35 dB. The table gives each figure, labelled.
 
 .. include:: datasheet_sndr.rst
 
@@ -280,28 +289,26 @@ reads "not yet run", and an empty cell is a corner that the row does not cover.
 
 .. include:: datasheet_rows.rst
 
-Two binding rows of the specification and one row of the project are missed, and all three
-stand as open items of the project:
+Two binding rows of the specification are missed, and both stand as open items of the
+project:
 
-- The untrimmed RMS transition error is 0.130 to 0.267 LSB over the 30 mismatch samples
-  against 0.2 LSB, with 7 samples outside (``mismatch`` at tt in the run above, extracted
-  core, other blocks schematic). The comparators' offsets of 1.8 to 3.0 mV RMS a sample,
-  divided by a folding gain of about 2.2, add 0.10 to 0.17 LSB a sample and are its largest
+- The untrimmed RMS transition error is 0.126 to 0.257 LSB over the 30 mismatch samples
+  against 0.2 LSB, with 10 samples outside (``mismatch`` at tt in the run above, extracted
+  core, other blocks schematic). The comparators' offsets of 1.8 to 3.1 mV RMS a sample,
+  divided by a folding gain of about 2.2, add 0.10 to 0.18 LSB a sample and are its largest
   term. The DNL and INL rows are simulated without mismatch, so the DNL and INL of a part
   also carry this error.
-- Settling takes 15.7 ns at slow and 13.3 ns at slow_cold against 6 ns, judged against the
+- Settling takes 14.6 ns at slow and 13.9 ns at slow_cold against 6 ns, judged against the
   settled level of a ``.dc`` at the step's end level (``settling`` in the run above, whole
   converter, extracted core, other blocks schematic). After a full-scale step the ladder
   taps recover with a time constant of about 130 ns, so a folding signal still lies up to
   0.19 LSB from its settled level 45 ns later.
-- The model's SNDR at 5 MHz with mismatch is 34.7 to 35.4 dB over five samples against
-  35 dB, with samples 3 and 4 outside (``model`` at tt in the run above). The comparator
-  and folder mismatch that holds the transition error open is its cause.
 
-The stretch row at 20 MHz is missed as well, at 23.5 to 25.2 dB against 36 dB (model). A
-full-scale 20 MHz input folds into content up to about 125 MHz, and the ring positions lag
-the input by 3.3 to 4.6 ns, so the fine code trails the coarse code. The model reaches
-37.7 dB at 20 MHz when that lag is removed.
+The stretch row at 20 MHz is missed as well, at 12.8 to 17.8 dB against 36 dB (model). The
+coarse comparators see the input about 2 ns before the fine comparators at tt, and a
+full-scale 20 MHz input moves about 4 LSB a nanosecond at mid-scale, so a coarse decision
+can be about 8 LSB off, more than the 6 LSB that the encoder's windows absorb. With the
+coarse delay set to the fine path's in the model's tt parameters, the row reads 35.5 dB.
 
 Layout
 ------
@@ -309,7 +316,7 @@ Layout
 .. figure:: trafold_core_layout.png
    :width: 100%
 
-   The drawn core, 1.35 mm by 0.49 mm (0.67 mm2), from ``make layout-plot``. Each folder is
+   The drawn core, 1.37 mm by 0.49 mm (0.67 mm2), from ``make layout-plot``. Each folder is
    one band of nine pair slots with its two interleaved sinks below and its two output
    cascodes at the right end. The loads and the four rows of the ring sit on the right.
 
@@ -343,13 +350,15 @@ one whose run is missing.
 
 You can also give ``--rows`` more than once, for runs that each hold other rows, and
 ``--linearity``, ``--settling`` and ``--model`` to plot from a whole sign-off run. The tables
-and plots in this copy were made from one ``signoff run`` (``make check`` at commit 6fc7270),
-``make window`` and ``make input``:
+and plots in this copy were made from one ``signoff run`` (``make check`` at commit 9fce96a),
+``make window`` at 700603a and ``make input`` at 10a039a. The window table was kept from its
+run at 700603a, since the core has since gained only capacitors and the fine inputs only
+resistors, which carry no DC. The generator found no window run, wrote that table as not
+yet run and failed, and the table of 700603a was put back:
 
 .. code-block:: sh
 
     make check
-    make window
     make input
     make datasheet DATASHEET_PLOTS="--linearity build/signoff/trafold \
-        --settling build/signoff/trafold --model build/signoff/trafold" DATASHEET_COMMIT=6fc7270
+        --settling build/signoff/trafold --model build/signoff/trafold" DATASHEET_COMMIT=9fce96a

@@ -1551,7 +1551,23 @@ Attempts, each on the same figures:
    added and 18.37 ns with the 0.9 pF copy, whose late ring tail after the step was not
    traced further. The copy went back to 0.5 pF (The 20 MHz stretch row, above).
 
-The figures of the kept circuit (attempt 2) are in the README and the datasheet.
+The kept circuit is attempt 2. The clean-clone ``.ci/run`` at 9fce96a reads ``sndr_5mhz``
+37.71, 37.44, 37.63 and 37.78 dB, the transistor record 37.50 dB at tt against the model's
+36.84 dB, settling 14.55 ns at slow and 13.86 ns at slow_cold (15.74 and 13.26 ns before),
+and ``sndr_5mhz_mismatch`` 36.62 to 37.08 dB over samples 1 to 5 at tt (34.71 to 35.43 dB
+before), so that row is met too. ``make sine`` at 649ea2f reads 37.63 dB on transistors at
+slow against the model's 37.96 dB. At slow the five mismatch samples read 33.99 to 34.88 dB
+(``signoff sim signoff/trafold.toml model --corner slow -j 2`` at 10a039a), where the
+folding gain of 1.2 doubles the comparators' share; the row covers tt only, and this stands
+in ``signoff/pending`` as ``slow_mismatch_sndr``.
+
+The same ``.ci/run`` reads ``transition_sigma`` 0.126 to 0.257 LSB with 10 of 30 samples
+outside, against 0.130 to 0.267 LSB with 7 outside at 6fc7270. The capacitors and the lag
+resistors carry no DC, so the ``.dc`` sweeps of that row cannot see them, and the
+comparators' shares of samples 1 to 3 read the same to the third digit (0.153, 0.121 and
+0.159 LSB). The redrawn core's extraction lists its devices in another order (the four
+capacitors sit among the ring segments), which is taken to give its devices other draws;
+no run with the old order on the new core was made to confirm it.
 
 Datasheet and window
 --------------------

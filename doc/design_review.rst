@@ -206,8 +206,8 @@ and 23 are not faults, and the runs that show it are named beside them.
        sweep (core split as drawn) and searches all 16 fine and 3 coarse comparators. A
        project row holds the SNDR at 35 dB in each of five fixed-seed samples. The
        datasheet states the SNDR with and without mismatch.
-     - row ``sndr_5mhz_mismatch`` (missed in samples 3 and 4 at 34.71 and 34.99 dB, and
-       listed in ``signoff/pending``); ``tests/test_model.py`` on the offsets of a sample
+     - row ``sndr_5mhz_mismatch`` (met, 36.62 to 37.08 dB at tt since finding 39 was
+       mended); ``tests/test_model.py`` on the offsets of a sample
    * - 18
      - Settling took its final value as the mean of the last 10 ns of a 50 ns window, so
        a slow residue counted as settled.

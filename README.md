@@ -42,7 +42,7 @@ ring's four rows of eight segments, each row with a dummy segment at both ends, 
 right.
 
 Every figure in this table comes from one `signoff run signoff/trafold.toml` (`make check`
-at commit 6fc7270), with the core extracted and the other blocks as schematics, except the
+at commit 9fce96a), with the core extracted and the other blocks as schematics, except the
 model rows, which come from the real-number model at each corner's parameters. The corners
 are tt (3.3 V, 1.2 V, 27 C), slow (ss, 2.97 V, 1.08 V, 110 C, resistors and capacitors wcs),
 slow_cold (as slow at 0 C) and fast (ff, 3.63 V, 1.32 V, 0 C, bcs). The trim words found at
@@ -56,13 +56,15 @@ tt are 8 and 8, which `trim/words.spice` holds frozen for every corner.
 | Largest INL against the ideal levels | 0.75 LSB | 0.051 | 0.127 | 0.044 | 0.072 | met |
 | Offset error, words frozen | 1 LSB | -0.033 | 0.052 | -0.044 | -0.045 | met |
 | Gain error, words frozen | 1 LSB | 0.084 | -0.039 | 0.083 | 0.117 | met |
-| Untrimmed transition error, RMS, 30 samples | 0.2 LSB | 0.130 to 0.267 | | | | missed (7 of 30) |
+| Untrimmed transition error, RMS, 30 samples | 0.2 LSB | 0.126 to 0.257 | | | | missed (10 of 30) |
 | Folding signals that turn back inside the range, 30 samples (project row) | 0 | 0 | | | | met |
-| Settling of the 16 folding signals, against the settled level | 6 ns | | 15.7 | 13.3 | | missed |
+| Settling of the 16 folding signals, against the settled level | 6 ns | | 14.6 | 13.9 | | missed |
 | Total power at 100 MS/s, full-scale 5 MHz input, encoder as gates | 20 mW | 15.9 | | | | met |
-| SNDR at 5 MHz, model | 35 dB | 36.4 | 36.1 | 36.2 | 36.5 | met |
-| SNDR at 5 MHz, model with the mismatch of 5 samples (project row) | 35 dB | 34.7 to 35.4 | | | | missed (2 of 5) |
-| SNDR at 20 MHz, model (stretch) | 36 dB | 24.3 | 23.7 | 23.5 | 25.2 | missed, gates nothing |
+| SNDR at 5 MHz, model | 35 dB | 37.7 | 37.4 | 37.6 | 37.8 | met |
+| SNDR at 5 MHz, model with the mismatch of 5 samples (project row) | 35 dB | 36.6 to 37.1 | | | | met |
+| SNDR at 5 MHz, whole converter on transistors, 128-code sine record (project row) | 35 dB | 37.5 | | | | met |
+| Model SNDR against the transistors' on the record's instants (project row) | 1 dB | 0.66 | | | | met |
+| SNDR at 20 MHz, model (stretch) | 36 dB | 13.7 | 13.0 | 17.8 | 12.8 | missed, gates nothing |
 | Model INL against transistor INL | 0.25 LSB | 0.022 | | | | met |
 | Encoder bench against the model, failed checks | 0 | 0 | | | | met |
 | Output bits unknown after reset (Icarus) | 0 | 0 | | | | met |
@@ -104,33 +106,46 @@ Each sample of the mismatch row prints the comparators' share of its untrimmed e
 | systematic (no mismatch) | 0.030 | 0.030 | 0.030 |
 
 The comparators' shares and the other classes' come from the `.ci/run` and from
-`make mismatch-shares` at commit 4689db9, whose core and comparators are those of today.
+`make mismatch-shares` at commit 4689db9. The comparators are those of today, and the
+comparators' shares of samples 1 to 3 read the same in `make check` at 9fce96a. The core has
+since gained four capacitors, which carry no DC, and its extraction now lists its devices in
+another order; the other classes' shares were not run again.
 
 Each class's share comes from a run of its own with the other classes' mismatch off, so it
 is that class's spread at the sample's seed, not its exact part of the sample. The
-comparators' offsets, 1.8 to 3.0 mV RMS a sample, are the largest term, and they hold the
+comparators' offsets, 1.8 to 3.1 mV RMS a sample, are the largest term, and they hold the
 mismatch row open. The same mismatch, taken into the real-number model sample by sample,
-brings its 5 MHz SNDR down to 34.7 to 35.4 dB, so two of five samples miss 35 dB (model at
-tt, `make check` at 6fc7270). Settling is held open by the slew of the crossing pairs'
-common sources and the ring's tail. At slow the ring's common mode swings by up to 232 mV
-after a step and recovers with 3.0 to 3.3 ns, and the slowest common source takes 4.4 ns
-(`settling` in the same run, whole converter, extracted core, other blocks schematic). The
-design notes record the attempts on both rows.
+brings its 5 MHz SNDR to 36.6 to 37.1 dB at tt, so every sample meets 35 dB (model, `make
+check` at 9fce96a). The row is judged at tt only; at slow, where the folding gain is 1.2, the
+same five samples read 33.99 to 34.88 dB, which `signoff/pending` lists. Settling is held
+open by the slew of the crossing pairs' common sources and the ring's tail. At slow_cold the
+ring's common mode swings by up to 198 mV after a step and recovers with 2.9 to 3.5 ns over
+both slow corners, and the slowest common source takes 4.7 ns (`settling` in the same run,
+whole converter, extracted core, other blocks schematic). The design notes record the
+attempts on both rows.
 
-The real-number model takes its zero crossings, folder gains, ring weights, per-position
-lags, latch offsets and a noise estimate from block simulations at each corner, and decodes
-with the encoder itself. It misses the 20 MHz stretch row because a full-scale 20 MHz input
-folds into content far above the fine path's bandwidth, the limit that also holds settling
-open. The encoder has a design area of 3631 um2 (34 % utilization) after the stock flow
-(`flow` bench of the same run).
+The real-number model takes its zero crossings, folder gains, ring weights, latch offsets
+and a noise estimate from block simulations at each corner, and a delay and a dynamic shift
+for each of its 63 fine and 3 coarse transitions from a transient of a 5 MHz full-scale sine
+through the whole analog part with the clock held low. It decodes with the encoder itself.
+The `sine` bench confirms it on transistors: a coherent 5.47 MHz full-scale sine through
+50 ohm, 128 codes read from DOUT of the whole converter (extracted core, other blocks
+schematic, encoder in co-simulation), reads 37.50 dB at tt against the model's 36.84 dB on
+the same instants (same run), and 37.63 dB at slow against the model's 37.96 dB (`make sine`
+at 649ea2f, whose working tree differed only in `signoff/pending`). The model misses the
+20 MHz stretch row because the coarse path leads the fine path by about 2 ns, which a
+full-scale 20 MHz input turns into coarse errors of about 8 LSB; `signoff/pending` lists it.
+The encoder has a design area of 3631 um2 (34 % utilization) after the stock flow (`flow`
+bench of the same run).
 
 Inputs from 0.683 V to 0.80 V read code 0 and inputs from 1.30 V to 1.417 V read code 63 at
 tt, slow_cold and fast (slow: 0.680 V and 1.422 V), measured by `make window` at commit
 700603a on the extracted core, other blocks schematic, and decoded by the encoder. From -14
 to 78 LSB (0.691 to 1.409 V) a single bubble in the fine code moves the output by one LSB at
 most (`logic` bench, ideal model). The datasheet gives the window at each corner, and the
-input capacitance (21.8 to 24.5 pF, a 1.2 ns pole through 50 ohm; `make input` at 700603a,
-whole converter, extracted core, other blocks schematic), the reference currents and the
+input capacitance (22.8 to 25.6 pF, a 1.2 to 1.3 ns pole through 50 ohm; `make input` at
+10a039a, whose working tree differed only in the design notes, whole converter, extracted
+core, other blocks schematic), the reference currents and the
 supply currents that a driver and a supply must provide.
 
 The drawn core's wiring does not yet work in silicon. Every bench simulates the core's
@@ -143,21 +158,17 @@ the capacitance-only extraction. `signoff/pending` lists the wiring, its current
 the substrate-tie distance that the kit's DRC deck does not report.
 
 CPU time: one ramp takes 7 to 8 CPU-minutes at each corner, one mismatch sample about
-85 CPU-seconds and one mismatch sample of the model 98 to 117 CPU-seconds (design notes,
-Sign-off over the 2-core budget and SNDR without the mismatch). The whole of `.ci/run` on a
-clean clone with an empty HOME and the shared folder beside it (commit 438ef48) took
-16 minutes 16 seconds of wall time on 8 cores and 79 CPU-minutes, with the figures above,
-`SIGNOFF OPEN` for `signoff/trafold.toml` (every failure on the pending list) and
-`SIGNOFF PASS` for `signoff/trafold_core.toml`. Held to two cores (`taskset -c 0,1`), another
-clean clone of the same commit took 37 minutes 56 seconds and 72 CPU-minutes, with the
-same verdicts. The CPU time is the machine's own count (user, nice and system time of every
-core, from `/proc/stat`) over the run, with nothing else running. Counted so on the same
-machine, the clean-clone run of the previous landing (commit 4f070c3) took 14 minutes
-54 seconds and 71 CPU-minutes. The same commit had read 121.6 to 138.9 CPU-minutes in an
-earlier session's runs, whose machine and count were not recorded, so the two sets of
-figures cannot be compared. The additions since that commit (the model's five mismatch samples,
-the bubble checks across the window, the settling bench's extra nodes) cost about
-8 CPU-minutes.
+85 CPU-seconds, one model run 91 to 111 CPU-seconds, one mismatch sample of the model 137 to
+149 CPU-seconds and the transistor sine record with its model about 6.5 CPU-minutes
+(`make check` at 9fce96a; design notes, Sign-off over the 2-core budget). The whole of
+`.ci/run` on a clean clone with an empty HOME and the shared folder beside it (commit
+9fce96a) took 19 minutes 27 seconds of wall time on 8 cores and 92 CPU-minutes, with the
+figures above, `SIGNOFF OPEN` for `signoff/trafold.toml` (every failure on the pending list)
+and `SIGNOFF PASS` for `signoff/trafold_core.toml`. The CPU time is the machine's own count
+(user, nice and system time of every core, from `/proc/stat`) over the run, with nothing else
+running. Held to two cores (`taskset -c 0,1`), a clean clone of commit 438ef48, which took
+79 CPU-minutes on 8 cores, took 37 minutes 56 seconds; the two-core run has not been repeated
+since the sine record and the model's sine transient were added.
 
 ## Tools
 
