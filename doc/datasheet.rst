@@ -146,6 +146,11 @@ current sink must work at that voltage. VDDA draws 4.3 to 4.5 mA whether or not 
 converts, since the folder, preamplifier and bias currents are constant. With CLK held low,
 VDDD draws only leakage. At 100 MS/s it draws about 0.44 mA.
 
+The codes are wrong until the bias and the interpolation ring have settled, which takes
+microseconds after VDDA, VDDD and IBIAS are applied, and again after IBIAS is removed and
+returns. Discard the codes of that time. No run of this project has measured it yet, so no
+figure is given here.
+
 .. include:: datasheet_supply.rst
 
 Transfer
@@ -191,17 +196,21 @@ Trim
 ----
 
 A step of TRIM_OFFSET moves every tap by 0.5 LSB, and a step of TRIM_GAIN changes the span
-of taps 0 to 64 by 0.5 LSB. You trim once, at 27 C and typical supplies, and keep the
-words for every condition. ``make trim`` runs the trim search on ladder, level shifters, bias
-and core at tt:
+of taps 0 to 64 by 0.5 LSB. Both senses are positive: a higher TRIM_OFFSET raises every tap,
+and a higher TRIM_GAIN widens the span of taps 0 to 64. A search that bisects with the
+opposite sense drives a word to the end of its range. You trim once, at 27 C and typical
+supplies, and keep the words for every condition. ``make trim`` runs the trim search on
+ladder, level shifters, bias and core at tt:
 
 1. TRIM_GAIN is set on the spacing of the transitions nearest 1.25 V and 0.85 V (t58 - t6),
    bit by bit from the top, with TRIM_OFFSET at 8.
 2. TRIM_OFFSET is then set on t6 the same way.
 3. The words are written to ``trim/words.spice``, which every bench at every corner reads.
 
-The search stops with an error when the error lies beyond the trim range. For the macro as
-drawn it finds 8 and 8, with residues of 0.007 LSB in offset and 0.004 LSB in gain, and
+The search stops with an error when the error lies beyond the trim range, or when a step
+moves its figure by less than half or more than one and a half of the nominal step in that
+sense. For the macro as drawn it finds 8 and 8, with residues of 0.007 LSB in offset and
+0.004 LSB in gain, and
 with the references shifted by 2 LSB it finds the words that each shift calls for, both
 ways for offset and for gain (the ``trim`` bench at tt in the run of the performance table,
 extracted core, other blocks schematic).
