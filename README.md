@@ -164,7 +164,10 @@ CPU time: one ramp takes 7 to 8 CPU-minutes at each corner, one mismatch sample 
 `.ci/run` on a clean clone with an empty HOME and the shared folder beside it (commit
 9fce96a) took 19 minutes 27 seconds of wall time on 8 cores and 92 CPU-minutes, with the
 figures above, `SIGNOFF OPEN` for `signoff/trafold.toml` (every failure on the pending list)
-and `SIGNOFF PASS` for `signoff/trafold_core.toml`. The CPU time is the machine's own count
+and `SIGNOFF PASS` for `signoff/trafold_core.toml`. A clean clone of commit 15d0b6f, whose
+circuits, benches and limits are those of 9fce96a, gave the same figures and verdicts in
+21 minutes 25 seconds and 102 CPU-minutes, over the 100 CPU-minute aim, which
+`signoff/pending` lists. The CPU time is the machine's own count
 (user, nice and system time of every core, from `/proc/stat`) over the run, with nothing else
 running. Held to two cores (`taskset -c 0,1`), a clean clone of commit 438ef48, which took
 79 CPU-minutes on 8 cores, took 37 minutes 56 seconds; the two-core run has not been repeated
