@@ -149,15 +149,20 @@ model: all
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 2 --out build/model
 	signoff sim $(CONFIG) logic --out build/logic
 
+# One recorded run for the datasheet: signoff sim of bench $(1) at corners $(2), $(3) at once,
+# into folder $(4), then the command and the commit written beside it
+define recorded_sim
+signoff sim $(CONFIG) $(1) --corner $(2) -j $(3) --out $(4)
+printf '%s\n%s\n' "signoff sim $(CONFIG) $(1) --corner $(2) -j $(3) --out $(4)" "$$(git describe --always --dirty --abbrev=12)" > $(4)/datasheet_run.txt
+endef
+
 # Input window that reads 0 and 63, one corner at a time; the run's command and commit go
 # beside it for the datasheet
 WINDOW_CORNERS = tt,slow,slow_cold,fast
 WINDOW_RUN = build/window
 .PHONY: window
 window: layout
-	signoff sim $(CONFIG) window --corner $(WINDOW_CORNERS) -j 1 --out $(WINDOW_RUN)
-	printf '%s\n%s\n' "signoff sim $(CONFIG) window --corner $(WINDOW_CORNERS) -j 1 --out $(WINDOW_RUN)" \
-		"$$(git describe --always --dirty --abbrev=12)" > $(WINDOW_RUN)/datasheet_run.txt
+	$(call recorded_sim,window,$(WINDOW_CORNERS),1,$(WINDOW_RUN))
 	@for corner in $$(echo $(WINDOW_CORNERS) | tr , ' '); do \
 		echo "window $$corner: $$(grep '^window_' $(WINDOW_RUN)/spec/window/$$corner/command.log | tr '\n' ' ')"; \
 	done
@@ -168,9 +173,7 @@ SINE_CORNERS = tt,slow
 SINE_RUN = build/sine
 .PHONY: sine
 sine: all
-	signoff sim $(CONFIG) sine --corner $(SINE_CORNERS) -j 1 --out $(SINE_RUN)
-	printf '%s\n%s\n' "signoff sim $(CONFIG) sine --corner $(SINE_CORNERS) -j 1 --out $(SINE_RUN)" \
-		"$$(git describe --always --dirty --abbrev=12)" > $(SINE_RUN)/datasheet_run.txt
+	$(call recorded_sim,sine,$(SINE_CORNERS),1,$(SINE_RUN))
 	@for corner in $$(echo $(SINE_CORNERS) | tr , ' '); do \
 		echo "sine $$corner: $$(grep -E '^(sndr_db|model_sndr_db|ideal_sndr_db|model_difference_db|codes_differing) =' \
 			$(SINE_RUN)/spec/sine/$$corner/command.log | tr '\n' ' ')"; \
@@ -182,9 +185,7 @@ INPUT_CORNERS = tt,slow,slow_cold,fast
 INPUT_RUN = build/input/run
 .PHONY: input
 input: layout
-	signoff sim $(CONFIG) input --corner $(INPUT_CORNERS) -j 2 --out $(INPUT_RUN)
-	printf '%s\n%s\n' "signoff sim $(CONFIG) input --corner $(INPUT_CORNERS) -j 2 --out $(INPUT_RUN)" \
-		"$$(git describe --always --dirty --abbrev=12)" > $(INPUT_RUN)/datasheet_run.txt
+	$(call recorded_sim,input,$(INPUT_CORNERS),2,$(INPUT_RUN))
 	@for corner in $$(echo $(INPUT_CORNERS) | tr , ' '); do \
 		echo "input $$corner: $$(grep -E '^(cin_max_pf|input_pole_mhz|vdda_ma|vddd_ua|vrefp_ua|vrefn_ua|ibias_v) =' \
 			$(INPUT_RUN)/spec/input/$$corner/run.log | tr '\n' ' ')"; \

@@ -314,10 +314,12 @@ project:
   0.19 LSB from its settled level 45 ns later.
 
 The stretch row at 20 MHz is missed as well, at 12.8 to 17.8 dB against 36 dB (model). The
-coarse comparators see the input about 2 ns before the fine comparators at tt, and a
-full-scale 20 MHz input moves about 4 LSB a nanosecond at mid-scale, so a coarse decision
-can be about 8 LSB off, more than the 6 LSB that the encoder's windows absorb. With the
-coarse delay set to the fine path's in the model's tt parameters, the row reads 35.5 dB.
+coarse comparators see the input about 2 ns before the fine comparators at tt (delays of
+the model's parameters, ``make sine`` at 649ea2f), and a full-scale 20 MHz input moves
+about 4 LSB a nanosecond at mid-scale, so a coarse decision can be about 8 LSB off, more
+than the 6 LSB that the encoder's windows absorb. With only the coarse delays set to the
+fine path's mean in the tt parameters of ``signoff sim signoff/trafold.toml model --corner
+tt`` on this circuit, the model reads 35.5 dB at 20 MHz.
 
 Layout
 ------

@@ -1448,8 +1448,9 @@ have (Fine-path lags that the model hid, below). With the lags taken per transit
 sine transient, the row read 16.84 (tt), 15.19 (slow), 20.91 (slow_cold) and 14.59 dB
 (fast) before the fine path was equalized, and 13.69, 12.97, 17.77 and 12.81 dB after it,
 because the equalized fine path trails the coarse copy by 2.0 ns at tt (coarse 5.14 ns,
-fine mean 7.15 ns). Setting only the coarse delay to the fine mean in the tt parameter file
-lifted the row to 35.54 dB. A coarse copy of 0.9 pF instead of 0.5 pF matched the delays
+fine mean 7.15 ns). Setting only the coarse delays to the fine mean in the tt parameter file
+of ``signoff sim signoff/trafold.toml model --corner tt`` on the kept circuit, and running
+the model on it under ``build/``, lifted the row to 35.54 dB. A coarse copy of 0.9 pF instead of 0.5 pF matched the delays
 (7.16 against 7.15 ns at tt) and gave 35.51, 34.30, 35.10 and 36.02 dB (``signoff sim
 signoff/trafold.toml model`` at 808779b, model), but it lengthened settling at slow_cold
 from 13.86 to 18.37 ns (Fine-path lags that the model hid, below). Settling is a binding

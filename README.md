@@ -117,7 +117,8 @@ comparators' offsets, 1.8 to 3.1 mV RMS a sample, are the largest term, and they
 mismatch row open. The same mismatch, taken into the real-number model sample by sample,
 brings its 5 MHz SNDR to 36.6 to 37.1 dB at tt, so every sample meets 35 dB (model, `make
 check` at 9fce96a). The row is judged at tt only; at slow, where the folding gain is 1.2, the
-same five samples read 33.99 to 34.88 dB, which `signoff/pending` lists. Settling is held
+same five samples read 33.99 to 34.88 dB (model, `signoff sim signoff/trafold.toml model
+--corner slow` at 10a039a), which `signoff/pending` lists. Settling is held
 open by the slew of the crossing pairs' common sources and the ring's tail. At slow_cold the
 ring's common mode swings by up to 198 mV after a step and recovers with 2.9 to 3.5 ns over
 both slow corners, and the slowest common source takes 4.7 ns (`settling` in the same run,
