@@ -3,6 +3,7 @@
 
 import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -27,6 +28,7 @@ FIRST_DECISION = 10e-9 * WARMUP - 5e-9
 READ_DELAY = 15e-9
 STOP = FIRST_DECISION + (SAMPLES - 1) * PERIOD + READ_DELAY + 1e-9
 ENCODER = ROOT / "build" / "cosim" / "trafold_encoder.vvp"
+COSIM = "encoder.vvp"
 BITS = [f"v(dout{bit})" for bit in range(5, -1, -1)]
 PORTS = ("VIN VREFP VREFN IBIAS CLK TRIM_OFFSET0 TRIM_OFFSET1 TRIM_OFFSET2 TRIM_OFFSET3 TRIM_GAIN0 TRIM_GAIN1 "
          "TRIM_GAIN2 TRIM_GAIN3 " + " ".join(f"FINE{n}" for n in range(16)) + " COARSE0 COARSE1 COARSE2 VDDA VDDD 0")
@@ -39,10 +41,14 @@ def record_frequency():
     return cycles * RATE / SAMPLES, cycles
 
 
-def record_deck(words, frequency):
-    """The whole converter on transistors with the encoder in Icarus, fed the sine through 50 ohm."""
+def record_deck(words, frequency, folder):
+    """The whole converter on transistors with the encoder in Icarus, fed the sine through 50 ohm.
+
+    ngspice lowercases the co-simulation's path, so the encoder is copied into the run folder
+    under a lowercase name and named relative to it, as signoff does for a deck bench."""
     if not ENCODER.is_file():
         raise BadInput(f"{ENCODER} does not exist; run make first")
+    shutil.copyfile(ENCODER, folder / COSIM)
     digital = " ".join(f"d{latch.lower()}" for latch in LATCHES)
     lines = ["* Trafold sine record, whole converter with the encoder", *header_lines()[:3], ".option klu",
              f'.include "{ROOT}/cells/trafold_analog.spice"',
@@ -55,7 +61,7 @@ def record_deck(words, frequency):
     lines += [f"abridge_in [CLK RST_N {' '.join(LATCHES)}] [dclk drst {digital}] to_logic",
               ".model to_logic adc_bridge in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p",
               f"aencoder [dclk drst {digital}] [dd5 dd4 dd3 dd2 dd1 dd0] encoder",
-              f'.model encoder d_cosim simulation="ivlng" sim_args=["{ENCODER}"] delay=1p',
+              f'.model encoder d_cosim simulation="ivlng" sim_args=["./{COSIM}"] delay=1p',
               "abridge_out [dd5 dd4 dd3 dd2 dd1 dd0] [DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0] to_level",
               ".model to_level dac_bridge out_low=0 out_high=1.2 t_rise=50p t_fall=50p"]
     lines += [f"cload_{latch.lower()} {latch} 0 3f" for latch in LATCHES]
@@ -94,7 +100,7 @@ def main():
     record = None
     try:
         # Start the transistor record, and make the model's parameters while it runs
-        (folder / "record.sp").write_text(record_deck(frozen_words(), frequency))
+        (folder / "record.sp").write_text(record_deck(frozen_words(), frequency, folder))
         print("sine: running the whole converter in ngspice", flush=True)
         with open(folder / "record.log", "w") as log:
             record = subprocess.Popen(["ngspice", "-b", "record.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
