@@ -1570,6 +1570,15 @@ comparators' shares of samples 1 to 3 read the same to the third digit (0.153, 0
 capacitors sit among the ring segments), which is taken to give its devices other draws;
 no run with the old order on the new core was made to confirm it.
 
+Encoder path lowercased in the sine record
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``sine`` bench first named the encoder for its d_cosim model by its absolute path. A
+clean clone under a folder with capitals in its name (``mktemp -d``) failed both of its
+rows with no value, because ngspice lowercases that path and Icarus could not open the file
+(``.ci/run`` at 51783ae). The bench now copies the encoder into its run folder under a
+lowercase name and names it relative to that folder, as signoff does for a deck bench.
+
 Datasheet and window
 --------------------
 
