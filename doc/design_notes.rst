@@ -1284,7 +1284,8 @@ draws the core with the kit's PCells, one instance at a time. Each pair device i
 groups of two fingers, the two devices of a pair interleaved in ABBA order, and its five
 tail units and five tail cascode units sit in rows centred under it, so a tail's units
 share the pair's centroid. The two sinks of a folder (its two outputs) are interleaved
-finger by finger in ABBA order under the folder's band, between substrate ties. The ring is
+finger by finger in ABBA order under the folder's band, with a substrate tie beside every
+finger. The ring is
 four rows of eight segments with a dummy segment at each end of each row, both heads of a
 dummy on VSS, and the closing segment (R31 to R0) is the last segment of the fourth row,
 drawn like every other. Both outputs of a folder run as two equal metal4 lines over the
@@ -1299,6 +1300,18 @@ device the slots grew to 113 um, and 1584 places lay more than 20 um from a tie 
 the pair row, strapped up to a VDDA line of its own above the row, and one on either side
 of each slot's tail units. DRC is clean after that change (``signoff run
 signoff/trafold_core.toml --only drc``).
+
+Substrate ties every second sink
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a substrate tie beside every second sink finger, the N+ active of each pair of sink
+fingers between two ties reached up to 21.7 um from them, against the 20 um of rule LU.b:
+1935 um2 in 48 pieces (design review, finding 33; ``layout/tie_distance.py`` on that GDS).
+The kit's DRC deck passed it, because its latch-up check drops every N+ region that touches
+a sized tie at all. A tie now stands beside every sink finger, and the layout script
+refuses a layout with any part of its N+ active farther than 20 um from a tie, judged part
+by part; the farthest part is now 11.37 um away (``make gds``). The core keeps its outline
+(1367.54 x 492.90 um), since the sink rows fit within the width of their bands.
 
 A narrow ring segment is refused by LVS
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1332,8 +1345,8 @@ current limits (design review, findings 30 to 38, whose figures come from that r
 were not rerun here). The fix is a redrawn distribution: top-metal straps fed from one star
 through matched trunks, via stacks of several cuts, ring taps on metal that carries no DC,
 judged on the extraction with resistance and on a current table from the layout script. It
-is not done yet, and the rows ``core_wiring_resistance``, ``core_current_limits`` and
-``core_tie_distance`` of ``signoff/pending`` hold it open.
+is not done yet, and the rows ``core_wiring_resistance`` and ``core_current_limits`` of
+``signoff/pending`` hold it open.
 
 
 Encoder

@@ -284,8 +284,8 @@ The drawn core was read from the GDS that ``layout/trafold_core.py`` writes, aga
 kit's sheet resistances, its current limits (SG13G2 Process Specification, section 2.15) and
 its layout rules, and the drawn resistances were put back into the schematic one net class
 at a time. The core was also extracted with resistance by the sign-off's own extraction.
-None of these findings is fixed yet. The wiring is redrawn in the next cut of the layout,
-and until then each finding stands in ``signoff/pending``.
+Finding 33 is fixed; the others are not. The wiring is redrawn in the next cut of the
+layout, and until then each of those findings stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -322,9 +322,11 @@ and until then each finding stands in ``signoff/pending``.
      - In the sink rows parts of N+ active lie 21.3 um from the nearest substrate tie
        against the 20 um of rule LU.b, and the kit's DRC deck reports nothing.
      - moderate
-     - Open. Ties beside every sink device, and a tie-distance check of the layout script's
-       own.
-     - ``core_tie_distance`` (a ``tool:`` row)
+     - Fixed. A substrate tie beside every sink device; the layout script checks rule
+       LU.b part by part (``layout/tie_distance.py``) and refuses a layout with any part
+       out of reach. Every part of the core's N+ active lies within 11.37 um of a tie.
+     - the layout script's check (``make gds``), ``tests/test_tie_distance.py`` with the
+       planted ``sink_ties_every_second``; ``core_tie_distance`` (a ``tool:`` row)
    * - 34
      - A common drop on VDDA or VSS moves the folding gain, the ring common mode and the tail
        headroom, none of which the trim reaches.

@@ -6,6 +6,9 @@ from pathlib import Path
 
 import pya
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import tie_distance  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "cells" / "trafold_core.spice"
 OUTPUT = ROOT / "build" / "gds" / "trafold_core.gds"
@@ -358,16 +361,14 @@ def main():
             d.tie("n", edge, source_row.y, pair_row.y + finger, source_row.strip_y["VDDA"])
         d.box("nwell", -1.0, source_row.bottom - 0.5, band_right + 1.0, pair_row.top + 0.5)
 
-        # sinks of the folder's two outputs, interleaved between substrate ties
+        # sinks of the folder's two outputs in ABBA order, a substrate tie beside every one, so
+        # that no part of their N+ active lies beyond the 20 um of rule LU.b from a tie
         order = interleave("A", "B", sink_ng)
         cursor = 0.0
-        for index, side in enumerate(order):
-            if index % 2 == 0:
-                d.tie("p", cursor, sink_row.y, sink_row.y + sink_finger, sink_row.strip_y["VSS"])
-                cursor += TIE_WIDTH + 1.0
-            cursor = sink_row.place(cursor, 1, "VBN", "RA" if side == "A" else "RB", "VSS")
-            if index % 2 == 1:
-                cursor += 0.6
+        for side in order:
+            d.tie("p", cursor, sink_row.y, sink_row.y + sink_finger, sink_row.strip_y["VSS"])
+            cursor += TIE_WIDTH + 1.0
+            cursor = sink_row.place(cursor, 1, "VBN", "RA" if side == "A" else "RB", "VSS") + 0.6
         d.tie("p", cursor, sink_row.y, sink_row.y + sink_finger, sink_row.strip_y["VSS"])
         sink_right = cursor + TIE_WIDTH
         for net, y in sink_row.strip_y.items():
@@ -553,6 +554,16 @@ def main():
     for net, x in spines.items():
         d.vline(3, x, vss_y - 0.5, top_y)
         d.label("metal3", net, x, top_y - 1.0)
+
+    # rule LU.b part by part, which the kit's DRC deck does not judge
+    area, pieces, farthest = tie_distance.check(layout, top)
+    if pieces:
+        where = ", ".join(f"({x:.2f}, {y:.2f})" for x, y in pieces[:4])
+        raise SystemExit(f"layout: rule LU.b: {area:.1f} um2 of N+ active in {len(pieces)} pieces lies farther than "
+                         f"{tie_distance.LU_B:g} um from every substrate tie, at {where}"
+                         + (f" and {len(pieces) - 4} more" if len(pieces) > 4 else ""))
+    print(f"layout: rule LU.b: every part of N+ active outside NWell lies within {farthest:.2f} um of a substrate tie "
+          f"(limit {tie_distance.LU_B:g} um)")
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))

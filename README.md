@@ -75,12 +75,15 @@ tt are 8 and 8, which `trim/words.spice` holds frozen for every corner.
 | Trim words differing from the frozen ones (project row) | 0 | 0 | | | | met |
 | Shifted-reference trim cases that miss their words (project row) | 0 | 0 | | | | met |
 
-Four planted faults are caught: `ring_without_inversion` (the ring closes onto the wrong
+Five planted faults are caught: `ring_without_inversion` (the ring closes onto the wrong
 folder output; 5 to 9 missing codes in `linearity`), `latch_pair_width` (one latch input
 device of every comparator at a tenth of its width; the model's codes leave their order and
 its INL lies 3.26 LSB from the transistor INL), `window_boundary` (the encoder's first
 window closed one position late; 10 failed bubble checks of the `logic` bench) and, in the
-core's own configuration, `narrow_ring_segment` (refused by LVS).
+core's own configuration, `narrow_ring_segment` (refused by LVS); and, in the unit tests,
+`sink_ties_every_second` (a substrate tie beside every second sink finger; the layout script
+refuses it, 1935 um2 of N+ active in 48 pieces beyond 20 um of a tie, which the kit's DRC
+deck passes).
 
 The drawn core's own configuration (`signoff run signoff/trafold_core.toml`) has no DRC
 error, matches its schematic in LVS, and holds the project row `interpolation`: no
@@ -155,8 +158,11 @@ with resistance, the core's 0.4 um Metal2 supply buses and 0.3 um Metal3 folder-
 take the DNL to 0.615 LSB and the INL to 1.108 LSB at tt (0.850 and 1.699 LSB at slow), and
 the same wiring exceeds the kit's current limits (design review, findings 30 to 38, taken
 from that review and not rerun here). The binding DNL and INL rows are therefore met only on
-the capacitance-only extraction. `signoff/pending` lists the wiring, its current limits and
-the substrate-tie distance that the kit's DRC deck does not report.
+the capacitance-only extraction. `signoff/pending` lists the wiring and its current limits.
+Rule LU.b (every part of N+ active within 20 um of a substrate tie), which the kit's DRC
+deck judges only region by region, is checked part by part by the layout script, which
+refuses a layout that breaks it: every part of the core's N+ active lies within 11.37 um of
+a tie (`make gds`).
 
 CPU time: one ramp takes 7 to 8 CPU-minutes at each corner, one mismatch sample about
 85 CPU-seconds, one model run 91 to 111 CPU-seconds, one mismatch sample of the model 137 to
