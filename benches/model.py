@@ -122,6 +122,13 @@ def converter_deck(words, header=None):
     lines += [f"cload_fine{n} FINE{n} 0 3f" for n in range(16)]
     lines += [f"cload_coarse{n} COARSE{n} 0 3f" for n in range(3)]
 
+    # Pull every set-reset latch output low for 0.5 ns from 0.1 ns. With the clock held low the
+    # operating point finds each of the nineteen latches at its metastable point, from which
+    # they would all resolve together in the first nanoseconds, an event on which ngspice's time
+    # step can collapse. The kick gives each latch its state long before the lead-in ends; the
+    # preamplifier outputs read after the lead-in move by under 0.1 uV with it (tt).
+    lines += [f"ikick_{name[1:]} {name[1:].upper()} 0 pulse(0 50u 0.1n 50p 50p 0.5n 1)" for name in COMPARATORS]
+
     outputs = " ".join(f"v({CONVERTER}.{name}.outp) v({CONVERTER}.{name}.outn)" for name in COMPARATORS)
     fine = f"v({CONVERTER}.xfine0.outp, {CONVERTER}.xfine0.outn)"
     coarse = f"v({CONVERTER}.xcoarse1.outp, {CONVERTER}.xcoarse1.outn)"

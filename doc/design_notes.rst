@@ -1592,6 +1592,20 @@ rows with no value, because ngspice lowercases that path and Icarus could not op
 (``.ci/run`` at 51783ae). The bench now copies the encoder into its run folder under a
 lowercase name and names it relative to that folder, as signoff does for a deck bench.
 
+Latches that resolved together in the model's transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's parameter transient holds the clock low, so its operating point finds all
+nineteen set-reset latches at their metastable point, and they resolved together about
+1.2 ns into the run. With the planted ``latch_pair_width`` fault on the core with a tie
+beside every sink, ngspice stopped there with "Timestep too small" at node CLK, so the fault
+gave no value instead of a miss (``.ci/run`` at 2a01fac). The deck now pulls every latch
+output low for 0.5 ns from 0.1 ns, as the ``input`` bench does; the faulted run completes
+and misses ``model_agreement`` with 3.26 LSB (``signoff sim signoff/trafold.toml model
+--corner tt`` on a patched copy), and on the nominal deck the preamplifier outputs read
+after the lead-in move by at most 0.05 uV (tt, the converter deck of that ``.ci/run`` with
+and without the kick).
+
 Datasheet and window
 --------------------
 

@@ -150,6 +150,16 @@ def test_converter_deck_order(signoff_files):
     assert table.startswith("wrdata converter_lags.txt") and table.count(".outp)") == 19
 
 
+def test_converter_deck_kicks_every_latch(signoff_files):
+    print("each of the 19 set-reset latch outputs is pulled low once, early in the lead-in, before the control block")
+    deck = converter_deck((8, 8))
+    netlist = deck.split(".control\n")[0].splitlines()
+    kicks = [line.split() for line in netlist if line.startswith("ikick_")]
+    outputs = [f"FINE{n}" for n in range(16)] + [f"COARSE{n}" for n in range(3)]
+    assert sorted(kick[1] for kick in kicks) == sorted(outputs)
+    assert all(kick[2] == "0" and " ".join(kick[3:]) == "pulse(0 50u 0.1n 50p 50p 0.5n 1)" for kick in kicks)
+
+
 def test_converter_deck_operating_point(signoff_files):
     print("the AC and the noise at transition 32, where fine comparator 0 and coarse comparator 1 balance")
     levels = [float(line.split("=")[1]) for line in control_lines(converter_deck((8, 8))) if line.startswith("alter vinput")]
