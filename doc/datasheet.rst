@@ -135,8 +135,7 @@ to 25.6 pF over the corners, up to 1.6 pF more at the top of the input range tha
 bottom. Behind a 50 ohm source this capacitance makes a pole at 124 to 131 MHz, a time
 constant of 1.22 to 1.28 ns, which adds to the settling of the folding signals after a step.
 A source of more than 50 ohm slows the input further. The capacitance comes from the .ac current into VIN of
-the whole converter with CLK held low (``make input`` at 10a039a; its working tree differed
-from that commit only in the design notes).
+the whole converter with CLK held low (``make input`` at cbe6e45).
 
 .. include:: datasheet_input.rst
 
@@ -273,10 +272,9 @@ codes read from DOUT (extracted core, other blocks schematic, encoder in co-simu
 Without mismatch the model's SNDR at 5 MHz is 37.4 to 37.8 dB over the four corners against
 35 dB, and the model's INL lies within 0.022 LSB of the transistor INL at tt (rows
 ``sndr_5mhz`` and ``model_agreement``). On transistors the record reads 37.50 dB at tt, and
-the model on the same sample instants lies 0.66 dB from it (rows ``sndr_5mhz_transistors``
-and ``sndr_model_agreement``). At slow the record reads 37.63 dB against the model's
-37.96 dB (``make sine`` at 649ea2f, whose working tree differed only in the open-items
-list). The model adds an input-referred noise of 175 uV RMS at tt, an estimate from
+the model on the same sample instants lies 0.59 dB from it (rows ``sndr_5mhz_transistors``
+and ``sndr_model_agreement``). At slow the record reads 37.64 dB against the model's
+37.96 dB (``make sine`` at cbe6e45). The model adds an input-referred noise of 175 uV RMS at tt, an estimate from
 ``.noise`` of the core and a preamplifier, because ngspice has no periodic noise analysis.
 
 Mismatch moves every transition of a part by its own amount, so it lowers the SNDR. In each
@@ -285,7 +283,7 @@ sample's sweep of the extracted core and all 19 comparator offsets from that sam
 search (row ``sndr_5mhz_mismatch``). The SNDR then reads 36.6 to 37.1 dB, and every sample
 meets 35 dB. The row is judged at tt. At slow, where the folding gain is 1.2, the same five
 samples read 34.0 to 34.9 dB (``signoff sim signoff/trafold.toml model --corner slow`` at
-10a039a), so a part at slow can miss 35 dB. The table gives each figure, labelled.
+cbe6e45), so a part at slow can miss 35 dB. The table gives each figure, labelled.
 
 .. include:: datasheet_sndr.rst
 
@@ -301,8 +299,8 @@ reads "not yet run", and an empty cell is a corner that the row does not cover.
 Two binding rows of the specification are missed, and both stand as open items of the
 project:
 
-- The untrimmed RMS transition error is 0.126 to 0.257 LSB over the 30 mismatch samples
-  against 0.2 LSB, with 10 samples outside (``mismatch`` at tt in the run above, extracted
+- The untrimmed RMS transition error is 0.140 to 0.240 LSB over the 30 mismatch samples
+  against 0.2 LSB, with 8 samples outside (``mismatch`` at tt in the run above, extracted
   core, other blocks schematic). The comparators' offsets of 1.8 to 3.1 mV RMS a sample,
   divided by a folding gain of about 2.2, add 0.10 to 0.18 LSB a sample and are its largest
   term. The DNL and INL rows are simulated without mismatch, so the DNL and INL of a part
@@ -313,13 +311,14 @@ project:
   taps recover with a time constant of about 130 ns, so a folding signal still lies up to
   0.19 LSB from its settled level 45 ns later.
 
-The stretch row at 20 MHz is missed as well, at 12.8 to 17.8 dB against 36 dB (model). The
+The stretch row at 20 MHz is missed as well, at 12.7 to 17.5 dB against 36 dB (model). The
 coarse comparators see the input about 2 ns before the fine comparators at tt (delays of
-the model's parameters, ``make sine`` at 649ea2f), and a full-scale 20 MHz input moves
+the model's parameters, ``make sine`` at cbe6e45), and a full-scale 20 MHz input moves
 about 4 LSB a nanosecond at mid-scale, so a coarse decision can be about 8 LSB off, more
 than the 6 LSB that the encoder's windows absorb. With only the coarse delays set to the
 fine path's mean in the tt parameters of ``signoff sim signoff/trafold.toml model --corner
-tt`` on this circuit, the model reads 35.5 dB at 20 MHz.
+tt`` on the circuit before the sink rows gained a substrate tie beside every finger, the
+model read 35.5 dB at 20 MHz (design notes, The 20 MHz stretch row; not run again since).
 
 Layout
 ------
@@ -330,6 +329,11 @@ Layout
    The drawn core, 1.37 mm by 0.49 mm (0.67 mm2), from ``make layout-plot``. Each folder is
    one band of nine pair slots with its two interleaved sinks below and its two output
    cascodes at the right end. The loads and the four rows of the ring sit on the right.
+
+The core passes the kit's DRC and LVS. Every part of its N+ active lies within 11.37 um of a
+substrate tie against the 20 um of rule LU.b, which the layout script checks part by part
+when it draws the core (``make gds``), since the kit's DRC deck judges that rule only region
+by region.
 
 Every figure of this datasheet that names the extracted core comes from its
 capacitance-only extraction, which holds no wire resistance. On the sign-off's extraction
@@ -361,15 +365,19 @@ one whose run is missing.
 
 You can also give ``--rows`` more than once, for runs that each hold other rows, and
 ``--linearity``, ``--settling`` and ``--model`` to plot from a whole sign-off run. The tables
-and plots in this copy were made from one ``signoff run`` (``make check`` at commit 9fce96a),
-``make window`` at 700603a and ``make input`` at 10a039a. The window table was kept from its
-run at 700603a, since the core has since gained only capacitors and the fine inputs only
-resistors, which carry no DC. The generator found no window run, wrote that table as not
-yet run and failed, and the table of 700603a was put back:
+and plots in this copy were made at commit cbe6e45 from the ``signoff run`` of a clean-clone
+``.ci/run`` (``make check``), from ``signoff sim signoff/trafold.toml logic`` for the two
+logic rows, and from ``make window`` and ``make input``. In that ``.ci/run`` the logic bench
+ran past its 5-minute time-out while the recorded sine run shared the machine with it, so
+its rows come from the separate run, which took 4 minutes 26 seconds alone. Each run folder
+holds its command and commit in ``datasheet_run.txt``:
 
 .. code-block:: sh
 
     make check
+    signoff sim signoff/trafold.toml logic --out build/logic_check
+    make window
     make input
-    make datasheet DATASHEET_PLOTS="--linearity build/signoff/trafold \
-        --settling build/signoff/trafold --model build/signoff/trafold" DATASHEET_COMMIT=9fce96a
+    make datasheet DATASHEET_RUN="build/signoff/trafold --rows build/logic_check" \
+        DATASHEET_PLOTS="--linearity build/signoff/trafold --settling build/signoff/trafold \
+        --model build/signoff/trafold"

@@ -41,9 +41,12 @@ interleaved sinks below and its two output cascodes at the right end. The loads 
 ring's four rows of eight segments, each row with a dummy segment at both ends, sit on the
 right.
 
-Every figure in this table comes from one `signoff run signoff/trafold.toml` (`make check`
-at commit 9fce96a), with the core extracted and the other blocks as schematics, except the
-model rows, which come from the real-number model at each corner's parameters. The corners
+Every figure in this table comes from the `signoff run signoff/trafold.toml` (`make check`)
+of a clean-clone `.ci/run` at commit cbe6e45, with the core extracted and the other blocks as
+schematics, except the model rows, which come from the real-number model at each corner's
+parameters, and the two logic rows, which come from `signoff sim signoff/trafold.toml logic`
+at the same commit: in that `.ci/run` the logic bench ran past its 5-minute time-out while
+the recorded sine run shared the machine with it (alone it takes 4 minutes 26 seconds). The corners
 are tt (3.3 V, 1.2 V, 27 C), slow (ss, 2.97 V, 1.08 V, 110 C, resistors and capacitors wcs),
 slow_cold (as slow at 0 C) and fast (ff, 3.63 V, 1.32 V, 0 C, bcs). The trim words found at
 tt are 8 and 8, which `trim/words.spice` holds frozen for every corner.
@@ -56,15 +59,15 @@ tt are 8 and 8, which `trim/words.spice` holds frozen for every corner.
 | Largest INL against the ideal levels | 0.75 LSB | 0.051 | 0.127 | 0.044 | 0.072 | met |
 | Offset error, words frozen | 1 LSB | -0.033 | 0.052 | -0.044 | -0.045 | met |
 | Gain error, words frozen | 1 LSB | 0.084 | -0.039 | 0.083 | 0.117 | met |
-| Untrimmed transition error, RMS, 30 samples | 0.2 LSB | 0.126 to 0.257 | | | | missed (10 of 30) |
+| Untrimmed transition error, RMS, 30 samples | 0.2 LSB | 0.140 to 0.240 | | | | missed (8 of 30) |
 | Folding signals that turn back inside the range, 30 samples (project row) | 0 | 0 | | | | met |
 | Settling of the 16 folding signals, against the settled level | 6 ns | | 14.6 | 13.9 | | missed |
 | Total power at 100 MS/s, full-scale 5 MHz input, encoder as gates | 20 mW | 15.9 | | | | met |
 | SNDR at 5 MHz, model | 35 dB | 37.7 | 37.4 | 37.6 | 37.8 | met |
 | SNDR at 5 MHz, model with the mismatch of 5 samples (project row) | 35 dB | 36.6 to 37.1 | | | | met |
 | SNDR at 5 MHz, whole converter on transistors, 128-code sine record (project row) | 35 dB | 37.5 | | | | met |
-| Model SNDR against the transistors' on the record's instants (project row) | 1 dB | 0.66 | | | | met |
-| SNDR at 20 MHz, model (stretch) | 36 dB | 13.7 | 13.0 | 17.8 | 12.8 | missed, gates nothing |
+| Model SNDR against the transistors' on the record's instants (project row) | 1 dB | 0.59 | | | | met |
+| SNDR at 20 MHz, model (stretch) | 36 dB | 13.6 | 13.0 | 17.5 | 12.7 | missed, gates nothing |
 | Model INL against transistor INL | 0.25 LSB | 0.022 | | | | met |
 | Encoder bench against the model, failed checks | 0 | 0 | | | | met |
 | Output bits unknown after reset (Icarus) | 0 | 0 | | | | met |
@@ -110,18 +113,19 @@ Each sample of the mismatch row prints the comparators' share of its untrimmed e
 
 The comparators' shares and the other classes' come from the `.ci/run` and from
 `make mismatch-shares` at commit 4689db9. The comparators are those of today, and the
-comparators' shares of samples 1 to 3 read the same in `make check` at 9fce96a. The core has
-since gained four capacitors, which carry no DC, and its extraction now lists its devices in
-another order; the other classes' shares were not run again.
+comparators' shares of samples 1 to 3 read 0.154, 0.121 and 0.159 LSB in the `.ci/run` at
+cbe6e45. The core has since gained four capacitors, which carry no DC, and a substrate tie
+beside every sink finger, and its extraction now lists its devices in another order; the
+other classes' shares were not run again.
 
 Each class's share comes from a run of its own with the other classes' mismatch off, so it
 is that class's spread at the sample's seed, not its exact part of the sample. The
 comparators' offsets, 1.8 to 3.1 mV RMS a sample, are the largest term, and they hold the
 mismatch row open. The same mismatch, taken into the real-number model sample by sample,
-brings its 5 MHz SNDR to 36.6 to 37.1 dB at tt, so every sample meets 35 dB (model, `make
-check` at 9fce96a). The row is judged at tt only; at slow, where the folding gain is 1.2, the
-same five samples read 33.99 to 34.88 dB (model, `signoff sim signoff/trafold.toml model
---corner slow` at 10a039a), which `signoff/pending` lists. Settling is held
+brings its 5 MHz SNDR to 36.6 to 37.1 dB at tt, so every sample meets 35 dB (model, the
+`.ci/run` at cbe6e45). The row is judged at tt only; at slow, where the folding gain is 1.2, the
+same five samples read 34.01 to 34.88 dB (model, `signoff sim signoff/trafold.toml model
+--corner slow` at cbe6e45), which `signoff/pending` lists. Settling is held
 open by the slew of the crossing pairs' common sources and the ring's tail. At slow_cold the
 ring's common mode swings by up to 198 mV after a step and recovers with 2.9 to 3.5 ns over
 both slow corners, and the slowest common source takes 4.7 ns (`settling` in the same run,
@@ -134,22 +138,21 @@ for each of its 63 fine and 3 coarse transitions from a transient of a 5 MHz ful
 through the whole analog part with the clock held low. It decodes with the encoder itself.
 The `sine` bench confirms it on transistors: a coherent 5.47 MHz full-scale sine through
 50 ohm, 128 codes read from DOUT of the whole converter (extracted core, other blocks
-schematic, encoder in co-simulation), reads 37.50 dB at tt against the model's 36.84 dB on
-the same instants (same run), and 37.63 dB at slow against the model's 37.96 dB (`make sine`
-at 649ea2f, whose working tree differed only in `signoff/pending`). The model misses the
+schematic, encoder in co-simulation), reads 37.50 dB at tt against the model's 36.90 dB on
+the same instants (same run), and 37.64 dB at slow against the model's 37.96 dB (`make sine`
+at cbe6e45). The model misses the
 20 MHz stretch row because the coarse path leads the fine path by about 2 ns, which a
 full-scale 20 MHz input turns into coarse errors of about 8 LSB; `signoff/pending` lists it.
 The encoder has a design area of 3631 um2 (34 % utilization) after the stock flow (`flow`
 bench of the same run).
 
 Inputs from 0.683 V to 0.80 V read code 0 and inputs from 1.30 V to 1.417 V read code 63 at
-tt, slow_cold and fast (slow: 0.680 V and 1.422 V), measured by `make window` at commit
-700603a on the extracted core, other blocks schematic, and decoded by the encoder. From -14
+slow_cold and fast (tt: 0.683 V and 1.418 V; slow: 0.680 V and 1.422 V), measured by `make
+window` at commit cbe6e45 on the extracted core, other blocks schematic, and decoded by the encoder. From -14
 to 78 LSB (0.691 to 1.409 V) a single bubble in the fine code moves the output by one LSB at
 most (`logic` bench, ideal model). The datasheet gives the window at each corner, and the
 input capacitance (22.8 to 25.6 pF, a 1.2 to 1.3 ns pole through 50 ohm; `make input` at
-10a039a, whose working tree differed only in the design notes, whole converter, extracted
-core, other blocks schematic), the reference currents and the
+cbe6e45, whole converter, extracted core, other blocks schematic), the reference currents and the
 supply currents that a driver and a supply must provide.
 
 The drawn core's wiring does not yet work in silicon. Every bench simulates the core's
@@ -174,7 +177,10 @@ figures above, `SIGNOFF OPEN` for `signoff/trafold.toml` (every failure on the p
 and `SIGNOFF PASS` for `signoff/trafold_core.toml`. A clean clone of commit 15d0b6f, whose
 circuits, benches and limits are those of 9fce96a, gave the same figures and verdicts in
 21 minutes 25 seconds and 102 CPU-minutes, over the 100 CPU-minute aim, which
-`signoff/pending` lists. The CPU time is the machine's own count
+`signoff/pending` lists. Clean clones of 35ef9d9 and 2a01fac took 106.7 CPU-minutes
+(22 minutes 33 seconds) and 112 CPU-minutes (23 minutes 42 seconds); the sign-off of
+2a01fac failed on a fault run that gave no value (design notes, Latches that resolved
+together in the model's transient). The CPU time is the machine's own count
 (user, nice and system time of every core, from `/proc/stat`) over the run, with nothing else
 running. Held to two cores (`taskset -c 0,1`), a clean clone of commit 438ef48, which took
 79 CPU-minutes on 8 cores, took 37 minutes 56 seconds; the two-core run has not been repeated
