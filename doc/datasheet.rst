@@ -368,8 +368,8 @@ You can also give ``--rows`` more than once, for runs that each hold other rows,
 and plots in this copy were made at commit cbe6e45 from the ``signoff run`` of a clean-clone
 ``.ci/run`` (``make check``), from ``signoff sim signoff/trafold.toml logic`` for the two
 logic rows, and from ``make window`` and ``make input``. In that ``.ci/run`` the logic bench
-ran past its 5-minute time-out while the recorded sine run shared the machine with it, so
-its rows come from the separate run, which took 4 minutes 26 seconds alone. Each run folder
+ran past its time-out, then 5 minutes and now 15, so its rows come from the separate run,
+which took 4 minutes 26 seconds alone. Each run folder
 holds its command and commit in ``datasheet_run.txt``:
 
 .. code-block:: sh

@@ -1770,3 +1770,10 @@ to two cores (``taskset -c 0,1``), with the same verdicts. Both are inside the 3
 and 100 CPU-minutes that CI aims at, on this machine. A slower machine of the same kind
 would need more, so the figures are recorded with each landing.
 
+
+The logic bench, whose 130272 encoder checks take 4 minutes 26 seconds of one core in
+Icarus alone (``signoff sim signoff/trafold.toml logic`` at cbe6e45), ran past its 5-minute
+time-out in two clean-clone ``.ci/run`` in a row (cbe6e45, with a recorded sine run beside
+it, and c3a5504, with nothing else running), beside the other benches of the sign-off; the
+run before them (2a01fac) finished it in 4 minutes 26 seconds. Its time-out is 15 minutes
+now. The bench and its checks are unchanged.

@@ -45,8 +45,9 @@ Every figure in this table comes from the `signoff run signoff/trafold.toml` (`m
 of a clean-clone `.ci/run` at commit cbe6e45, with the core extracted and the other blocks as
 schematics, except the model rows, which come from the real-number model at each corner's
 parameters, and the two logic rows, which come from `signoff sim signoff/trafold.toml logic`
-at the same commit: in that `.ci/run` the logic bench ran past its 5-minute time-out while
-the recorded sine run shared the machine with it (alone it takes 4 minutes 26 seconds). The corners
+at the same commit: in that `.ci/run` the logic bench ran past its time-out, then
+5 minutes, which is now 15 (alone it takes 4 minutes 26 seconds; design notes, Sign-off
+over the 2-core budget). The corners
 are tt (3.3 V, 1.2 V, 27 C), slow (ss, 2.97 V, 1.08 V, 110 C, resistors and capacitors wcs),
 slow_cold (as slow at 0 C) and fast (ff, 3.63 V, 1.32 V, 0 C, bcs). The trim words found at
 tt are 8 and 8, which `trim/words.spice` holds frozen for every corner.
@@ -177,10 +178,11 @@ figures above, `SIGNOFF OPEN` for `signoff/trafold.toml` (every failure on the p
 and `SIGNOFF PASS` for `signoff/trafold_core.toml`. A clean clone of commit 15d0b6f, whose
 circuits, benches and limits are those of 9fce96a, gave the same figures and verdicts in
 21 minutes 25 seconds and 102 CPU-minutes, over the 100 CPU-minute aim, which
-`signoff/pending` lists. Clean clones of 35ef9d9 and 2a01fac took 106.7 CPU-minutes
-(22 minutes 33 seconds) and 112 CPU-minutes (23 minutes 42 seconds); the sign-off of
-2a01fac failed on a fault run that gave no value (design notes, Latches that resolved
-together in the model's transient). The CPU time is the machine's own count
+`signoff/pending` lists. Clean clones of 35ef9d9, 2a01fac and c3a5504 took 106.7 CPU-minutes
+(22 minutes 33 seconds), 112 CPU-minutes (23 minutes 42 seconds) and 120.6 CPU-minutes
+(25 minutes 39 seconds); the sign-off of 2a01fac failed on a fault run that gave no value
+(design notes, Latches that resolved together in the model's transient) and that of
+c3a5504 on the logic bench's time-out (design notes, Sign-off over the 2-core budget). The CPU time is the machine's own count
 (user, nice and system time of every core, from `/proc/stat`) over the run, with nothing else
 running. Held to two cores (`taskset -c 0,1`), a clean clone of commit 438ef48, which took
 79 CPU-minutes on 8 cores, took 37 minutes 56 seconds; the two-core run has not been repeated
