@@ -332,7 +332,8 @@ Layout
 
 The core passes the kit's DRC and LVS. Every part of its N+ active lies within 11.37 um of a
 substrate tie against the 20 um of rule LU.b, which the layout script checks part by part
-when it draws the core (``make gds``), since the kit's DRC deck judges that rule only region
+when it draws the core (drawn layout, ``make gds`` in the clean-clone ``.ci/run`` at
+c3a5504), since the kit's DRC deck judges that rule only region
 by region.
 
 Every figure of this datasheet that names the extracted core comes from its

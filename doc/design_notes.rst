@@ -1310,7 +1310,7 @@ fingers between two ties reached up to 21.7 um from them, against the 20 um of r
 The kit's DRC deck passed it, because its latch-up check drops every N+ region that touches
 a sized tie at all. A tie now stands beside every sink finger, and the layout script
 refuses a layout with any part of its N+ active farther than 20 um from a tie, judged part
-by part; the farthest part is now 11.37 um away (``make gds``). The core keeps its outline
+by part; the farthest part is now 11.37 um away (``make gds`` at 7040f1f). The core keeps its outline
 (1367.54 x 492.90 um), since the sink rows fit within the width of their bands.
 
 A narrow ring segment is refused by LVS

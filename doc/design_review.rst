@@ -324,7 +324,8 @@ layout, and until then each of those findings stands in ``signoff/pending``.
      - moderate
      - Fixed. A substrate tie beside every sink device; the layout script checks rule
        LU.b part by part (``layout/tie_distance.py``) and refuses a layout with any part
-       out of reach. Every part of the core's N+ active lies within 11.37 um of a tie.
+       out of reach. Every part of the core's N+ active lies within 11.37 um of a tie
+       (``make gds`` at 7040f1f).
      - the layout script's check (``make gds``), ``tests/test_tie_distance.py`` with the
        planted ``sink_ties_every_second``; ``core_tie_distance`` (a ``tool:`` row)
    * - 34

@@ -166,7 +166,7 @@ the capacitance-only extraction. `signoff/pending` lists the wiring and its curr
 Rule LU.b (every part of N+ active within 20 um of a substrate tie), which the kit's DRC
 deck judges only region by region, is checked part by part by the layout script, which
 refuses a layout that breaks it: every part of the core's N+ active lies within 11.37 um of
-a tie (`make gds`).
+a tie (drawn layout, `make gds` in the clean-clone `.ci/run` at c3a5504).
 
 CPU time: one ramp takes 7 to 8 CPU-minutes at each corner, one mismatch sample about
 85 CPU-seconds, one model run 91 to 111 CPU-seconds, one mismatch sample of the model 137 to
